@@ -1,0 +1,44 @@
+# tidora: sign-off benches, measurement tests and the whole-circuit run
+SIGNOFF ?= signoff
+CONFIG := signoff/tidora.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+.PHONY: sim test unit signoff lock deps cases count clean
+
+# the whole circuit at typical: lock run from reset, then the 16 DC levels
+sim: deps
+	$(SIGNOFF) sim $(CONFIG) adc --corner $(CORNER) --out build/sim
+
+# measurement tests, then the whole sign-off
+test: deps unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: lock
+	$(SIGNOFF) run $(CONFIG)
+
+lock:
+	$(SIGNOFF) lock
+
+# listed cases beside the rows: no row reads them, so the sign-off leaves them out
+cases: deps
+	$(SIGNOFF) sim $(CONFIG) vpc_track --corner $(ALL_CORNERS) --out build/cases/vpc_track
+	$(SIGNOFF) sim $(CONFIG) flash_check --corner $(ALL_CORNERS) --out build/cases/flash_check
+	$(SIGNOFF) sim $(CONFIG) bank_hold --corner ss_hot --out build/cases/bank_hold
+	$(SIGNOFF) sim $(CONFIG) dll_loop --corner tt --out build/cases/dll_loop
+	$(SIGNOFF) sim $(CONFIG) adc_recovery --corner tt --out build/cases/adc_recovery
+
+count:
+	$(PYTHON) tools/count_devices.py
+
+deps:
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not installed" >&2; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed" >&2; exit 1; }
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy scipy pytest
+
+clean:
+	rm -rf build

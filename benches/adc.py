@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+"""adc: the whole converter on transistors, a lock run from reset and then 16 DC levels.
+
+Runs under signoff as a command bench: $SIGNOFF_HEADER holds the corner's models and $SIGNOFF_NETLIST the
+leaf blocks; spice/tidora.spice wires them. Prints the figures as `name = number`.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import codes, timing  # noqa: E402
+
+PERIOD_NS = 62.5
+# the circuit powers up from zero (no operating point is solved), so the first edge waits for the bias
+# and its decoupling to settle
+RAMP_NS = 10.0
+STEP_NS = 0.2
+FIRST_EDGE_NS = 1000.0
+RESET_RELEASE_NS = 970.0
+LOCK_CONVERSIONS = 24
+SETTLED_CONVERSIONS = 8
+WARMUP_CODE = 64
+# scrambled order of the code centres 4 + 8 i
+LEVEL_ORDER = [60, 4, 124, 36, 92, 12, 108, 68, 28, 84, 44, 116, 20, 100, 52, 76]
+VREFP = 1.0
+VREFN = 0.6
+SAMPLE_STEP_NS = 0.5
+# trtol=1 sets the step while anything switches; the limit only spans the idle settling
+MAX_STEP_NS = 2.0
+SLOW_END_V = 0.0
+
+PORTS = ("vdd 0 vin vrefp vrefn clk rst_n "
+         + " ".join(f"th{j}" for j in range(1, 65)) + " kreg0 kreg1 vmid vctrl")
+EDGE_NODES = ["clk", "xdut.trk", "xdut.din", "xdut.t64", "xdut.plo", "xdut.pmid", "vctrl",
+              "vrefp", "vrefn", "vdd", "vrp_src", "vrn_src"]
+EDGE_CURRENTS = ["vdd#branch", "vrp#branch", "vrn#branch"]
+CODE_NODES = [f"th{j}" for j in range(1, 65)] + ["kreg0", "kreg1"]
+
+
+def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None):
+    """One transient of the whole converter with vin stepping to levels_v[n] before conversion n.
+
+    Without a preset the supplies ramp up from zero and reset holds the loop at its fast end until
+    RESET_RELEASE_NS. With a preset the supplies step up at once, reset stays released and the loop filter
+    starts at preset_vctrl: a slow ramp would forward-bias the reset switch's drain and discharge it.
+    """
+    stop_ns = FIRST_EDGE_NS + PERIOD_NS * conversions - 1.0
+    ramp_ns = RAMP_NS if preset_vctrl is None else STEP_NS
+    pwl = [(0.0, 0.0), (ramp_ns, levels_v[0])]
+    for n in range(1, conversions):
+        # a new level while conversion n-1 runs, after the flash has decided
+        change = FIRST_EDGE_NS + PERIOD_NS * (n - 1) + 12.0
+        pwl += [(change, levels_v[n - 1]), (change + 1.0, levels_v[n])]
+    pwl_text = " ".join(f"{t:.3f}n {v:.6f}" for t, v in pwl)
+    if preset_vctrl is None:
+        rst = f"pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})"
+        ic = []
+    else:
+        rst = f"pwl(0 0 {STEP_NS}n {vdd})"
+        # The loop filter is held at the preset through the vctrl test pin while the bias settles, and let
+        # go before the first edge. An initial condition alone does not hold: the filter shares its charge
+        # with the gates on vctrl as the circuit powers up, and started 0.25 V off.
+        release = FIRST_EDGE_NS - 20.0
+        ic = [f"Vpre pre_src 0 {preset_vctrl:.6f}",
+              f"Vhold hold 0 pwl(0 1 {release}n 1 {release + 0.1}n 0)",
+              "Spre pre_src vctrl hold 0 preset_switch",
+              ".model preset_switch sw vt=0.5 vh=0 ron=1k roff=1e15"]
+    th_loads = "\n".join(f"Xl{j} th{j} 0 cparasitic c=3f" for j in range(1, 65))
+    edge_vectors = " ".join(f"v({n})" for n in EDGE_NODES) + " " + " ".join(EDGE_CURRENTS)
+    code_vectors = " ".join(f"v({n})" for n in CODE_NODES)
+    return f"""* adc {name} run
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/tidora.spice
+.option reltol=1e-3 trtol=1
+Vdd vdd 0 pwl(0 0 {ramp_ns}n {vdd})
+Vrp vrp_src 0 pwl(0 0 {ramp_ns}n {VREFP})
+Rrp vrp_src vrefp 50
+Vrn vrn_src 0 pwl(0 0 {ramp_ns}n {VREFN})
+Rrn vrn_src vrefn 50
+Vin vin_src 0 pwl({pwl_text})
+Rin vin_src vin 100
+Vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE_NS}n 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n)
+Rclk clk_src clk 50
+Vrst rst_src 0 {rst}
+Rrst rst_src rst_n 50
+Xdut {PORTS} tidora
+{th_loads}
+Xlk0 kreg0 0 cparasitic c=3f
+Xlk1 kreg1 0 cparasitic c=3f
+{chr(10).join(ic)}
+.save {edge_vectors} {code_vectors}
+.tran {SAMPLE_STEP_NS}n {stop_ns:.3f}n 0 {MAX_STEP_NS}n uic
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+rusage all
+wrdata {name}.edges.txt {edge_vectors}
+linearize {code_vectors}
+wrdata {name}.codes.txt {code_vectors}
+quit
+.endc
+.end
+"""
+
+
+def start(name, text, workdir):
+    """Write the deck and start ngspice on it; returns the running process."""
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    for suffix in ("edges.txt", "codes.txt"):
+        (workdir / f"{name}.{suffix}").unlink(missing_ok=True)
+    log = open(workdir / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(name, process, workdir):
+    """Wait for a run; a non-zero exit, a fatal message or a missing record is a failed simulation."""
+    process.wait()
+    log = workdir / f"{name}.log"
+    text = log.read_text(errors="replace")
+    fatal = ("Timestep too small", "simulation(s) aborted", "Transient solution failed", "no such vector")
+    if process.returncode != 0 or any(word in text for word in fatal):
+        raise RuntimeError(f"ngspice failed in {name}; see {log}")
+    return load(workdir / f"{name}.edges.txt"), load(workdir / f"{name}.codes.txt")
+
+
+def load(path):
+    if not path.exists():
+        raise RuntimeError(f"simulation wrote no {path.name}")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise RuntimeError(f"unreadable {path.name}")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def column(record, node):
+    for key in (f"v({node})", node):
+        if key in record:
+            return record[key]
+    raise RuntimeError(f"{node} missing from the simulation record")
+
+
+def conversions(edges, count, vdd):
+    """Per conversion: edge times (s) of din rise, t64 rise, plo fall, pmid fall and the end (trk rise)."""
+    t = edges["time"]
+    half = vdd / 2
+    cross = {
+        "clk": timing.crossings(t, column(edges, "clk"), half, "rise"),
+        "din": timing.crossings(t, column(edges, "xdut.din"), half, "rise"),
+        "t64": timing.crossings(t, column(edges, "xdut.t64"), half, "rise"),
+        "lo": timing.crossings(t, column(edges, "xdut.plo"), half, "fall"),
+        "mid": timing.crossings(t, column(edges, "xdut.pmid"), half, "fall"),
+        "end": timing.crossings(t, column(edges, "xdut.trk"), half, "rise"),
+    }
+    result = []
+    for n in range(count):
+        start = (FIRST_EDGE_NS + PERIOD_NS * n) * 1e-9
+        stop = start + PERIOD_NS * 1e-9
+        row = {"start": start, "stop": stop}
+        for key in ("din", "t64", "lo", "mid", "end"):
+            row[key] = timing.first_in(cross[key], start, stop)
+        result.append(row)
+    return result
+
+
+def phase_errors(rows):
+    """Phase error of each conversion in LSB; a missing last tap counts from the end of the period."""
+    errors = []
+    for row in rows:
+        if row["din"] is None or row["lo"] is None or row["mid"] is None:
+            errors.append(float("nan"))
+            continue
+        last = row["t64"] if row["t64"] is not None else row["stop"]
+        errors.append(timing.phase_error_lsb(row["din"], last, row["lo"], row["mid"]))
+    return errors
+
+
+def sampled_codes(samples, count, vdd):
+    """Code of each conversion, read from th and kreg just before the next clock edge."""
+    t = samples["time"]
+    result = []
+    for n in range(count):
+        read_at = (FIRST_EDGE_NS + PERIOD_NS * (n + 1) - 1.5) * 1e-9
+        k = int(np.argmin(np.abs(t - read_at)))
+        th = codes.digitize([column(samples, f"th{j}")[k] for j in range(1, 65)], vdd)
+        kreg = codes.digitize([column(samples, "kreg0")[k], column(samples, "kreg1")[k]], vdd)
+        fine = codes.fine_count(th)
+        shift = codes.coarse_shift(int(kreg[0]), int(kreg[1]))
+        result.append(codes.output_code(fine, shift))
+    return result
+
+
+def recovery(vdd, header, netlist, workdir):
+    """Listed case R4: the loop filter preset at the slow end with reset released; the loop must recover."""
+    mid_v = codes.level_voltage(WARMUP_CODE)
+    text = deck("recovery", vdd, [mid_v] * LOCK_CONVERSIONS, LOCK_CONVERSIONS, header, netlist,
+                preset_vctrl=SLOW_END_V)
+    edges, _ = finish("recovery", start("recovery", text, workdir), workdir)
+    rows = conversions(edges, LOCK_CONVERSIONS, vdd)
+    aborted = sum(1 for row in rows if row["end"] is None)
+    errors = phase_errors(rows)
+    recovered = errors[-1] if np.all(np.isfinite(errors)) else None
+    cycles = timing.lock_cycles(errors) if recovered is not None else None
+    print("recovery run phase errors (LSB): " + " ".join(f"{e:.2f}" for e in errors))
+    print(f"aborted_conversions = {aborted}")
+    print(f"recovery_cycles = {cycles if cycles is not None else 1000}")
+    print(f"final_error_lsb = {abs(recovered) if recovered is not None else 1000:.3f}")
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if sys.argv[1:] == ["recovery"]:
+        recovery(vdd, header, netlist, workdir)
+        return
+    if sys.argv[1:]:
+        raise SystemExit(f"unknown case {sys.argv[1:]}")
+
+    # lock run from reset, input held mid-span
+    mid_v = codes.level_voltage(WARMUP_CODE)
+    lock_text = deck("lock", vdd, [mid_v] * LOCK_CONVERSIONS, LOCK_CONVERSIONS, header, netlist)
+    lock_edges, _ = finish("lock", start("lock", lock_text, workdir), workdir)
+    lock_rows = conversions(lock_edges, LOCK_CONVERSIONS, vdd)
+    lock_errors = phase_errors(lock_rows)
+    final_vctrl = float(column(lock_edges, "vctrl")[-1])
+
+    # levels run preset from the lock run's final control voltage, in two halves that run side by side,
+    # each led by a warm-up conversion that is not judged
+    halves = [LEVEL_ORDER[:len(LEVEL_ORDER) // 2], LEVEL_ORDER[len(LEVEL_ORDER) // 2:]]
+    running = []
+    for index, half in enumerate(halves):
+        name = f"levels{index + 1}"
+        targets = [WARMUP_CODE] + half
+        text = deck(name, vdd, [codes.level_voltage(n) for n in targets], len(targets), header, netlist,
+                    preset_vctrl=final_vctrl)
+        running.append((name, targets, start(name, text, workdir)))
+
+    measured, expected, level_errors, done, power, droop_mv = [], [], [], [], [], []
+    for name, targets, process in running:
+        edges, samples = finish(name, process, workdir)
+        first_edge = (FIRST_EDGE_NS - 1.0) * 1e-9
+        preset_error = abs(float(np.interp(first_edge, edges["time"], column(edges, "vctrl"))) - final_vctrl)
+        if preset_error > 0.02:
+            raise RuntimeError(f"{name}: the loop filter did not start at its preset ({preset_error:.3f} V off)")
+        rows = conversions(edges, len(targets), vdd)
+        level_errors += phase_errors(rows)[1:]
+        measured += sampled_codes(samples, len(targets), vdd)[1:]
+        expected += targets[1:]
+        done += [(row["end"] - row["start"]) * 1e9 for row in rows if row["end"] is not None]
+
+        # power and reference droop over the judged conversions
+        t = edges["time"]
+        begin = (FIRST_EDGE_NS + PERIOD_NS) * 1e-9
+        end = (FIRST_EDGE_NS + PERIOD_NS * len(targets) - 2.0) * 1e-9
+        sources = [("vdd", "vdd#branch"), ("vrp_src", "vrp#branch"), ("vrn_src", "vrn#branch")]
+        power.append(sum(abs(timing.mean_power(t, column(edges, node), edges[branch], begin, end))
+                         for node, branch in sources))
+        span = column(edges, "vrefp") - column(edges, "vrefn")
+        sel = (t >= begin) & (t <= end)
+        droop_mv.append(float(np.max(np.abs(span[sel] - (VREFP - VREFN)))) * 1e3)
+
+    code_err = codes.worst_code_error(measured, expected)
+
+    # DLL figures
+    if np.all(np.isfinite(lock_errors)):
+        cycles = timing.lock_cycles(lock_errors)
+        overshoot = timing.overshoot(lock_errors)
+    else:
+        cycles, overshoot = None, None
+    settled = lock_errors[-SETTLED_CONVERSIONS:] + level_errors
+    residual = timing.largest_size(settled) if np.all(np.isfinite(settled)) else None
+
+    for target, code in zip(expected, measured):
+        print(f"level: target {target} code {code}")
+    print("lock run phase errors (LSB): " + " ".join(f"{e:.2f}" for e in lock_errors))
+    print("levels run phase errors (LSB): " + " ".join(f"{e:.2f}" for e in level_errors))
+    print(f"code_err_lsb = {code_err:.3f}")
+    print(f"power_mw = {np.mean(power) * 1e3:.4f}")
+    # an unlocked or broken run prints a figure that fails its row, never a pass
+    print(f"lock_cycles = {cycles if cycles is not None else 1000}")
+    print(f"residual_lsb = {residual if residual is not None else 1000:.3f}")
+    print(f"overshoot_lsb = {overshoot if overshoot is not None else 1000:.3f}")
+    print(f"done_ns = {max(done) if done else 1000:.3f}")
+    print(f"trim = {final_vctrl:.4f}")
+    print(f"ref_droop_mv = {max(droop_mv):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,144 @@
+* dll_dnl: phase-spacing DNL of the 64 delay-line taps at the typical lock point
+* Spacings are t_j - t_(j-1) for j = 1..64 at vdd/2, rising; t0 is the dummy launch stage's output,
+* loaded like a tap, so all 64 spacings are stage delays and none is excluded.
+
+* vctrl where 64 tau = t64 - t0 = 11.6 ns (the trio's T_A) at tt, no mismatch: interpolated from a trim
+* sweep of the line (tt: 12.77 ns at 0.6 V, 11.30 ns at 0.76 V)
+.param vctrl_lock = 0.73
+.csparam vdd = {vdd}
+
+* supply, bias
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xbias vdd vss nbias ncas pbias istarve icp tidora_bias
+* start the operating-point search on the bias's running branch (its op at tt); it can fail without
+.nodeset v(xbias.ncore)=0.45 v(xbias.pcore)=0.71 v(istarve)=0.41 v(xbias.nres)=0.13 v(xbias.nmix)=0.07 v(xbias.su)=0
+* the charge pump's icp diode, in place of the pump
+XMicp icp icp vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* vctrl from a source through 10 kOhm, in place of the loop filter
+Vctrl vctrl_src 0 {vctrl_lock}
+Rctrl vctrl_src vctrl 10k
+
+* launch: a pulse through 50 Ohm into a kit gate, as the din latch drives the line
+Vdin din_src 0 pulse(0 {vdd} 1n 100p 100p 25n 62.5n)
+Rdin din_src din_in 50
+Xdrv din din_in vdd vss sg13g2_buf_1
+
+* the sampled pulse: high for the first half of the window, as for a mid-scale input
+Vpin pin_src 0 pulse(0 {vdd} 0.5n 100p 100p 6n 62.5n)
+Rpin pin_src pin 50
+
+Xdl vdd vss istarve vctrl din t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
++ t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
++ t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
++ tidora_dline
+
+* the detector's fb input on t64 (the line puts a gate of its width on t1..t63)
+Xfb fbn t64 vdd vss sg13g2_inv_1
+
+* sampler loads, one a tap
+Xs1 vdd vss pin t1 q1 tidora_tspc
+Xs2 vdd vss pin t2 q2 tidora_tspc
+Xs3 vdd vss pin t3 q3 tidora_tspc
+Xs4 vdd vss pin t4 q4 tidora_tspc
+Xs5 vdd vss pin t5 q5 tidora_tspc
+Xs6 vdd vss pin t6 q6 tidora_tspc
+Xs7 vdd vss pin t7 q7 tidora_tspc
+Xs8 vdd vss pin t8 q8 tidora_tspc
+Xs9 vdd vss pin t9 q9 tidora_tspc
+Xs10 vdd vss pin t10 q10 tidora_tspc
+Xs11 vdd vss pin t11 q11 tidora_tspc
+Xs12 vdd vss pin t12 q12 tidora_tspc
+Xs13 vdd vss pin t13 q13 tidora_tspc
+Xs14 vdd vss pin t14 q14 tidora_tspc
+Xs15 vdd vss pin t15 q15 tidora_tspc
+Xs16 vdd vss pin t16 q16 tidora_tspc
+Xs17 vdd vss pin t17 q17 tidora_tspc
+Xs18 vdd vss pin t18 q18 tidora_tspc
+Xs19 vdd vss pin t19 q19 tidora_tspc
+Xs20 vdd vss pin t20 q20 tidora_tspc
+Xs21 vdd vss pin t21 q21 tidora_tspc
+Xs22 vdd vss pin t22 q22 tidora_tspc
+Xs23 vdd vss pin t23 q23 tidora_tspc
+Xs24 vdd vss pin t24 q24 tidora_tspc
+Xs25 vdd vss pin t25 q25 tidora_tspc
+Xs26 vdd vss pin t26 q26 tidora_tspc
+Xs27 vdd vss pin t27 q27 tidora_tspc
+Xs28 vdd vss pin t28 q28 tidora_tspc
+Xs29 vdd vss pin t29 q29 tidora_tspc
+Xs30 vdd vss pin t30 q30 tidora_tspc
+Xs31 vdd vss pin t31 q31 tidora_tspc
+Xs32 vdd vss pin t32 q32 tidora_tspc
+Xs33 vdd vss pin t33 q33 tidora_tspc
+Xs34 vdd vss pin t34 q34 tidora_tspc
+Xs35 vdd vss pin t35 q35 tidora_tspc
+Xs36 vdd vss pin t36 q36 tidora_tspc
+Xs37 vdd vss pin t37 q37 tidora_tspc
+Xs38 vdd vss pin t38 q38 tidora_tspc
+Xs39 vdd vss pin t39 q39 tidora_tspc
+Xs40 vdd vss pin t40 q40 tidora_tspc
+Xs41 vdd vss pin t41 q41 tidora_tspc
+Xs42 vdd vss pin t42 q42 tidora_tspc
+Xs43 vdd vss pin t43 q43 tidora_tspc
+Xs44 vdd vss pin t44 q44 tidora_tspc
+Xs45 vdd vss pin t45 q45 tidora_tspc
+Xs46 vdd vss pin t46 q46 tidora_tspc
+Xs47 vdd vss pin t47 q47 tidora_tspc
+Xs48 vdd vss pin t48 q48 tidora_tspc
+Xs49 vdd vss pin t49 q49 tidora_tspc
+Xs50 vdd vss pin t50 q50 tidora_tspc
+Xs51 vdd vss pin t51 q51 tidora_tspc
+Xs52 vdd vss pin t52 q52 tidora_tspc
+Xs53 vdd vss pin t53 q53 tidora_tspc
+Xs54 vdd vss pin t54 q54 tidora_tspc
+Xs55 vdd vss pin t55 q55 tidora_tspc
+Xs56 vdd vss pin t56 q56 tidora_tspc
+Xs57 vdd vss pin t57 q57 tidora_tspc
+Xs58 vdd vss pin t58 q58 tidora_tspc
+Xs59 vdd vss pin t59 q59 tidora_tspc
+Xs60 vdd vss pin t60 q60 tidora_tspc
+Xs61 vdd vss pin t61 q61 tidora_tspc
+Xs62 vdd vss pin t62 q62 tidora_tspc
+Xs63 vdd vss pin t63 q63 tidora_tspc
+Xs64 vdd vss pin t64 q64 tidora_tspc
+
+.tran 10p 16n
+.option trtol=1
+.save v(xdl.t0) t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
+.control
+run
+let vh = vdd/2
+meas tran tap when v(xdl.t0)=vh rise=1
+let tprev = tap
+let tfirst = tap
+let smax = 0
+let smin = 1
+let j = 1
+while j <= 64
+  meas tran tap when v(t$&j)=vh rise=1
+  let sp = tap - tprev
+  if sp > smax
+    let smax = sp
+  end
+  if sp < smin
+    let smin = sp
+  end
+  let tprev = tap
+  let j = j + 1
+end
+let span = tprev - tfirst
+let mean = span/64
+let dhi = smax/mean - 1
+let dlo = 1 - smin/mean
+let dnl = dhi
+if dlo > dhi
+  let dnl = dlo
+end
+let span_ns = span*1e9
+let tau_ps = mean*1e12
+echo "span_ns = $&span_ns"
+echo "tau_ps = $&tau_ps"
+echo "dnl_lsb = $&dnl"
+.endc
+.end

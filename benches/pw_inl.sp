@@ -1,0 +1,128 @@
+* pw_inl: pulse-width INL of the converter trio over 0.6-1.0 V, every k that +-50 mV of flash offset allows,
+* as one transient of 51 conversions, 62.5 ns apart
+.csparam vdd = {vdd}
+Vdd vdd 0 {vdd}
+* input levels 0.6000-1.0000 V in 12.5 mV steps, each held for every k it allows (0 up to 0.80 V,
+* 1 in 0.70-0.90 V, 2 from 0.80 V); a level changes 40 ns into a period, while the gate is open
+Vvin vins 0 pwl(0 0.6
++ 40n 0.6 40.1n 0.6125 102.5n 0.6125 102.6n 0.625 165n 0.625 165.1n 0.6375 227.5n 0.6375 227.6n 0.65
++ 290n 0.65 290.1n 0.6625 352.5n 0.6625 352.6n 0.675 415n 0.675 415.1n 0.6875 477.5n 0.6875
++ 477.6n 0.7 540n 0.7 540.1n 0.7 602.5n 0.7 602.6n 0.7125 665n 0.7125 665.1n 0.7125 727.5n 0.7125
++ 727.6n 0.725 790n 0.725 790.1n 0.725 852.5n 0.725 852.6n 0.7375 915n 0.7375 915.1n 0.7375
++ 977.5n 0.7375 977.6n 0.75 1040n 0.75 1040.1n 0.75 1102.5n 0.75 1102.6n 0.7625 1165n 0.7625
++ 1165.1n 0.7625 1227.5n 0.7625 1227.6n 0.775 1290n 0.775 1290.1n 0.775 1352.5n 0.775 1352.6n 0.7875
++ 1415n 0.7875 1415.1n 0.7875 1477.5n 0.7875 1477.6n 0.8 1540n 0.8 1540.1n 0.8 1602.5n 0.8
++ 1602.6n 0.8 1665n 0.8 1665.1n 0.8125 1727.5n 0.8125 1727.6n 0.8125 1790n 0.8125 1790.1n 0.825
++ 1852.5n 0.825 1852.6n 0.825 1915n 0.825 1915.1n 0.8375 1977.5n 0.8375 1977.6n 0.8375 2040n 0.8375
++ 2040.1n 0.85 2102.5n 0.85 2102.6n 0.85 2165n 0.85 2165.1n 0.8625 2227.5n 0.8625 2227.6n 0.8625
++ 2290n 0.8625 2290.1n 0.875 2352.5n 0.875 2352.6n 0.875 2415n 0.875 2415.1n 0.8875 2477.5n 0.8875
++ 2477.6n 0.8875 2540n 0.8875 2540.1n 0.9 2602.5n 0.9 2602.6n 0.9 2665n 0.9 2665.1n 0.9125
++ 2727.5n 0.9125 2727.6n 0.925 2790n 0.925 2790.1n 0.9375 2852.5n 0.9375 2852.6n 0.95 2915n 0.95
++ 2915.1n 0.9625 2977.5n 0.9625 2977.6n 0.975 3040n 0.975 3040.1n 0.9875 3102.5n 0.9875 3102.6n 1.0)
+* input and references through their source impedances, reference decoupling as at the top level
+Rvin vins vin 100
+Vrp vrefps 0 1.0
+Rrp vrefps vrefp 50
+Vrn vrefns 0 0.6
+Rrn vrefns vrefn 50
+XCdp vrefp 0 cap_cmim w=52u l=52u
+XCdn vrefn 0 cap_cmim w=52u l=52u
+* phases: hold 0-4 ns, track to 28 ns, sample at 28 ns, ramp 30.5-66.5 ns, track from 66.5 ns (24 ns)
+Vtrk trks 0 pulse(0 {vdd} 4n 100p 100p 24n 62.5n)
+Rtrk trks trka 50
+Xdt1 trkb trka vdd 0 sg13g2_inv_1
+Xdt2 trk trkb vdd 0 sg13g2_inv_1
+Vramp ramps 0 pulse(0 {vdd} 30.5n 100p 100p 36n 62.5n)
+Rramp ramps rampa 50
+Xdr1 rampn rampa vdd 0 sg13g2_inv_1
+Xdr2 ramp rampn vdd 0 sg13g2_inv_2
+* shifts: sh1 high with the ramp for k >= 1, sh2 for k = 2
+Vsh1 sh1s 0 pwl(0 0
++ 593n 0 593.1n {vdd} 629n {vdd} 629.1n 0 718n 0 718.1n {vdd} 754n {vdd} 754.1n 0 843n 0
++ 843.1n {vdd} 879n {vdd} 879.1n 0 968n 0 968.1n {vdd} 1004n {vdd} 1004.1n 0 1093n 0 1093.1n {vdd}
++ 1129n {vdd} 1129.1n 0 1218n 0 1218.1n {vdd} 1254n {vdd} 1254.1n 0 1343n 0 1343.1n {vdd}
++ 1379n {vdd} 1379.1n 0 1468n 0 1468.1n {vdd} 1504n {vdd} 1504.1n 0 1593n 0 1593.1n {vdd}
++ 1629n {vdd} 1629.1n 0 1655.5n 0 1655.6n {vdd} 1691.5n {vdd} 1691.6n 0 1718n 0 1718.1n {vdd}
++ 1754n {vdd} 1754.1n 0 1780.5n 0 1780.6n {vdd} 1816.5n {vdd} 1816.6n 0 1843n 0 1843.1n {vdd}
++ 1879n {vdd} 1879.1n 0 1905.5n 0 1905.6n {vdd} 1941.5n {vdd} 1941.6n 0 1968n 0 1968.1n {vdd}
++ 2004n {vdd} 2004.1n 0 2030.5n 0 2030.6n {vdd} 2066.5n {vdd} 2066.6n 0 2093n 0 2093.1n {vdd}
++ 2129n {vdd} 2129.1n 0 2155.5n 0 2155.6n {vdd} 2191.5n {vdd} 2191.6n 0 2218n 0 2218.1n {vdd}
++ 2254n {vdd} 2254.1n 0 2280.5n 0 2280.6n {vdd} 2316.5n {vdd} 2316.6n 0 2343n 0 2343.1n {vdd}
++ 2379n {vdd} 2379.1n 0 2405.5n 0 2405.6n {vdd} 2441.5n {vdd} 2441.6n 0 2468n 0 2468.1n {vdd}
++ 2504n {vdd} 2504.1n 0 2530.5n 0 2530.6n {vdd} 2566.5n {vdd} 2566.6n 0 2593n 0 2593.1n {vdd}
++ 2629n {vdd} 2629.1n 0 2655.5n 0 2655.6n {vdd} 2691.5n {vdd} 2691.6n 0 2718n 0 2718.1n {vdd}
++ 2754n {vdd} 2754.1n 0 2780.5n 0 2780.6n {vdd} 2816.5n {vdd} 2816.6n 0 2843n 0 2843.1n {vdd}
++ 2879n {vdd} 2879.1n 0 2905.5n 0 2905.6n {vdd} 2941.5n {vdd} 2941.6n 0 2968n 0 2968.1n {vdd}
++ 3004n {vdd} 3004.1n 0 3030.5n 0 3030.6n {vdd} 3066.5n {vdd} 3066.6n 0 3093n 0 3093.1n {vdd}
++ 3129n {vdd} 3129.1n 0 3155.5n 0 3155.6n {vdd} 3191.5n {vdd} 3191.6n 0)
+Rsh1 sh1s sh1a 50
+Xds11 sh1n sh1a vdd 0 sg13g2_inv_1
+Xds12 sh1 sh1n vdd 0 sg13g2_inv_1
+Vsh2 sh2s 0 pwl(0 0
++ 1655.5n 0 1655.6n {vdd} 1691.5n {vdd} 1691.6n 0 1780.5n 0 1780.6n {vdd} 1816.5n {vdd} 1816.6n 0
++ 1905.5n 0 1905.6n {vdd} 1941.5n {vdd} 1941.6n 0 2030.5n 0 2030.6n {vdd} 2066.5n {vdd} 2066.6n 0
++ 2155.5n 0 2155.6n {vdd} 2191.5n {vdd} 2191.6n 0 2280.5n 0 2280.6n {vdd} 2316.5n {vdd} 2316.6n 0
++ 2405.5n 0 2405.6n {vdd} 2441.5n {vdd} 2441.6n 0 2530.5n 0 2530.6n {vdd} 2566.5n {vdd} 2566.6n 0
++ 2655.5n 0 2655.6n {vdd} 2691.5n {vdd} 2691.6n 0 2718n 0 2718.1n {vdd} 2754n {vdd} 2754.1n 0
++ 2780.5n 0 2780.6n {vdd} 2816.5n {vdd} 2816.6n 0 2843n 0 2843.1n {vdd} 2879n {vdd} 2879.1n 0
++ 2905.5n 0 2905.6n {vdd} 2941.5n {vdd} 2941.6n 0 2968n 0 2968.1n {vdd} 3004n {vdd} 3004.1n 0
++ 3030.5n 0 3030.6n {vdd} 3066.5n {vdd} 3066.6n 0 3093n 0 3093.1n {vdd} 3129n {vdd} 3129.1n 0
++ 3155.5n 0 3155.6n {vdd} 3191.5n {vdd} 3191.6n 0)
+Rsh2 sh2s sh2a 50
+Xds21 sh2n sh2a vdd 0 sg13g2_inv_1
+Xds22 sh2 sh2n vdd 0 sg13g2_inv_1
+* bias and trio; delay line and charge pump terminations on the bias
+Xbias vdd 0 nbias ncas pbias istarve icp tidora_bias
+XMdl istarve istarve 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMcp icp icp 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xwnb nbias 0 cparasitic c=20f
+Xwnc ncas 0 cparasitic c=20f
+Xwpb pbias 0 cparasitic c=20f
+Xtrio vdd 0 vin vrefp vrefn trk trkb ramp sh1 sh2 nbias ncas pbias pin plo pmid tidora_vpc3
+* next stages: two kit gate inputs and wiring on each pulse
+Xlin1 pinb1 pin vdd 0 sg13g2_inv_1
+Xlin2 pinb2 pin vdd 0 sg13g2_inv_1
+Xwin pin 0 cparasitic c=5f
+Xllo1 plob1 plo vdd 0 sg13g2_inv_1
+Xllo2 plob2 plo vdd 0 sg13g2_inv_1
+Xwlo plo 0 cparasitic c=5f
+Xlmid1 pmidb1 pmid vdd 0 sg13g2_inv_1
+Xlmid2 pmidb2 pmid vdd 0 sg13g2_inv_1
+Xwmid pmid 0 cparasitic c=5f
+.save v(pin) v(plo) v(pmid)
+* step check: a 0.25 ns step limit with trtol=1 agreed with a 20 ps limit within 0.004 LSB (tt, vin 0.75 V, k 1)
+.tran 0.25n 3.2u
+.control
+run
+compose levels values 0.6 0.6125 0.625 0.6375 0.65 0.6625 0.675 0.6875 0.7 0.7 0.7125 0.7125 0.725 0.725 0.7375 0.7375 0.75 0.75 0.7625 0.7625 0.775 0.775 0.7875 0.7875 0.8 0.8 0.8 0.8125 0.8125 0.825 0.825 0.8375 0.8375 0.85 0.85 0.8625 0.8625 0.875 0.875 0.8875 0.8875 0.9 0.9 0.9125 0.925 0.9375 0.95 0.9625 0.975 0.9875 1
+compose shifts values 0 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 2 1 2 1 2 1 2 1 2 1 2 1 2 1 2 1 2 2 2 2 2 2 2 2 2
+let lsb = 3.125e-3
+let vh = vdd/2
+let inl = 0
+let n = 0
+while n < length(levels)
+  let tfrom = 30n + 62.5n*n
+  * a pulse that never falls leaves its time at zero, which shows as a large deviation
+  let t_in = 0
+  let t_lo = 0
+  let t_mid = 0
+  meas tran t_in when v(pin)=$&vh fall=1 from=$&tfrom
+  meas tran t_lo when v(plo)=$&vh fall=1 from=$&tfrom
+  meas tran t_mid when v(pmid)=$&vh fall=1 from=$&tfrom
+  * code-time against the trio's own lo and mid pulses, and its deviation from the ideal line
+  let x = 64*(t_in - t_lo)/(t_mid - t_lo) + 32*shifts[n]
+  let dev = x - (levels[n] - 0.6)/lsb
+  let tlo_ns = (t_lo - tfrom - 0.5n)*1e9
+  let ta_ns = (t_mid - t_lo)*1e9
+  let vl = levels[n]
+  let kl = shifts[n]
+  echo "level $&vl k $&kl t_lo_ns $&tlo_ns t_a_ns $&ta_ns dev_lsb $&dev"
+  if abs(dev) > inl
+    let inl = abs(dev)
+  end
+  let n = n + 1
+end
+echo "inl_lsb = $&inl"
+echo "conversions = $&n"
+.endc
+.end

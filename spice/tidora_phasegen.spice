@@ -1,0 +1,63 @@
+* tidora_phasegen: conversion sequencer from kit gates
+* clk rises: the gates open (trk falls), the flash strobes, the sinks start (ramp); done or the next
+* clk edge ends the conversion and starts tracking
+.subckt tidora_phasegen vdd vss clk rst_n klo khi plo pmid t64 trk trkb ramp clkc sh1 sh2 kreg0 kreg1 din clr
+
+* CLOCK INPUT
+Xckbuf ck clk vdd vss sg13g2_buf_2
+
+* CONVERSION STATE
+* The flip-flop toggles on every clk edge and is cleared by done, so an edge that finds a conversion
+* still running ends it (abort) and is not a sampling instant.
+Xconv conv ck convn resb vdd vss sg13g2_dfrbpq_1
+Xconvn convn conv vdd vss sg13g2_inv_1
+Xpmidb pmidb pmid vdd vss sg13g2_inv_1
+Xdone doneb rampd pmidb t64 vdd vss sg13g2_nand3_1
+Xresb resb doneb rst_n vdd vss sg13g2_and2_1
+
+* TRACKING
+* two stages on each side so that trk and trkb cross together; inv_4 drives three gates and their bootstraps
+Xtrkpre trkpre conv vdd vss sg13g2_inv_1
+Xtrk trk trkpre vdd vss sg13g2_buf_4
+Xtrkb trkb conv vdd vss sg13g2_buf_4
+Xclr clr trkpre vdd vss sg13g2_buf_1
+Xw1 trk vss cparasitic c=4f
+Xw2 trkb vss cparasitic c=4f
+
+* FLASH STROBE
+* two delay gates keep the strobe >= 0.3 ns behind the sampling instant at ff_cold (0.49 ns there)
+Xds1 s1 conv vdd vss sg13g2_dlygate4sd3_1
+Xds2 s2 s1 vdd vss sg13g2_dlygate4sd3_1
+Xclkc clkc conv s2 vdd vss sg13g2_and2_2
+Xw3 clkc vss cparasitic c=3f
+
+* RAMP
+* four more delay gates leave the flash about 1.4 ns (tt) to decide before the shift
+Xds3 s3 s2 vdd vss sg13g2_dlygate4sd3_1
+Xds4 s4 s3 vdd vss sg13g2_dlygate4sd3_1
+Xds5 s5 s4 vdd vss sg13g2_dlygate4sd3_1
+Xds6 s6 s5 vdd vss sg13g2_dlygate4sd3_1
+Xramp ramp conv s6 vdd vss sg13g2_and2_2
+Xw4 ramp vss cparasitic c=4f
+
+* SHIFT
+Xsh1 sh1 klo ramp vdd vss sg13g2_and2_1
+Xsh2 sh2 khi ramp vdd vss sg13g2_and2_1
+
+* LATE RAMP
+* rampd rises after the three pulses are up, so din and done cannot glitch at the start of the ramp; it
+* also falls late, which sets the width of the done pulse that clears the conversion flip-flop
+Xdr1 r1 ramp vdd vss sg13g2_dlygate4sd3_1
+Xdr2 rampd r1 vdd vss sg13g2_dlygate4sd3_1
+
+* LINE LAUNCH
+Xplob plob plo vdd vss sg13g2_inv_1
+Xdin din rampd plob vdd vss sg13g2_and2_1
+Xw5 din vss cparasitic c=2f
+
+* COARSE REGISTER
+* open while tracking, when the flash latches hold this conversion's decisions; it closes as trk falls,
+* 0.3 ns before the next strobe can change them
+Xk0 kreg0 klo trk rst_n vdd vss sg13g2_dlhrq_1
+Xk1 kreg1 khi trk rst_n vdd vss sg13g2_dlhrq_1
+.ends

@@ -1,0 +1,106 @@
+# Design notes
+
+Failures met while the design was built, each with what was seen, the cause and the fix.
+
+## Whole circuit: no operating point
+
+The first whole-circuit run at tt stopped before the transient: gmin stepping and source stepping both
+failed and every node read NaN. The blocks' own benches had converged. With about 1,900 devices, several
+latches and three self-biased loops, the DC solution has no good starting point. The adc bench now powers
+the circuit up from zero (`uic`, supplies and references ramped over 10 ns) and holds reset until 470 ns,
+which is also a start-up test of the whole circuit.
+
+## Whole circuit: first conversion after power-up
+
+With the first clock edge 140 ns after the supply ramp, the lo converter's pulse took 57 ns instead of
+about 12 ns and the conversion was aborted. The bias decoupling (1 pF on ncas and pbias) charges from
+microamp currents and had not settled. The bias settles 580 ns (tt) to 740 ns (ss_cold) after a 10 ns supply step, so the first edge now comes 990 ns after the ramp.
+
+## Converter: ZCD trip too low, then too high
+
+A 2 um ZCD input with a 1 uA load ended the pulse at 0.30 V at tt: the current density was below threshold
+and the ZCD output slewed slowly. A 0.6 um input gave a static trip of 0.569 V at ss_cold, too close to the
+0.6 V limit. A 1.6 um input with a 2 uA load gives 0.417 V at tt and 0.510 V at ss_cold (zcd_trip).
+
+## Converter: 0.6 LSB offset between the input and lo converters
+
+With both sampling 0.6 V, the input converter's top plate sat 1.9 mV lower, and the offset vanished when
+vin was given the references' 50 Ohm and 4 pF. At trk fall the bootstrap capacitor's discharge and recharge
+kicked vin through its 100 Ohm source while the gate was still closed. A series PMOS on trkb now lets the
+capacitor's bottom float first, and its ground switch closes a buffer delay later. The two converters agree
+within 0.02 LSB.
+
+## Converter: the three converters disturbed each other (1.4 LSB)
+
+t_mid moved 0.25 ns with the input level. Each sink stopped at its trip, so its bottom units left
+saturation and kicked nbias, and the ZCD output swing kicked pbias through the wide load's Cgd. The sink is
+now steered to vdd by a dump cascode, so its bottom units never change state, the ZCD load is narrow
+(0.6/0.2 um), and ncas and pbias carry 1 pF each. t_mid now moves about 0.02 ns.
+
+## Converter: pw_inl 5.0 LSB at ss_cold
+
+The shifted bottom plate carries C_s dV/dt, about 1.2 uA, while the top ramps down. Its plain switch to
+vrefn (Vgs 0.48 V at ss_cold) had about 30 kOhm and the plate sagged to 0.565 V. The vrefn switch is now
+bootstrapped like the sampling gate and the plate holds within 1 mV.
+
+## Converter: k-dependent error of 0.66 LSB at tt (R1)
+
+C_s had been sized for Cp of about 8 fF, but the charge probe of vpc_track measures about 10 fF; the weak
+bottom-plate switch had hidden it. The PMOS half of the sampling gate also left a channel charge that grows
+with vin, a gain error. C_s was resized to C_u + 5.9 fF and the PMOS half shrunk from 1 um to 0.3 um
+(R stays under 810 Ohm).
+
+## Converter: sink output resistance at cold and hot
+
+ncas came from a strong-inversion diode, which put the sink's bottom node at 0.18 V at ss_cold (bottom
+device near triode) and about 0.37 V at ss_hot (cascode near triode at the 0.40 V trip). ncas now comes from
+a replica cascode on a 71 kOhm rppd, which holds the bottom node at 0.21-0.27 V at every corner.
+
+## pw_inl bench too slow
+
+A loop of 51 transients took 8.75 min at tt because each solved an operating point by gmin stepping. The
+bench is now one transient with a stepped input, about 2.3 min at tt.
+
+## Flash: kickback moved the thresholds
+
+The strobe pulls a few fC from each comparator's input gates. Through vin's 100 Ohm source that dipped vin
+by 16 mV, but the tap (29 kOhm with 2 pF) only by 3 mV, so inputs 5 mV above a threshold were misjudged.
+Both inputs of each comparator now see the same RC (480 Ohm rppd and 1 pF), so the kick is common mode, and
+the tap capacitors are 0.5 pF.
+
+## Flash: hysteresis from the output latch
+
+The NAND SR latch loaded the two StrongARM outputs differently depending on its held state, a bias of over
+3 mV toward the last decision. Each output now drives an inverter, then a NOR SR latch, so both loads are
+equal at every strobe.
+
+## Flash: offset margin
+
+The first cut measured sigma = 8.8 mV (3 sigma 26.5 mV against 30 mV). The input pair went from 3u/0.3u to
+4u/0.35u and the latch devices to L = 0.3 um; 40 mismatch samples at tt (scratch deck, kit mismatch
+sections, seeds 1-20) now give sigma = 7.7 mV, at about 0.2 ns more decision time.
+
+## Bank bench: comparisons in .control
+
+`>` and `<` in an ngspice .control block are output redirection, so comparisons gave nonsense and wrote
+stray files. The benches use `gt` and `lt`.
+
+## Bank bench: the 10 us hold ran at the print step
+
+With no step limit the 10 us clock stop ran at the 10 ps print step and took over 30 minutes. bank_hold
+now limits the step to 2 ns. A 5 ps run agrees on the tree delay, the capture and the current, but not on
+the sampler's aperture, which is left unstated until a finer run settles it.
+
+## Sampler: clock load
+
+The first TSPC presented 3.1 fF to its tap. The clocked PMOS went from 0.6 um to 0.5 um and the clocked
+NMOS from 0.5 um to 0.4 um, which gives 2.8-3.05 fF.
+
+## adc bench: the loop filter preset did not hold
+
+The levels run is preset from the lock run's final vctrl. An initial condition on vctrl (and on the filter
+capacitor's inner node) started 0.25 V off: as the circuit powers up from zero, the filter shares its charge
+with the gates that hang on vctrl, and a slow supply ramp also forward-biases the reset switch's drain.
+vctrl is now brought out as a test pin, and the bench holds it at the preset through a switch while the
+bias settles, opening it 20 ns before the first edge. The bench checks that vctrl is within 20 mV of the
+preset at the first edge and fails otherwise.
