@@ -75,11 +75,12 @@ def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None):
     th_loads = "\n".join(f"Xl{j} th{j} 0 cparasitic c=3f" for j in range(1, 65))
     edge_vectors = " ".join(f"v({n})" for n in EDGE_NODES) + " " + " ".join(EDGE_CURRENTS)
     code_vectors = " ".join(f"v({n})" for n in CODE_NODES)
+    # rshunt puts 1 TOhm from every node to ground, so a nearly bare node cannot stall the step control
     return f"""* adc {name} run
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/tidora.spice
-.option reltol=1e-3 trtol=1
+.option reltol=1e-3 trtol=1 rshunt=1e12
 Vdd vdd 0 pwl(0 0 {ramp_ns}n {vdd})
 Vrp vrp_src 0 pwl(0 0 {ramp_ns}n {VREFP})
 Rrp vrp_src vrefp 50

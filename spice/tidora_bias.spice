@@ -18,6 +18,7 @@ XRppd nmix vss vss rppd w=0.5u l=35u    ; 18.2 kOhm at 260 Ohm/sq; rsil's share 
 XMPsu su vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u    ; weak pull-up, about 50 nA
 XMNsu su ncore vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      ; holds su near vss once the core runs
 XMNkick pcore su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; start current; off (su 3 mV at tt) once the core runs
+Xwsu su vss cparasitic c=2f   ; wire load on the start-up node
 
 * current outputs, drains at the pins
 XMPist istarve pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 4 uA, 1:1 with the core

@@ -104,3 +104,9 @@ with the gates that hang on vctrl, and a slow supply ramp also forward-biases th
 vctrl is now brought out as a test pin, and the bench holds it at the preset through a switch while the
 bias settles, opening it 20 ns before the first edge. The bench checks that vctrl is within 20 mV of the
 preset at the first edge and fails otherwise.
+
+## Whole circuit: timestep too small at the bias start-up node
+
+The lock run at tt stopped 1.2 us in with "timestep too small" at the bias's start-up node su, which has a
+50 nA pull-up and almost no capacitance. The node now carries a 2 fF wire load, and the adc decks add
+rshunt = 1 TOhm, which leaks at most 1.3 pA from any node.
