@@ -24,7 +24,8 @@ RAMP_NS = 10.0
 STEP_NS = 0.2
 FIRST_EDGE_NS = 1000.0
 RESET_RELEASE_NS = 970.0
-LOCK_CONVERSIONS = 24
+# 16 conversions rather than the plan's 24 keep the whole CI inside its time at reltol = 1e-4
+LOCK_CONVERSIONS = 16
 SETTLED_CONVERSIONS = 8
 WARMUP_CODE = 64
 # scrambled order of the code centres 4 + 8 i
@@ -80,7 +81,7 @@ def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None):
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/tidora.spice
-.option reltol=1e-3 trtol=1 rshunt=1e12
+.option reltol=1e-4 trtol=1 rshunt=1e12
 Vdd vdd 0 pwl(0 0 {ramp_ns}n {vdd})
 Vrp vrp_src 0 pwl(0 0 {ramp_ns}n {VREFP})
 Rrp vrp_src vrefp 50

@@ -8,24 +8,25 @@
 .csparam vdd = {vdd}
 
 * supply, bias
-Vdd vdd 0 {vdd}
+* The bench powers up from zero (uic): an operating point of the bias failed in one mismatch sample.
+* The line is launched 1 us later, after the bias has settled (580 ns at tt after a 10 ns supply step).
+Vdd vdd 0 pwl(0 0 10n {vdd})
 Vss vss 0 0
 Xbias vdd vss nbias ncas pbias istarve icp tidora_bias
 * start the operating-point search on the bias's running branch (its op at tt); it can fail without
-.nodeset v(xbias.ncore)=0.45 v(xbias.pcore)=0.71 v(istarve)=0.41 v(xbias.nres)=0.13 v(xbias.nmix)=0.07 v(xbias.su)=0
 * the charge pump's icp diode, in place of the pump
 XMicp icp icp vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * vctrl from a source through 10 kOhm, in place of the loop filter
-Vctrl vctrl_src 0 {vctrl_lock}
+Vctrl vctrl_src 0 pwl(0 0 10n {vctrl_lock})
 Rctrl vctrl_src vctrl 10k
 
 * launch: a pulse through 50 Ohm into a kit gate, as the din latch drives the line
-Vdin din_src 0 pulse(0 {vdd} 1n 100p 100p 25n 62.5n)
+Vdin din_src 0 pulse(0 {vdd} 1001n 100p 100p 25n 62.5n)
 Rdin din_src din_in 50
 Xdrv din din_in vdd vss sg13g2_buf_1
 
 * the sampled pulse: high for the first half of the window, as for a mid-scale input
-Vpin pin_src 0 pulse(0 {vdd} 0.5n 100p 100p 6n 62.5n)
+Vpin pin_src 0 pulse(0 {vdd} 1000.5n 100p 100p 6n 62.5n)
 Rpin pin_src pin 50
 
 Xdl vdd vss istarve vctrl din t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
@@ -103,20 +104,20 @@ Xs62 vdd vss pin t62 q62 tidora_tspc
 Xs63 vdd vss pin t63 q63 tidora_tspc
 Xs64 vdd vss pin t64 q64 tidora_tspc
 
-.tran 10p 16n
+.tran 10p 1016n 0 2n uic
 .option trtol=1
 .save v(xdl.t0) t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
 .control
 run
 let vh = vdd/2
-meas tran tap when v(xdl.t0)=vh rise=1
+meas tran tap when v(xdl.t0)=vh rise=1 td=1000n
 let tprev = tap
 let tfirst = tap
 let smax = 0
 let smin = 1
 let j = 1
 while j <= 64
-  meas tran tap when v(t$&j)=vh rise=1
+  meas tran tap when v(t$&j)=vh rise=1 td=1000n
   let sp = tap - tprev
   if sp > smax
     let smax = sp

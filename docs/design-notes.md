@@ -110,3 +110,50 @@ preset at the first edge and fails otherwise.
 The lock run at tt stopped 1.2 us in with "timestep too small" at the bias's start-up node su, which has a
 50 nA pull-up and almost no capacitance. The node now carries a 2 fF wire load, and the adc decks add
 rshunt = 1 TOhm, which leaks at most 1.3 pA from any node.
+
+## Delay line: starving only the wave's side
+
+The first line starved only the devices that carry the rising wave, and the plain reset-path devices fought
+the starved edges: the supply current was 86 uA with the bias, and 2.3 times the current changed the delay
+only 1.5 times. Both sides of both inverters of a stage are now starved, so both waves scale with the bias.
+
+## Delay line: systematic DNL of 0.144 LSB
+
+With no mismatch, the last spacing was 148 ps and the first 190 ps against about 173 ps. t64 had no detector
+load in the bench, t0 was loaded more heavily than a tap, and the sampler's clock load depends on its d
+input (170.6 ps against 175.7 ps a stage). A dummy sampler now loads t0, a dummy tail stage follows t64, and
+every tap carries one gate equal to the detector's fb input. dll_dnl then read 0.022 LSB without mismatch.
+
+## Delay line: operating point of the bench with an ideal current source
+
+With an ideal 4 uA source into the istarve diode, 8 of 16 mismatch samples failed their operating point.
+The dll_dnl bench now takes its current from the real tidora_bias, with a nodeset on the bias nodes.
+
+## DLL: the loop drifted for hundreds of nanoseconds
+
+In the first whole-circuit run the line took 22.3, 17.1, 13.9 and 11.75 ns in its first four conversions
+with vctrl pinned at the fast end. Starving devices of 24u/0.5u and 12u/0.5u put about 12 pF and 6 pF on the
+line's bias nodes, fed by microamp diodes: a pole of about 0.3 us inside the loop. The starving devices are
+now 6u/0.25u and 3u/0.25u with four times the diode current.
+
+## DLL: reset at the dead end of the trim
+
+The trim was capped at 1.5 times istarve below 0.9 V of vctrl, so the line's gain at the reset value (vdd)
+was about zero and the loop could not leave reset. The cap device was removed, so vdd lies on the slope.
+The trim still flattens near vdd (Kdl 2.6 ns/V there against 9.2 ns/V at the tt lock point), so the loop
+gain a conversion is about 0.2 from reset and 0.7 at lock, an estimate from the trim sweep. In the
+whole-circuit run at tt the phase error went -9.8, -8.9, -7.5 LSB in the first three conversions.
+
+## Whole circuit: timestep too small at reltol = 1e-3
+
+To keep the whole-circuit run short, the adc decks first used reltol = 1e-3. The first CI run then stopped
+with "timestep too small" at vrefp at ff_cold (1.022 us, at the mid converter's trip), ss_hot (1.144 us) and
+tt (1.327 us). The same point failed with the trapezoidal method and with itl4 = 100, and reltol = 3e-4
+failed 50 ns later at istarve. The adc decks now run at reltol = 1e-4 with gear, as every other bench does.
+That roughly doubles the cost of a conversion, so the lock run is 16 conversions instead of the plan's 24.
+
+## dll_dnl: operating point failed in one mismatch sample
+
+In the first CI run, sample 1 of dll_dnl failed its operating point (NaN at every bias node) after the bias
+gained a wire load on its start-up node. The bench now powers up from zero with uic and launches the line
+1 us later; both samples it was rerun with passed (0.043 and 0.052 LSB).
