@@ -24,10 +24,12 @@ RAMP_NS = 10.0
 STEP_NS = 0.2
 FIRST_EDGE_NS = 1000.0
 RESET_RELEASE_NS = 970.0
-# 16 conversions rather than the plan's 24 keep the whole CI inside its time at reltol = 1e-4
-LOCK_CONVERSIONS = 16
-SETTLED_CONVERSIONS = 8
-WARMUP_CODE = 64
+# At reltol = 1e-4 a conversion costs about 4 minutes, so the lock run is 8 conversions rather than the
+# plan's 24, residual reads its last 4, and the levels run in four groups side by side.
+LOCK_CONVERSIONS = 8
+SETTLED_CONVERSIONS = 4
+LEVEL_GROUPS = 4
+LOCK_CODE = 64          # input of the lock run, mid-span
 # scrambled order of the code centres 4 + 8 i
 LEVEL_ORDER = [60, 4, 124, 36, 92, 12, 108, 68, 28, 84, 44, 116, 20, 100, 52, 76]
 VREFP = 1.0
@@ -206,7 +208,7 @@ def sampled_codes(samples, count, vdd):
 
 def recovery(vdd, header, netlist, workdir):
     """Listed case R4: the loop filter preset at the slow end with reset released; the loop must recover."""
-    mid_v = codes.level_voltage(WARMUP_CODE)
+    mid_v = codes.level_voltage(LOCK_CODE)
     text = deck("recovery", vdd, [mid_v] * LOCK_CONVERSIONS, LOCK_CONVERSIONS, header, netlist,
                 preset_vctrl=SLOW_END_V)
     edges, _ = finish("recovery", start("recovery", text, workdir), workdir)
@@ -233,20 +235,19 @@ def main():
         raise SystemExit(f"unknown case {sys.argv[1:]}")
 
     # lock run from reset, input held mid-span
-    mid_v = codes.level_voltage(WARMUP_CODE)
+    mid_v = codes.level_voltage(LOCK_CODE)
     lock_text = deck("lock", vdd, [mid_v] * LOCK_CONVERSIONS, LOCK_CONVERSIONS, header, netlist)
     lock_edges, _ = finish("lock", start("lock", lock_text, workdir), workdir)
     lock_rows = conversions(lock_edges, LOCK_CONVERSIONS, vdd)
     lock_errors = phase_errors(lock_rows)
     final_vctrl = float(column(lock_edges, "vctrl")[-1])
 
-    # levels run preset from the lock run's final control voltage, in two halves that run side by side,
-    # each led by a warm-up conversion that is not judged
-    halves = [LEVEL_ORDER[:len(LEVEL_ORDER) // 2], LEVEL_ORDER[len(LEVEL_ORDER) // 2:]]
+    # levels run preset from the lock run's final control voltage, in groups that run side by side
+    size = len(LEVEL_ORDER) // LEVEL_GROUPS
     running = []
-    for index, half in enumerate(halves):
+    for index in range(LEVEL_GROUPS):
         name = f"levels{index + 1}"
-        targets = [WARMUP_CODE] + half
+        targets = LEVEL_ORDER[index * size:(index + 1) * size]
         text = deck(name, vdd, [codes.level_voltage(n) for n in targets], len(targets), header, netlist,
                     preset_vctrl=final_vctrl)
         running.append((name, targets, start(name, text, workdir)))
@@ -259,14 +260,14 @@ def main():
         if preset_error > 0.02:
             raise RuntimeError(f"{name}: the loop filter did not start at its preset ({preset_error:.3f} V off)")
         rows = conversions(edges, len(targets), vdd)
-        level_errors += phase_errors(rows)[1:]
-        measured += sampled_codes(samples, len(targets), vdd)[1:]
-        expected += targets[1:]
+        level_errors += phase_errors(rows)
+        measured += sampled_codes(samples, len(targets), vdd)
+        expected += targets
         done += [(row["end"] - row["start"]) * 1e9 for row in rows if row["end"] is not None]
 
-        # power and reference droop over the judged conversions
+        # power and reference droop over the group's conversions
         t = edges["time"]
-        begin = (FIRST_EDGE_NS + PERIOD_NS) * 1e-9
+        begin = FIRST_EDGE_NS * 1e-9
         end = (FIRST_EDGE_NS + PERIOD_NS * len(targets) - 2.0) * 1e-9
         sources = [("vdd", "vdd#branch"), ("vrp_src", "vrp#branch"), ("vrn_src", "vrn#branch")]
         power.append(sum(abs(timing.mean_power(t, column(edges, node), edges[branch], begin, end))
