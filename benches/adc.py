@@ -24,9 +24,9 @@ RAMP_NS = 10.0
 STEP_NS = 0.2
 FIRST_EDGE_NS = 1000.0
 RESET_RELEASE_NS = 970.0
-# At reltol = 1e-4 a conversion costs about 4 minutes, so the lock run is 8 conversions rather than the
-# plan's 24, residual reads its last 4, and the levels run in four groups side by side.
-LOCK_CONVERSIONS = 8
+# A conversion costs about 2 minutes, so the lock run is 12 conversions rather than the plan's 24,
+# residual reads its last 4, and the levels run in four groups side by side.
+LOCK_CONVERSIONS = 12
 SETTLED_CONVERSIONS = 4
 LEVEL_GROUPS = 4
 LOCK_CODE = 64          # input of the lock run, mid-span
@@ -35,8 +35,9 @@ LEVEL_ORDER = [60, 4, 124, 36, 92, 12, 108, 68, 28, 84, 44, 116, 20, 100, 52, 76
 VREFP = 1.0
 VREFN = 0.6
 SAMPLE_STEP_NS = 0.5
-# trtol=1 sets the step while anything switches; the limit only spans the idle settling
-MAX_STEP_NS = 2.0
+# a 2 ns limit let the step grow along the quiet ramps, and the runs then stopped at a ZCD trip with
+# "timestep too small"
+MAX_STEP_NS = 0.5
 SLOW_END_V = 0.0
 
 PORTS = ("vdd 0 vin vrefp vrefn clk rst_n "
@@ -83,7 +84,7 @@ def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None):
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/tidora.spice
-.option reltol=1e-4 trtol=1 rshunt=1e12
+.option reltol=1e-3 trtol=1 rshunt=1e12
 Vdd vdd 0 pwl(0 0 {ramp_ns}n {vdd})
 Vrp vrp_src 0 pwl(0 0 {ramp_ns}n {VREFP})
 Rrp vrp_src vrefp 50
