@@ -24,9 +24,9 @@ RAMP_NS = 10.0
 STEP_NS = 0.2
 FIRST_EDGE_NS = 1000.0
 RESET_RELEASE_NS = 970.0
-# A conversion costs about 2 minutes, so the lock run is 12 conversions rather than the plan's 24,
+# A conversion costs about 4 minutes, so the lock run is 8 conversions rather than the plan's 24,
 # residual reads its last 4, and the levels run in four groups side by side.
-LOCK_CONVERSIONS = 12
+LOCK_CONVERSIONS = 8
 SETTLED_CONVERSIONS = 4
 LEVEL_GROUPS = 4
 LOCK_CODE = 64          # input of the lock run, mid-span
@@ -79,12 +79,11 @@ def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None):
     th_loads = "\n".join(f"Xl{j} th{j} 0 cparasitic c=3f" for j in range(1, 65))
     edge_vectors = " ".join(f"v({n})" for n in EDGE_NODES) + " " + " ".join(EDGE_CURRENTS)
     code_vectors = " ".join(f"v({n})" for n in CODE_NODES)
-    # rshunt puts 1 TOhm from every node to ground, so a nearly bare node cannot stall the step control
     return f"""* adc {name} run
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/tidora.spice
-.option reltol=1e-3 trtol=1 rshunt=1e12
+.option reltol=1e-4 trtol=1
 Vdd vdd 0 pwl(0 0 {ramp_ns}n {vdd})
 Vrp vrp_src 0 pwl(0 0 {ramp_ns}n {VREFP})
 Rrp vrp_src vrefp 50

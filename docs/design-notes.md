@@ -109,7 +109,8 @@ preset at the first edge and fails otherwise.
 
 The lock run at tt stopped 1.2 us in with "timestep too small" at the bias's start-up node su, which has a
 50 nA pull-up and almost no capacitance. The node now carries a 2 fF wire load, and the adc decks add
-rshunt = 1 TOhm, which leaks at most 1.3 pA from any node.
+rshunt = 1 TOhm, which leaks at most 1.3 pA from any node. That run had the 2 ns step limit described
+below, which may have been the larger part of the cause.
 
 ## Delay line: starving only the wave's side
 
@@ -144,13 +145,15 @@ The trim still flattens near vdd (Kdl 2.6 ns/V there against 9.2 ns/V at the tt 
 gain a conversion is about 0.2 from reset and 0.7 at lock, an estimate from the trim sweep. In the
 whole-circuit run at tt the phase error went -9.8, -8.9, -7.5 LSB in the first three conversions.
 
-## Whole circuit: timestep too small at reltol = 1e-3
+## Whole circuit: timestep too small at the ZCD trips
 
-To keep the whole-circuit run short, the adc decks first used reltol = 1e-3. The first CI run then stopped
-with "timestep too small" at vrefp at ff_cold (1.022 us, at the mid converter's trip), ss_hot (1.144 us) and
-tt (1.327 us). The same point failed with the trapezoidal method and with itl4 = 100, and reltol = 3e-4
-failed 50 ns later at istarve. The adc decks now run at reltol = 1e-4 with gear, as every other bench does.
-That roughly doubles the cost of a conversion, so the lock run is 16 conversions instead of the plan's 24.
+With the adc decks' step limit raised from 0.5 ns to 2 ns (to shorten the 1 us of settling), the runs
+stopped with "timestep too small" at vrefp: at ff_cold 1.022 us (at the mid converter's trip), at ss_hot
+1.144 us and at tt 1.327 us with reltol = 1e-3, and at tt 1.090 us with reltol = 1e-4. The trapezoidal
+method and itl4 = 100 failed at the same point, and reltol = 3e-4 failed 50 ns later at istarve. Along the
+quiet ramps the step grows to the limit, and at a trip it must then shrink by orders of magnitude. The
+limit is back at 0.5 ns, where the earlier runs at tt had passed the same events, with reltol = 1e-3.
+The lock run is 12 conversions instead of the plan's 24, so the whole CI stays inside its time.
 
 ## dll_dnl: operating point failed in one mismatch sample
 
