@@ -28,7 +28,52 @@ th0 = 1 and th65 = 0, fine 0..64, code = min(127, fine + 32 k)).
 
 ## Results
 
-RESULTS
+The table is the sign-off's own (build/signoff/tidora/spec/table.md) from one whole CI run, `signoff run signoff/tidora.toml` on a clean clone of commit 6f0a835, every figure from the schematic with estimated wire loads; no layout is drawn and no model exists yet. Rows that are missed stand in signoff/pending with their cause.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Converts 16 DC levels within +-2 LSB at typical (transistors, schematic) | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Code error on 16 DC levels, loop filter preset near lock (transistors, schematic) | at most 2 | 6 | LSB | ss_hot | 1 | 6 | missed on the schematic |
+| Supply and reference power while converting (transistors, schematic) | at most 0.5 | 0.1998 | mW | tt | 0.1998 | 0.1998 | met on the schematic |
+| DLL lock from reset: conversions until the phase error stays under 0.5 LSB (transistors, schematic) | at most 120 | 1000 | cycles | ss_hot | 8 | 1000 | missed on the schematic |
+| DLL residual phase error once locked (transistors, schematic) | at most 0.5 | 9.23 | LSB | ss_hot | 2.649 | 9.23 | missed on the schematic |
+| DLL loop stability: phase-error overshoot past zero during lock (transistors, schematic) | at most 0.5 | 4.476 | LSB | ff_cold | 0 | 4.476 | missed on the schematic |
+| Model against transistors on the same 16 DC levels (model and transistors) | at most 1 |  | LSB |  |  |  | not measured |
+| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample (transistors, schematic) | at most 0.4 | 0.059928 | LSB | tt sample 5 | 0.030442 | 0.059928 | met on the schematic |
+| Pulse-width INL of the converter trio over the span (transistors, extracted layout once drawn) | at most 0.5 | 0.23119 | LSB | ss_hot | 0.068553 | 0.23119 | met on the schematic |
+| Zero-crossing detector trip point, highest of the three converters (transistors, schematic) | at most 0.6 | 0.51012 | V | ss_cold | 0.40406 | 0.51012 | met on the schematic |
+| Beta-multiplier start-up: settling after the supply ramp (transistors, schematic) | at most 1000 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| SNDR for an input near Nyquist at the worst corner (model) | at least 40 |  | dB |  |  |  | not measured |
+| SNDR near Nyquist at typical, stretch (model) | at least 42 |  | dB |  |  |  | not measured (stretch) |
+| Code DNL from a long ramp, stretch (model) | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| Back-end self-checking bench around the model (RTL) | at most 0 |  | failures |  |  |  | not measured |
+| Back-end outputs unknown after reset (RTL, Icarus) | at most 0 |  | outputs |  |  |  | not measured |
+| Back-end routed by the stock OpenROAD flow: router violations | at most 0 |  | violations |  |  |  | not measured |
+| Back-end worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Back-end worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+The adc bench's own figures in the same run (schematic): at tt all 16 levels read one code high except code 4,
+the loop locked at the 8th conversion of the lock run with vctrl at 0.728 V, the levels' phase error stayed
+within 0.29 LSB, a conversion ended (done_ns) 28.4 ns after the clock edge, and the reference span at the
+pins moved by up to 21.9 mV in transients (ref_droop_mv). At ss_hot the loop did not lock (phase error
++7.5 to +9.2 LSB), at ss_cold and ff_cold it overshot by 1.1 and 4.5 LSB; signoff/pending gives the causes.
+
+## Listed cases
+
+These benches sit beside the rows, so `signoff run` leaves them out; `make cases` runs them. The figures
+below come from `signoff sim` runs of the schematic made while the blocks were built, with the same block
+netlists except the bias start-up node's 2 fF wire load.
+
+| case | bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| sampling gate R over 0.6-1.0 V (R3) | vpc_track, r_on_max_ohm | 506 | 808 | 775 | 376 |
+| sampling gate tau spread over the span (R3) | vpc_track, tau_spread_ns | 0.018 | 0.036 | 0.044 | 0.010 |
+| top-plate capacitance, largest (fF) | vpc_track, ctop_max_ff | 429 | 466 | 472 | 390 |
+| flash decision time, 5 mV from a threshold (ns) | flash_check, t_decide_ns | 0.58 | 0.95 | 0.80 | 0.38 |
+| flash wrong decisions | flash_check, errors | 0 | 0 | 0 | 0 |
+| bank outputs changed over a 10 us clock stop (R8) | bank_hold, held_errors | not run | 0 | not run | not run |
+| loop filter preset at the slow end (R4) | adc_recovery | not run | not run | not run | not run |
+| line and loop alone from reset | dll_loop | did not finish in 25 min | not run | not run | not run |
 
 ## Commands
 
@@ -53,7 +98,17 @@ prints `signoff/pending`.
 
 ## Simulation cost
 
-SIMCOST
+The whole circuit has 2,127 transistors (`make count`): the sampling bank 916, the delay line 625, the
+converter trio 213, the sequencer 202, the charge pump 107, the flash 46 and the bias 16. That is over the
+plan's budget of 1,800, which stands in signoff/pending.
+
+The adc decks run gear at reltol = 1e-4 with a 0.5 ns step limit; looser settings stopped with "timestep
+too small" (docs/design-notes.md). The lock run (8 conversions after 1 us of settling) took 2,129 s of
+analysis at tt and 2,309 s at ss_cold in the CI run, so a conversion costs at most 4.4 minutes at tt and
+4.8 minutes at ss_cold. The lock run is therefore 8
+conversions rather than the plan's 24, and the 16 levels run in four groups of four side by side.
+
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 74 minutes of wall time and 492 core-minutes.
 
 ## Repository
 

@@ -108,9 +108,8 @@ preset at the first edge and fails otherwise.
 ## Whole circuit: timestep too small at the bias start-up node
 
 The lock run at tt stopped 1.2 us in with "timestep too small" at the bias's start-up node su, which has a
-50 nA pull-up and almost no capacitance. The node now carries a 2 fF wire load, and the adc decks add
-rshunt = 1 TOhm, which leaks at most 1.3 pA from any node. That run had the 2 ns step limit described
-below, which may have been the larger part of the cause.
+50 nA pull-up and almost no capacitance. The node now carries a 2 fF wire load. That run had the 2 ns step limit described below, which may
+have been the larger part of the cause.
 
 ## Delay line: starving only the wave's side
 
@@ -145,15 +144,16 @@ The trim still flattens near vdd (Kdl 2.6 ns/V there against 9.2 ns/V at the tt 
 gain a conversion is about 0.2 from reset and 0.7 at lock, an estimate from the trim sweep. In the
 whole-circuit run at tt the phase error went -9.8, -8.9, -7.5 LSB in the first three conversions.
 
-## Whole circuit: timestep too small at the ZCD trips
+## Whole circuit: timestep too small
 
-With the adc decks' step limit raised from 0.5 ns to 2 ns (to shorten the 1 us of settling), the runs
-stopped with "timestep too small" at vrefp: at ff_cold 1.022 us (at the mid converter's trip), at ss_hot
-1.144 us and at tt 1.327 us with reltol = 1e-3, and at tt 1.090 us with reltol = 1e-4. The trapezoidal
-method and itl4 = 100 failed at the same point, and reltol = 3e-4 failed 50 ns later at istarve. Along the
-quiet ramps the step grows to the limit, and at a trip it must then shrink by orders of magnitude. The
-limit is back at 0.5 ns, where the earlier runs at tt had passed the same events, with reltol = 1e-3.
-The lock run is 12 conversions instead of the plan's 24, so the whole CI stays inside its time.
+To make the whole-circuit run cheaper, the adc decks first ran at reltol = 1e-3, then also with a 2 ns step
+limit (to shorten the 1 us of settling) and rshunt = 1 TOhm. The runs then stopped with "timestep too
+small" at one node or another: vrefp at ff_cold 1.022 us (at the mid converter's trip), at ss_hot 1.144 us
+and at tt 1.327 us; at tt 1.090 us with reltol = 1e-4 and the 2 ns limit; at tt 1.015 us (rst_n) with
+reltol = 1e-3, a 0.5 ns limit and rshunt. The trapezoidal method and itl4 = 100 failed at the same point
+as gear, and reltol = 3e-4 failed 50 ns later at istarve. The adc decks now use the settings under which
+every block bench has run at all four corners: gear, reltol = 1e-4, and a 0.5 ns step limit. A conversion
+then costs about 4 minutes, so the lock run is 8 conversions instead of the plan's 24.
 
 ## dll_dnl: operating point failed in one mismatch sample
 
