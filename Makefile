@@ -8,9 +8,13 @@ ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 
 .PHONY: sim test unit signoff lock deps cases count clean
 
-# the whole circuit at typical: lock run from reset, then the 16 DC levels
+# the whole circuit at typical: lock run from reset, then the 16 DC levels. It prints the figures and
+# the rows (met, missed or not yet measured) and fails only when the simulation did not finish, which
+# leaves no code_error value in the run's table.
 sim: deps
-	$(SIGNOFF) sim $(CONFIG) adc --corner $(CORNER) --out build/sim
+	-$(SIGNOFF) sim $(CONFIG) adc --corner $(CORNER) --out build/sim
+	@grep -q '^code_error,' build/sim/spec/values.csv 2>/dev/null || \
+		{ echo "make sim: the adc bench did not finish; see build/sim" >&2; exit 1; }
 
 # measurement tests, then the whole sign-off
 test: deps unit signoff

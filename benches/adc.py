@@ -24,9 +24,8 @@ RAMP_NS = 10.0
 STEP_NS = 0.2
 FIRST_EDGE_NS = 1000.0
 RESET_RELEASE_NS = 970.0
-# A conversion costs about 4 minutes, so the lock run is 8 conversions rather than the plan's 24,
-# residual reads its last 4, and the levels run in four groups side by side.
-LOCK_CONVERSIONS = 8
+# the levels run in four groups side by side, so the lock run is the critical path
+LOCK_CONVERSIONS = 12
 SETTLED_CONVERSIONS = 4
 LEVEL_GROUPS = 4
 LOCK_CODE = 64          # input of the lock run, mid-span
@@ -39,16 +38,21 @@ SAMPLE_STEP_NS = 0.5
 # "timestep too small"
 MAX_STEP_NS = 0.5
 SLOW_END_V = 0.0
+OPTIONS = "reltol=1e-4 trtol=1 klu"
+# the convergence check's tighter setting, and its length
+TIGHT_OPTIONS = "reltol=1e-5 trtol=1 klu"
+CHECK_CONVERSIONS = 4
 
 PORTS = ("vdd 0 vin vrefp vrefn clk rst_n "
          + " ".join(f"th{j}" for j in range(1, 65)) + " kreg0 kreg1 vmid vctrl")
-EDGE_NODES = ["clk", "xdut.trk", "xdut.din", "xdut.t64", "xdut.plo", "xdut.pmid", "vctrl",
+EDGE_NODES = ["clk", "xdut.trk", "xdut.din", "xdut.xline.t0", "xdut.t64", "xdut.ref", "xdut.plo",
+              "xdut.pmid", "vctrl",
               "vrefp", "vrefn", "vdd", "vrp_src", "vrn_src"]
 EDGE_CURRENTS = ["vdd#branch", "vrp#branch", "vrn#branch"]
 CODE_NODES = [f"th{j}" for j in range(1, 65)] + ["kreg0", "kreg1"]
 
 
-def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None):
+def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None, options=OPTIONS):
     """One transient of the whole converter with vin stepping to levels_v[n] before conversion n.
 
     Without a preset the supplies ramp up from zero and reset holds the loop at its fast end until
@@ -83,7 +87,7 @@ def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None):
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/tidora.spice
-.option reltol=1e-4 trtol=1
+.option {options}
 Vdd vdd 0 pwl(0 0 {ramp_ns}n {vdd})
 Vrp vrp_src 0 pwl(0 0 {ramp_ns}n {VREFP})
 Rrp vrp_src vrefp 50
@@ -128,14 +132,18 @@ def start(name, text, workdir):
 
 
 def finish(name, process, workdir):
-    """Wait for a run; a non-zero exit, a fatal message or a missing record is a failed simulation."""
-    process.wait()
+    """Wait for a run; a non-zero exit, a fatal message or a missing record is a failed simulation.
+
+    Returns the two records and the run's CPU time in seconds.
+    """
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log = workdir / f"{name}.log"
     text = log.read_text(errors="replace")
     fatal = ("Timestep too small", "simulation(s) aborted", "Transient solution failed", "no such vector")
     if process.returncode != 0 or any(word in text for word in fatal):
         raise RuntimeError(f"ngspice failed in {name}; see {log}")
-    return load(workdir / f"{name}.edges.txt"), load(workdir / f"{name}.codes.txt")
+    return load(workdir / f"{name}.edges.txt"), load(workdir / f"{name}.codes.txt"), usage.ru_utime + usage.ru_stime
 
 
 def load(path):
@@ -157,13 +165,17 @@ def column(record, node):
 
 
 def conversions(edges, count, vdd):
-    """Per conversion: edge times (s) of din rise, t64 rise, plo fall, pmid fall and the end (trk rise)."""
+    """Per conversion: the edges that conversion_edges checks, in s, and the end of tracking (trk rise).
+
+    A conversion whose edges are missing or out of order keeps only its start, stop and end.
+    """
     t = edges["time"]
     half = vdd / 2
     cross = {
-        "clk": timing.crossings(t, column(edges, "clk"), half, "rise"),
         "din": timing.crossings(t, column(edges, "xdut.din"), half, "rise"),
+        "t0": timing.crossings(t, column(edges, "xdut.xline.t0"), half, "rise"),
         "t64": timing.crossings(t, column(edges, "xdut.t64"), half, "rise"),
+        "ref": timing.crossings(t, column(edges, "xdut.ref"), half, "rise"),
         "lo": timing.crossings(t, column(edges, "xdut.plo"), half, "fall"),
         "mid": timing.crossings(t, column(edges, "xdut.pmid"), half, "fall"),
         "end": timing.crossings(t, column(edges, "xdut.trk"), half, "rise"),
@@ -172,23 +184,36 @@ def conversions(edges, count, vdd):
     for n in range(count):
         start = (FIRST_EDGE_NS + PERIOD_NS * n) * 1e-9
         stop = start + PERIOD_NS * 1e-9
-        row = {"start": start, "stop": stop}
-        for key in ("din", "t64", "lo", "mid", "end"):
-            row[key] = timing.first_in(cross[key], start, stop)
+        found = {key: timing.first_in(cross[key], start, stop) for key in cross}
+        row = timing.conversion_edges(found) or {}
+        row.update(start=start, stop=stop, end=found["end"])
         result.append(row)
     return result
 
 
 def phase_errors(rows):
-    """Phase error of each conversion in LSB; a missing last tap counts from the end of the period."""
-    errors = []
-    for row in rows:
-        if row["din"] is None or row["lo"] is None or row["mid"] is None:
-            errors.append(float("nan"))
-            continue
-        last = row["t64"] if row["t64"] is not None else row["stop"]
-        errors.append(timing.phase_error_lsb(row["din"], last, row["lo"], row["mid"]))
-    return errors
+    """Phase error of each conversion at the detector's inputs, in LSB; nan for a failed conversion."""
+    return [timing.phase_error_lsb(row["ref"], row["t64"], row["lo"], row["mid"]) if "ref" in row
+            else float("nan") for row in rows]
+
+
+def line_gains(rows):
+    """The line against the window, 64 tau - T_A in LSB, of each conversion; nan for a failed one."""
+    return [timing.line_gain_lsb(row["t0"], row["t64"], row["lo"], row["mid"]) if "t0" in row
+            else float("nan") for row in rows]
+
+
+def windows_ns(rows):
+    """T_A = t_mid - t_lo of each conversion in ns; nan for a failed one."""
+    return [(row["mid"] - row["lo"]) * 1e9 if "mid" in row else float("nan") for row in rows]
+
+
+def largest_finite(values):
+    """Largest |value| over the finite ones; 1000, a failing figure, when a value is missing."""
+    v = np.asarray(values, dtype=float)
+    if v.size == 0 or not np.all(np.isfinite(v)):
+        return 1000.0
+    return float(np.max(np.abs(v)))
 
 
 def sampled_codes(samples, count, vdd):
@@ -211,16 +236,37 @@ def recovery(vdd, header, netlist, workdir):
     mid_v = codes.level_voltage(LOCK_CODE)
     text = deck("recovery", vdd, [mid_v] * LOCK_CONVERSIONS, LOCK_CONVERSIONS, header, netlist,
                 preset_vctrl=SLOW_END_V)
-    edges, _ = finish("recovery", start("recovery", text, workdir), workdir)
+    edges, _, _ = finish("recovery", start("recovery", text, workdir), workdir)
     rows = conversions(edges, LOCK_CONVERSIONS, vdd)
     aborted = sum(1 for row in rows if row["end"] is None)
     errors = phase_errors(rows)
-    recovered = errors[-1] if np.all(np.isfinite(errors)) else None
-    cycles = timing.lock_cycles(errors) if recovered is not None else None
+    cycles = timing.lock_cycles(errors)
     print("recovery run phase errors (LSB): " + " ".join(f"{e:.2f}" for e in errors))
     print(f"aborted_conversions = {aborted}")
     print(f"recovery_cycles = {cycles if cycles is not None else 1000}")
-    print(f"final_error_lsb = {abs(recovered) if recovered is not None else 1000:.3f}")
+    print(f"final_error_lsb = {abs(errors[-1]) if np.isfinite(errors[-1]) else 1000:.3f}")
+
+
+def convergence(vdd, header, netlist, workdir):
+    """Listed case: the step settings against a tighter setting, on the first conversions from reset.
+
+    Prints the largest difference of the phase errors (LSB), which must stay within 0.05 LSB.
+    """
+    mid_v = codes.level_voltage(LOCK_CODE)
+    running = []
+    for name, options in (("base", OPTIONS), ("tight", TIGHT_OPTIONS)):
+        text = deck(name, vdd, [mid_v] * CHECK_CONVERSIONS, CHECK_CONVERSIONS, header, netlist,
+                    options=options)
+        running.append((name, start(name, text, workdir)))
+    errors, cpu = {}, {}
+    for name, process in running:
+        edges, _, cpu[name] = finish(name, process, workdir)
+        errors[name] = phase_errors(conversions(edges, CHECK_CONVERSIONS, vdd))
+        print(f"{name} phase errors (LSB): " + " ".join(f"{e:.3f}" for e in errors[name]))
+    difference = largest_finite(np.asarray(errors["base"]) - np.asarray(errors["tight"]))
+    print(f"step_error_lsb = {difference:.4f}")
+    print(f"base_cpu_s = {cpu['base']:.1f}")
+    print(f"tight_cpu_s = {cpu['tight']:.1f}")
 
 
 def main():
@@ -231,15 +277,19 @@ def main():
     if sys.argv[1:] == ["recovery"]:
         recovery(vdd, header, netlist, workdir)
         return
+    if sys.argv[1:] == ["convergence"]:
+        convergence(vdd, header, netlist, workdir)
+        return
     if sys.argv[1:]:
         raise SystemExit(f"unknown case {sys.argv[1:]}")
 
     # lock run from reset, input held mid-span
     mid_v = codes.level_voltage(LOCK_CODE)
     lock_text = deck("lock", vdd, [mid_v] * LOCK_CONVERSIONS, LOCK_CONVERSIONS, header, netlist)
-    lock_edges, _ = finish("lock", start("lock", lock_text, workdir), workdir)
+    lock_edges, _, lock_cpu = finish("lock", start("lock", lock_text, workdir), workdir)
     lock_rows = conversions(lock_edges, LOCK_CONVERSIONS, vdd)
     lock_errors = phase_errors(lock_rows)
+    lock_windows = windows_ns(lock_rows)
     final_vctrl = float(column(lock_edges, "vctrl")[-1])
 
     # levels run preset from the lock run's final control voltage, in groups that run side by side
@@ -252,18 +302,21 @@ def main():
                     preset_vctrl=final_vctrl)
         running.append((name, targets, start(name, text, workdir)))
 
-    measured, expected, level_errors, done, power, droop_mv = [], [], [], [], [], []
+    measured, expected, level_errors, level_gains, level_windows = [], [], [], [], []
+    done, power, droop_mv = [], [], []
     for name, targets, process in running:
-        edges, samples = finish(name, process, workdir)
+        edges, samples, _ = finish(name, process, workdir)
         first_edge = (FIRST_EDGE_NS - 1.0) * 1e-9
         preset_error = abs(float(np.interp(first_edge, edges["time"], column(edges, "vctrl"))) - final_vctrl)
         if preset_error > 0.02:
             raise RuntimeError(f"{name}: the loop filter did not start at its preset ({preset_error:.3f} V off)")
         rows = conversions(edges, len(targets), vdd)
         level_errors += phase_errors(rows)
+        level_gains += line_gains(rows)
+        level_windows += windows_ns(rows)
         measured += sampled_codes(samples, len(targets), vdd)
         expected += targets
-        done += [(row["end"] - row["start"]) * 1e9 for row in rows if row["end"] is not None]
+        done += [(row["end"] - row["start"]) * 1e9 if row["end"] is not None else 1000.0 for row in rows]
 
         # power and reference droop over the group's conversions
         t = edges["time"]
@@ -277,29 +330,38 @@ def main():
         droop_mv.append(float(np.max(np.abs(span[sel] - (VREFP - VREFN)))) * 1e3)
 
     code_err = codes.worst_code_error(measured, expected)
+    cycles, residual, overshoot = timing.lock_figures(lock_errors, level_errors, SETTLED_CONVERSIONS)
+    gains = timing.loop_gains(lock_errors)
+    lock_gains = line_gains(lock_rows)
 
-    # DLL figures
-    if np.all(np.isfinite(lock_errors)):
-        cycles = timing.lock_cycles(lock_errors)
-        overshoot = timing.overshoot(lock_errors)
-    else:
-        cycles, overshoot = None, None
-    settled = lock_errors[-SETTLED_CONVERSIONS:] + level_errors
-    residual = timing.largest_size(settled) if np.all(np.isfinite(settled)) else None
+    # T_A drift: over the lock run, and from the lock run's end to the levels (the preset's own state)
+    window_end = lock_windows[-1]
+    lock_drift = 100 * abs(lock_windows[0] - window_end) / window_end
+    level_drift = 100 * largest_finite(np.asarray(level_windows) - window_end) / window_end
+    line_gain = largest_finite(lock_gains[-SETTLED_CONVERSIONS:] + level_gains)
 
     for target, code in zip(expected, measured):
         print(f"level: target {target} code {code}")
     print("lock run phase errors (LSB): " + " ".join(f"{e:.2f}" for e in lock_errors))
     print("levels run phase errors (LSB): " + " ".join(f"{e:.2f}" for e in level_errors))
+    print("lock run T_A (ns): " + " ".join(f"{w:.3f}" for w in lock_windows))
+    print("lock run loop gain a conversion: " + " ".join(f"{g:.2f}" for g in gains))
     print(f"code_err_lsb = {code_err:.3f}")
     print(f"power_mw = {np.mean(power) * 1e3:.4f}")
     # an unlocked or broken run prints a figure that fails its row, never a pass
     print(f"lock_cycles = {cycles if cycles is not None else 1000}")
     print(f"residual_lsb = {residual if residual is not None else 1000:.3f}")
     print(f"overshoot_lsb = {overshoot if overshoot is not None else 1000:.3f}")
+    print(f"loop_gain_min = {min(gains) if gains else 0:.3f}")
+    print(f"loop_gain_max = {max(gains) if gains else 1000:.3f}")
+    print(f"line_gain_lsb = {line_gain:.3f}")
+    print(f"lock_drift_pct = {lock_drift if np.isfinite(lock_drift) else 1000:.3f}")
+    print(f"preset_drift_pct = {level_drift if np.isfinite(level_drift) else 1000:.3f}")
     print(f"done_ns = {max(done) if done else 1000:.3f}")
     print(f"trim = {final_vctrl:.4f}")
     print(f"ref_droop_mv = {max(droop_mv):.3f}")
+    # CPU time of the lock run a conversion, its settling included
+    print(f"cpu_min_per_conversion = {lock_cpu / 60 / LOCK_CONVERSIONS:.3f}")
 
 
 if __name__ == "__main__":

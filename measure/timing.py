@@ -30,29 +30,63 @@ def first_in(times, start, stop):
     return sel[0] if sel else None
 
 
-def phase_error_lsb(t_din, t_last, t_lo, t_mid, taps=64):
-    """DLL phase error of one conversion: (t64 - t_din) - (t_mid - t_lo), in LSB of (t_mid - t_lo)/64.
+def phase_error_lsb(t_ref, t_fb, t_lo, t_mid, taps=64):
+    """DLL phase error of one conversion at the detector's inputs, in LSB of (t_mid - t_lo)/64.
 
-    Positive when the line is slow (its last tap later than the end of the reference window).
+    t_ref and t_fb are the rising edges at the detector's reference and feedback inputs. The reference path
+    copies the launch path, so at lock t_fb - t_ref = 64 tau - (t_mid - t_lo) = 0. Positive when the line
+    is slow (its last tap later than the end of the reference window).
     """
     window = t_mid - t_lo
     if not window > 0:
         raise ValueError("the mid pulse must fall after the lo pulse")
-    return ((t_last - t_din) - window) / (window / taps)
+    return (t_fb - t_ref) / (window / taps)
 
 
-def lock_cycles(errors, limit=0.5):
-    """Number of the first conversion (from 1) from which |error| stays under limit to the end.
+def line_gain_lsb(t_first, t_last, t_lo, t_mid, taps=64):
+    """The line against the window: (t_last - t_first) - (t_mid - t_lo), in LSB of (t_mid - t_lo)/64.
 
-    Returns None when the last conversion is not under the limit: the run did not lock.
+    t_first is the launch stage's output (t0) and t_last the last tap (t64), so the figure is
+    64 tau - T_A without the launch and reference paths.
     """
-    e = np.abs(np.asarray(errors, dtype=float))
-    if e.size == 0 or not np.all(np.isfinite(e)):
-        raise ValueError("errors must be non-empty and finite")
-    if e[-1] >= limit:
+    window = t_mid - t_lo
+    if not window > 0:
+        raise ValueError("the mid pulse must fall after the lo pulse")
+    return ((t_last - t_first) - window) / (window / taps)
+
+
+def conversion_edges(edges):
+    """Checks the edges of one conversion; returns them, or None for a failed conversion.
+
+    edges maps lo, mid (pulse falls), din, t0, t64 (line launch and taps) and ref (detector reference)
+    to a time or None. A conversion fails when an edge is missing or out of order: lo < mid,
+    lo < din < t0 < t64, mid < ref.
+    """
+    names = ("lo", "mid", "din", "t0", "t64", "ref")
+    if any(edges.get(name) is None for name in names):
         return None
-    above = np.nonzero(e >= limit)[0]
-    return int(above[-1] + 2) if above.size else 1
+    e = {name: float(edges[name]) for name in names}
+    if not all(np.isfinite(list(e.values()))):
+        return None
+    in_order = e["lo"] < e["mid"] < e["ref"] and e["lo"] < e["din"] < e["t0"] < e["t64"]
+    return e if in_order else None
+
+
+def lock_cycles(errors, limit=0.5, run=4):
+    """Conversions until lock: the number (from 1) of the first conversion of the last run under limit.
+
+    The run must hold at least `run` conversions in a row and last to the end of the record; otherwise the
+    loop did not lock and the result is None. A failed conversion (nan) counts as over the limit.
+    """
+    e = np.asarray(errors, dtype=float)
+    if e.size == 0:
+        raise ValueError("no conversions")
+    under = np.isfinite(e) & (np.abs(np.where(np.isfinite(e), e, 0.0)) < limit)
+    over = np.nonzero(~under)[0]
+    first = int(over[-1] + 1) if over.size else 0
+    if e.size - first < run:
+        return None
+    return first + 1
 
 
 def largest_size(errors):
@@ -74,6 +108,41 @@ def overshoot(errors):
     if flips.size == 0:
         return 0.0
     return float(np.max(np.abs(e[flips[0]:])))
+
+
+def lock_figures(lock_errors, later_errors, settled=4, limit=0.5, run=4):
+    """Lock, residual and overshoot of a lock run followed by later conversions at the same preset.
+
+    Returns (cycles, residual, overshoot), each None unless the lock run locked (lock_cycles) and every
+    conversion was measured: an unlocked loop gets no residual or overshoot, since a diverging error never
+    changes sign. residual is the largest |error| over the lock run's last `settled` conversions and the
+    later ones.
+    """
+    lock = np.asarray(lock_errors, dtype=float)
+    later = np.asarray(later_errors, dtype=float)
+    if lock.size < settled:
+        raise ValueError(f"the lock run needs at least {settled} conversions")
+    if not (np.all(np.isfinite(lock)) and np.all(np.isfinite(later))):
+        return None, None, None
+    cycles = lock_cycles(lock, limit, run)
+    if cycles is None:
+        return None, None, None
+    residual = largest_size(np.concatenate((lock[-settled:], later)))
+    return cycles, residual, overshoot(lock)
+
+
+def loop_gains(errors, floor=1.0):
+    """Loop gain of each conversion from the error sequence, G_n = 1 - e(n+1)/e(n).
+
+    A first-order loop shrinks the error by (1 - G) a conversion. Only conversions with |e(n)| >= floor LSB
+    and both errors measured are used, since near lock the ratio is set by noise and the static error.
+    """
+    e = np.asarray(errors, dtype=float)
+    gains = []
+    for now, after in zip(e[:-1], e[1:]):
+        if np.isfinite(now) and np.isfinite(after) and abs(now) >= floor:
+            gains.append(1.0 - after / now)
+    return gains
 
 
 def mean_power(t, v, i, start, stop):

@@ -18,21 +18,64 @@ def test_crossings_interpolate_and_tell_edges_apart():
 
 
 def test_phase_error_sign_and_scale():
-    # window 11 ns, so an LSB is 11/64 ns; line 2 LSB slow
+    # window 11 ns, so an LSB is 11/64 ns; feedback 2 LSB after the reference: the line is slow
     lsb = 11.0 / 64
-    assert timing.phase_error_lsb(0.0, 11.0 + 2 * lsb, 5.0, 16.0) == pytest.approx(2.0)
-    assert timing.phase_error_lsb(0.0, 11.0 - 3 * lsb, 5.0, 16.0) == pytest.approx(-3.0)
+    assert timing.phase_error_lsb(20.0, 20.0 + 2 * lsb, 5.0, 16.0) == pytest.approx(2.0)
+    assert timing.phase_error_lsb(20.0, 20.0 - 3 * lsb, 5.0, 16.0) == pytest.approx(-3.0)
     with pytest.raises(ValueError):
-        timing.phase_error_lsb(0.0, 11.0, 16.0, 5.0)
+        timing.phase_error_lsb(20.0, 20.0, 16.0, 5.0)
 
 
-def test_lock_cycles():
-    assert timing.lock_cycles([8, 4, 2, 1, 0.4, 0.2, 0.1]) == 5
-    assert timing.lock_cycles([0.1, 0.2]) == 1
-    assert timing.lock_cycles([8, 0.4, 0.7, 0.2]) == 4
-    assert timing.lock_cycles([-8, -0.4, 0.6]) is None
+def test_line_gain_sign_and_scale():
+    # 64 tau of 11.5 ns against an 11 ns window: 0.5 ns = 2.91 LSB long
+    assert timing.line_gain_lsb(6.0, 17.5, 5.0, 16.0) == pytest.approx(0.5 / (11.0 / 64))
+    assert timing.line_gain_lsb(6.0, 16.5, 5.0, 16.0) == pytest.approx(-0.5 / (11.0 / 64))
+
+
+def test_conversion_edges_missing_or_out_of_order():
+    good = {"lo": 5.0, "mid": 16.0, "din": 5.3, "t0": 5.5, "t64": 16.6, "ref": 16.5}
+    assert timing.conversion_edges(good) == good
+    assert timing.conversion_edges(dict(good, t64=None)) is None
+    assert timing.conversion_edges({k: v for k, v in good.items() if k != "ref"}) is None
+    # swapped pulse falls, and a tap before its launch
+    assert timing.conversion_edges(dict(good, lo=16.0, mid=5.0)) is None
+    assert timing.conversion_edges(dict(good, t0=5.2)) is None
+    assert timing.conversion_edges(dict(good, ref=float("nan"))) is None
+
+
+def test_lock_cycles_needs_four_in_a_row():
+    assert timing.lock_cycles([8, 4, 2, 1, 0.4, 0.2, 0.1, 0.1]) == 5
+    assert timing.lock_cycles([0.1, 0.2, 0.1, 0.3]) == 1
+    # three under the limit at the end is not yet lock
+    assert timing.lock_cycles([8, 4, 0.4, 0.2, 0.1]) is None
+    # a single dip under the limit is not lock
+    assert timing.lock_cycles([-4.1, -2.3, -0.8, 0.1]) is None
+    assert timing.lock_cycles([8, 0.4, 0.7, 0.2, 0.2, 0.1, 0.3]) == 4
+    assert timing.lock_cycles([0.1, 0.1, 0.1, 0.1, float("nan")]) is None
     with pytest.raises(ValueError):
         timing.lock_cycles([])
+
+
+def test_lock_figures_fail_unless_locked():
+    # diverging: the error never changes sign, so overshoot alone would read 0
+    assert timing.lock_figures([7.5, 8.0, 8.6, 9.2], [9.0]) == (None, None, None)
+    # a single dip
+    assert timing.lock_figures([-4.1, -2.3, -0.8, 0.1], [0.2]) == (None, None, None)
+    # a missing edge in the later conversions
+    assert timing.lock_figures([4, 1, 0.2, 0.1, 0.1, 0.1], [0.1, float("nan")]) == (None, None, None)
+    cycles, residual, over = timing.lock_figures([-6, -2, 0.3, -0.1, 0.2, 0.1], [0.4, -0.2])
+    assert cycles == 3
+    assert residual == pytest.approx(0.4)
+    assert over == pytest.approx(0.3)
+    cycles, residual, over = timing.lock_figures([-6, -2, 0.3, -0.1, 0.2, 0.1], [-0.2, 0.45])
+    assert residual == pytest.approx(0.45)
+
+
+def test_loop_gains():
+    # an error that halves each conversion: G = 0.5; one that overshoots to -0.2 e: G = 1.2
+    assert timing.loop_gains([8, 4, 2, 1, 0.5]) == pytest.approx([0.5, 0.5, 0.5, 0.5])
+    assert timing.loop_gains([-10, 2, -0.4]) == pytest.approx([1.2, 1.2])
+    assert timing.loop_gains([8, float("nan"), 2, 0.3, 0.1]) == pytest.approx([0.85])
 
 
 def test_largest_size_both_orders():
