@@ -160,3 +160,13 @@ then costs about 4 minutes, so the lock run is 8 conversions instead of the plan
 In the first CI run, sample 1 of dll_dnl failed its operating point (NaN at every bias node) after the bias
 gained a wire load on its start-up node. The bench now powers up from zero with uic and launches the line
 1 us later; both samples it was rerun with passed (0.043 and 0.052 LSB).
+
+## adc bench: lock figures that passed an unlocked loop
+
+In the CI run of 6f0a835 overshoot_lsb read 0 at ss_hot, where the error grew from +7.5 to +9.2 LSB and never
+changed sign, and lock_cycles counted the single conversion under 0.5 LSB at the end of the tt lock run
+(-4.1, -2.3, -0.8, +0.1) as lock. A missing t64 was replaced by the period's end, and the phase error was
+taken from din rather than at the detector. Lock now needs four conversions in a row under 0.5 LSB that last
+to the end of the run, residual and overshoot print the failure value unless the run locked, a missing or
+out-of-order edge fails its conversion, and the phase error is t_fb - t_ref at the detector's inputs. The
+line against the window, (t64 - t0) - (t_mid - t_lo), is printed as a figure of its own (line_gain_lsb).
