@@ -18,12 +18,12 @@ sys.path.insert(0, str(ROOT))
 from measure import codes, timing  # noqa: E402
 
 PERIOD_NS = 62.5
-# the circuit powers up from zero (no operating point is solved), so the first edge waits for the bias
-# and its decoupling to settle
+# The circuit powers up from zero (no operating point is solved), so the first edge waits until the bias
+# has settled to 0.1 % at every corner (bias_start settle_ns: 1055 ns at ss_hot).
 RAMP_NS = 10.0
 STEP_NS = 0.2
-FIRST_EDGE_NS = 1000.0
-RESET_RELEASE_NS = 970.0
+FIRST_EDGE_NS = 1150.0
+RESET_RELEASE_NS = 1120.0
 # the levels run in four groups side by side, so the lock run is the critical path
 LOCK_CONVERSIONS = 12
 SETTLED_CONVERSIONS = 4
@@ -38,9 +38,11 @@ SAMPLE_STEP_NS = 0.5
 # "timestep too small"
 MAX_STEP_NS = 0.5
 SLOW_END_V = 0.0
-OPTIONS = "reltol=1e-4 trtol=1 klu"
+# KLU and the trapezoidal method: 7 % and 22 % less time than gear with the same reltol, within
+# 0.035 LSB of reltol 1e-5 (first circuit); the convergence case checks the present one
+OPTIONS = "reltol=1e-4 trtol=1 klu method=trap"
 # the convergence check's tighter setting, and its length
-TIGHT_OPTIONS = "reltol=1e-5 trtol=1 klu"
+TIGHT_OPTIONS = "reltol=1e-5 trtol=1 klu method=gear"
 CHECK_CONVERSIONS = 4
 
 PORTS = ("vdd 0 vin vrefp vrefn clk rst_n "
