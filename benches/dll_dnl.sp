@@ -2,9 +2,9 @@
 * Spacings are t_j - t_(j-1) for j = 1..64 at vdd/2, rising; t0 is the dummy launch stage's output,
 * loaded like a tap, so all 64 spacings are stage delays and none is excluded.
 
-* vctrl where 64 tau = t64 - t0 = 11.6 ns (the trio's T_A) at tt, no mismatch: interpolated from a trim
-* sweep of the line (tt: 12.77 ns at 0.6 V, 11.30 ns at 0.76 V)
-.param vctrl_lock = 0.73
+* vctrl near the tt lock, as an offset from the trim's reset point vrst: dll_loop at tt (T_A 11 ns)
+* ended 0.02 V below vrst
+.param dv_lock = 0
 .csparam vdd = {vdd}
 
 * supply, bias
@@ -16,8 +16,9 @@ Xbias vdd vss nbias ncas pbias istarve icp tidora_bias
 * start the operating-point search on the bias's running branch (its op at tt); it can fail without
 * the charge pump's icp diode, in place of the pump
 XMicp icp icp vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* vctrl from a source through 10 kOhm, in place of the loop filter
-Vctrl vctrl_src 0 pwl(0 0 10n {vctrl_lock})
+* vctrl = vrst + dv_lock through 10 kOhm, in place of the loop filter
+Vdl dvl 0 {dv_lock}
+Ectl vctrl_src dvl vrst 0 1
 Rctrl vctrl_src vctrl 10k
 
 * launch: a pulse through 50 Ohm into a kit gate, as the din latch drives the line
@@ -29,14 +30,18 @@ Xdrv din din_in vdd vss sg13g2_buf_1
 Vpin pin_src 0 pulse(0 {vdd} 1000.5n 100p 100p 6n 62.5n)
 Rpin pin_src pin 50
 
-Xdl vdd vss istarve vctrl din t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
+Xdl vdd vss istarve vctrl vrst din vss ref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
 + t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
 + t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
 + tidora_dline
 
-* the detector's fb input on t64 (the line puts a gate of its width on t1..t63)
-Xfb fbn t64 vdd vss sg13g2_inv_1
+* the detector's input inverter on t64 and on ref
+XMfbp fbn t64 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbn fbn t64 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xfbl fbc fbn vdd vss sg13g2_inv_1
+XMrfp refn ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrfn refn ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * sampler loads, one a tap
 Xs1 vdd vss pin t1 q1 tidora_tspc

@@ -25,8 +25,8 @@ Vrp vrefps 0 1.0
 Rrp vrefps vrefp 50
 Vrn vrefns 0 0.6
 Rrn vrefns vrefn 50
-XCdp vrefp 0 cap_cmim w=52u l=52u
-XCdn vrefn 0 cap_cmim w=52u l=52u
+XCdp vrefp 0 cap_cmim w=116u l=116u
+XCdn vrefn 0 cap_cmim w=116u l=116u
 * phases: hold 0-4 ns, track to 28 ns, sample at 28 ns, ramp 30.5-66.5 ns, track from 66.5 ns (24 ns)
 Vtrk trks 0 pulse(0 {vdd} 4n 100p 100p 24n 62.5n)
 Rtrk trks trka 50
@@ -89,7 +89,9 @@ Xwlo plo 0 cparasitic c=5f
 Xlmid1 pmidb1 pmid vdd 0 sg13g2_inv_1
 Xlmid2 pmidb2 pmid vdd 0 sg13g2_inv_1
 Xwmid pmid 0 cparasitic c=5f
-.save v(pin) v(plo) v(pmid)
+.save v(pin) v(plo) v(pmid) v(vrefn) v(xtrio.xin.bp1)
+* the top plates float in hold, where the operating point is solved: a starting guess keeps it solvable
+.nodeset v(xtrio.xin.top)=0.7 v(xtrio.xlo.top)=0.7 v(xtrio.xmid.top)=0.7
 * step check: a 0.25 ns step limit with trtol=1 agreed with a 20 ps limit within 0.004 LSB (tt, vin 0.75 V, k 1)
 .tran 0.25n 3.2u
 .control
@@ -123,6 +125,12 @@ while n < length(levels)
   let n = n + 1
 end
 echo "inl_lsb = $&inl"
+* sag of the input converter's shifted plate below vrefn while it carries its ramp current: last conversion
+* (1.0 V, k = 2), 12.5 ns into its ramp, when the plate has settled from the shift and the top still ramps
+meas tran sagn find v(vrefn) at=3168n
+meas tran sagp find v(xtrio.xin.bp1) at=3168n
+let shift_sag_mv = (sagn - sagp)*1e3
+echo "shift_sag_mv = $&shift_sag_mv"
 echo "conversions = $&n"
 .endc
 .end

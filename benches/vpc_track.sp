@@ -1,6 +1,7 @@
 * vpc_track: the bootstrapped sampling gate of the trio's input converter while tracking, over 0.6-1.0 V:
 * R from a 2 uA probe current into the top plate, tau from a 5 mV input step through the 100 Ohm source;
-* then, held, the two-unit shift (ideally 200 mV on C + Cp, R1) and C + Cp from a 10 fC probe charge
+* then, held, the two-unit shift (ideally 200 mV on C + Cp, R1) and C + Cp from a 10 fC probe charge once the
+* ZCD's output has settled after the shift (its Miller charge would otherwise count as capacitance)
 .csparam vdd = {vdd}
 .param vinv = 0.8
 Vdd vdd 0 {vdd}
@@ -10,8 +11,8 @@ Vrp vrefps 0 1.0
 Rrp vrefps vrefp 50
 Vrn vrefns 0 0.6
 Rrn vrefns vrefn 50
-XCdp vrefp 0 cap_cmim w=52u l=52u
-XCdn vrefn 0 cap_cmim w=52u l=52u
+XCdp vrefp 0 cap_cmim w=116u l=116u
+XCdn vrefn 0 cap_cmim w=116u l=116u
 * hold 0-3 ns, tracking 3-50 ns, then held; ramp low (sinks steered off the top), both shifts at 55 ns
 Vtrk trks 0 pulse(0 {vdd} 3n 100p 100p 47n 2u)
 Rtrk trks trka 50
@@ -39,9 +40,13 @@ Xlmid1 pmidb1 pmid vdd 0 sg13g2_inv_1
 Xlmid2 pmidb2 pmid vdd 0 sg13g2_inv_1
 Xwmid pmid 0 cparasitic c=5f
 * probe current into the input converter's top plate: 2 uA while tracking, then -1 uA for 10 ns held
-Iprobe 0 xtrio.xin.top pwl(0 0 30n 0 30.5n 2u 45n 2u 45.5n 0 60n 0 60.1n -1u 70n -1u 70.1n 0)
-.save v(vin) v(xtrio.xin.top)
-.tran 50p 75n
+Iprobe 0 xtrio.xin.top pwl(0 0 30n 0 30.5n 2u 45n 2u 45.5n 0 100n 0 100.1n -1u 110n -1u 110.1n 0)
+* probe current into a shifted bottom plate, 10 uA (about its ramp current) from 80 to 90 ns: the vrefn switch's R
+Iplate 0 xtrio.xin.bp1 pwl(0 0 80n 0 80.1n 10u 90n 10u 90.1n 0)
+.save v(vin) v(vrefn) v(xtrio.xin.top) v(xtrio.xin.bp1)
+* the top plates float in hold, where the operating point is solved: a starting guess keeps it solvable
+.nodeset v(xtrio.xin.top)=0.7 v(xtrio.xlo.top)=0.7 v(xtrio.xmid.top)=0.7
+.tran 50p 115n
 .control
 let rmax = 0
 let rmin = 1e9
@@ -50,6 +55,7 @@ let taumin = 1
 let sherr = 0
 let cmax = 0
 let cmin = 1e9
+let rshmax = 0
 foreach vi 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
   alterparam vinv = $vi
   reset
@@ -61,8 +67,16 @@ foreach vi 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
   meas tran vin1 find v(vin) at=44n
   meas tran top1 find v(xtrio.xin.top) at=44n
   meas tran vsh0 find v(xtrio.xin.top) at=54.5n
-  meas tran vsh1 find v(xtrio.xin.top) at=59.5n
-  meas tran vc1 find v(xtrio.xin.top) at=72n
+  meas tran vsh1 find v(xtrio.xin.top) at=99.5n
+  meas tran vc1 find v(xtrio.xin.top) at=112n
+  meas tran pn0 find v(vrefn) at=79.5n
+  meas tran pp0 find v(xtrio.xin.bp1) at=79.5n
+  meas tran pn1 find v(vrefn) at=89.5n
+  meas tran pp1 find v(xtrio.xin.bp1) at=89.5n
+  let rsh = ((pp1 - pn1) - (pp0 - pn0))/10u
+  if rsh gt rshmax
+    let rshmax = rsh
+  end
   let shift_mv = (vsh0 - vsh1)*1e3
   let ctop_ff = 10e-15/(vsh1 - vc1)*1e15
   * two shifts are used from 0.80 V up; below, the shifted top would fall past the trip
@@ -110,5 +124,8 @@ let ctop_min_ff = cmin
 echo "shift2_err_mv = $&shift2_err_mv"
 echo "ctop_max_ff = $&ctop_max_ff"
 echo "ctop_min_ff = $&ctop_min_ff"
+* the vrefn switch of a shifted unit (bootstrapped, case 1 of the second review), held at 10 uA
+let shift_r_ohm = rshmax
+echo "shift_r_ohm = $&shift_r_ohm"
 .endc
 .end

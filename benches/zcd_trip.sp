@@ -6,8 +6,8 @@ Vsw sw 0 pwl(0 0.75 50n 0.75 2.05u 0.30)
 Rvin sw vin 100
 Rrp sw vrefp 50
 Rrn sw vrefn 50
-XCdp vrefp 0 cap_cmim w=52u l=52u
-XCdn vrefn 0 cap_cmim w=52u l=52u
+XCdp vrefp 0 cap_cmim w=116u l=116u
+XCdn vrefn 0 cap_cmim w=116u l=116u
 * tracking from 3 ns on (hold before it charges the bootstrap capacitors); ramp and shifts low
 Vtrk trks 0 pulse(0 {vdd} 3n 100p 100p 10u 20u)
 Rtrk trks trka 50
@@ -39,6 +39,8 @@ Xlmid1 pmidb1 pmid vdd 0 sg13g2_inv_1
 Xlmid2 pmidb2 pmid vdd 0 sg13g2_inv_1
 Xwmid pmid 0 cparasitic c=5f
 .save v(xtrio.xin.top) v(xtrio.xin.z) v(xtrio.xlo.top) v(xtrio.xlo.z) v(xtrio.xmid.top) v(xtrio.xmid.z)
+* the top plates float in hold, where the operating point is solved: a starting guess keeps it solvable
+.nodeset v(xtrio.xin.top)=0.7 v(xtrio.xlo.top)=0.7 v(xtrio.xmid.top)=0.7
 .tran 1n 2.1u
 .control
 run

@@ -21,14 +21,17 @@ Xseq vdd vss clk rst_n klo khi plo pmid t64 trk trkb ramp clkc sh1 sh2 kreg0 kre
 + tidora_phasegen
 
 * DELAY-LOCKED LINE
-Xline vdd vss istarve vctrl din
+Xline vdd vss istarve vctrl vrst din refd ref
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 
 + t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 
 + t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 
 + tidora_dline
-* the reference edge is the mid pulse's fall
-Xrefinv ref pmid vdd vss sg13g2_inv_1
-Xloop vdd vss ref t64 clr rst_n icp vctrl tidora_pfdcp
+* the reference edge is the mid pulse's fall through copies of the launch path (the sequencer's plo
+* inverter and din gate, then the line's reference stage), so lock sets 64 tau = t_mid - t_lo
+Xrefinv pmidb pmid vdd vss sg13g2_inv_1
+Xrefand refd vdd pmidb vdd vss sg13g2_and2_1
+Xplod plod plo vdd vss sg13g2_inv_1  ; plo's load equal to pmid's (the sequencer's done gate is on pmid)
+Xloop vdd vss ref t64 clr rst_n icp vrst vctrl tidora_pfdcp
 
 * SAMPLING BANK
 Xbank vdd vss pin
@@ -42,9 +45,9 @@ Xbank vdd vss pin
 + tidora_bank
 
 * REFERENCE DECOUPLING
-* 52 um square cap_cmim, 4.1 pF each: one sink's charge over a conversion moves a reference < 0.1 LSB
-XCrp vrefp vss cap_cmim w=52u l=52u
-XCrn vrefn vss cap_cmim w=52u l=52u
+* 116 um square cap_cmim, 20 pF each: one sink's charge over a conversion moves a reference < 0.1 LSB
+XCrp vrefp vss cap_cmim w=116u l=116u
+XCrn vrefn vss cap_cmim w=116u l=116u
 
 * WIRE LOADS
 Xw1 vin vss cparasitic c=10f
@@ -56,5 +59,5 @@ Xw6 pmid vss cparasitic c=3f
 Xw7 klo vss cparasitic c=3f
 Xw8 khi vss cparasitic c=3f
 Xw9 vctrl vss cparasitic c=5f
-Xw10 ref vss cparasitic c=2f
+Xw10 refd vss cparasitic c=2f
 .ends

@@ -1,8 +1,8 @@
 * tidora_bias: beta-multiplier reference with start-up; mirrors set the trio's sink, cascode and ZCD-load
 * gates and source the delay line's and charge pump's currents.
 * I = (Vgs(MNref) - Vgs(MNdeg)) / R, R = Rsil + Rppd; rsil (+3,100 ppm/K) offsets the mobility fall so
-* that I stays within +-20 % over -40..125 C at each process corner (+-11.8 % tt, +-10.8 % ss, +-13.3 % ff:
-* bias_start's temperature sweep of the sink current).
+* that I stays within +-20 % over -40..125 C at each process corner (+-11.9 % tt, +-10.9 % ss, +-13.4 % ff:
+* bias_start's temperature sweep of the sink reference unit).
 .subckt tidora_bias vdd vss nbias ncas pbias istarve icp
 
 * beta multiplier core, 4.05 uA a branch at tt
@@ -38,6 +38,9 @@ XMNpb pbias ncore vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.6
 XMPpb pbias pbias vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u     ; equal to each ZCD load
 
 * decoupling against the trio's switching
+* ncas sits behind about 90 kOhm (Rnc and the replica's 1/gm, an estimate), so its 1 pF sets the bias's settling
+* after power-up: every output within 0.1 % after 786 ns at tt and 1055 ns at ss_hot (bias_start).
+* Half of it let the in converter's shift move the lo-mid window by 0.3 ns more (pw_inl, tt).
 XCnb nbias vss cap_cmim w=18u l=18u      ; 0.49 pF
 XCnc ncas vss cap_cmim w=26u l=26u       ; 1.0 pF: the trio's cascode gates draw charge at each edge
 XCpb vdd pbias cap_cmim w=26u l=26u      ; 1.0 pF

@@ -1,50 +1,75 @@
 * tidora_dline: 64 current-starved stages between a dummy launch stage and a dummy tail stage. din
 * rising sends a wave down the taps, din falling sends the reset wave that takes them low again.
-* t_j = t_din + d0 + j tau,  tau = tau_0 + C_stage V_sw / I_s,  I_s = 24 (I_b + I_trim(vctrl)),
-* I_b = istarve (slow end, bias-set), I_trim(vctrl) from about 0.4 V up to vdd; 64 tau = T_A at lock.
-* vctrl: 0 V = slow end, vdd = fast end (reset value); there is no cap on the trim, so vdd stays on
-* the slope (trim sweep, tt, 64 tau = t64 - t0: 15.69 ns at 0 V, 12.77 at 0.6, 11.30 at 0.76,
-* 10.51 at 0.9, 9.73 at 1.2 V; Kdl 9.2 ns/V near the tt lock, 2.6 ns/V near vdd).
+* t_j = t_din + d0 + j tau,  tau = tau_0 + C_stage V_sw / I_s,  I_s = 10 istarve (1 + 8 s),
+* s = the trim pair's share, 0 (slow end) to 1 (fast end), 0.5 at vctrl = vrst; 64 tau = T_A at lock.
+* refd to ref is a copy of the launch stage for the detector's reference path.
 
 * ONE STAGE
 * two inverters, each starved on both sides, so both waves scale with the bias current
 .subckt tidora_dline_stage vdd vss vn vp a y
 * first inverter: falls on the wave
-XMps1 sp1 vp vdd vdd sg13_lv_pmos w=6u l=0.25u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; starver: 24x the vp diode; WL 1.5 um2, small gate load on vp
-XMp1 x a sp1 vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u  ; switch: 2x the nmos switch, equal edges
-XMn1 x a sn1 vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u  ; switch: wide enough that the starver sets the edge
-XMns1 sn1 vn vss vss sg13_lv_nmos w=3u l=0.25u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; starver: 24x the vn diode; WL 0.75 um2, small gate load on vn
+XMps1 sp1 vp vdd vdd sg13_lv_pmos w=6u l=0.19u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; starver: 10x the vp diode; L 0.19u for a small gate load on vp
+XMp1 x a sp1 vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u  ; switch: 2x the nmos switch, equal edges
+XMn1 x a sn1 vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u  ; switch: sets the fast end with the starver fully on
+XMns1 sn1 vn vss vss sg13_lv_nmos w=3u l=0.19u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; starver: 10x the vn diode
 * second inverter: rises on the wave; drives the tap
-XMps2 sp2 vp vdd vdd sg13_lv_pmos w=6u l=0.25u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; starver: as XMps1
-XMp2 y x sp2 vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u  ; switch: as XMp1
-XMn2 y x sn2 vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u  ; switch: as XMn1
-XMns2 sn2 vn vss vss sg13_lv_nmos w=3u l=0.25u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; starver: as XMns1
+XMps2 sp2 vp vdd vdd sg13_lv_pmos w=6u l=0.19u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; starver: as XMps1
+XMp2 y x sp2 vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u  ; switch: as XMp1
+XMn2 y x sn2 vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u  ; switch: as XMn1
+XMns2 sn2 vn vss vss sg13_lv_nmos w=3u l=0.19u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; starver: as XMns1
 .ends tidora_dline_stage
 
-.subckt tidora_dline vdd vss istarve vctrl din
+.subckt tidora_dline_bias vdd vss istarve vctrl vrst vn vp
+* istarve (4 uA from the bias) terminates here; every current of the line is a ratio of it, so tau
+* follows C/I. I_q = istarve (1 + 8 s), s = 0..1 the pair's share; I_n = I_p = I_q; I_s = 10 I_n.
+XMnref istarve istarve vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; diode for istarve; L 1u for the copies' ratios
+XMnf vq istarve vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; fixed share istarve: the slow end
+* TRIM
+* a source-coupled pair steers 8 istarve between vq and vdd, so the trim range in per cent is the same
+* at every corner; vctrl = vrst balances it (the reset point)
+XMnt cs istarve vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail 8 istarve
+XMna vq vctrl cs vss sg13_lv_nmos w=5u l=0.25u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; pair: vctrl up speeds the line; about 10 fF of gate on vctrl
+XMnx vdd vrst cs vss sg13_lv_nmos w=5u l=0.25u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; pair, dump side
+* reset point: a replica of one pair device at its balanced current density over the tail's drop
+XMnq pq istarve vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; istarve copy for the replica
+XMpq pq pq vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; its diode
+XMpr vrst pq vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; feeds the replica istarve
+XMnr vrst vrst rs vss sg13_lv_nmos w=1.25u l=0.25u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u  ; replica: a quarter of the pair device at a quarter of its balanced current
+XRr rs vss vss rppd w=0.5u l=120u  ; 62 kOhm: the tail's Vds, 0.25 V at 4 uA, so the dump follower's input range covers the trim
+* starver gate references
+XMpq2 vq vq vdd vdd sg13_lv_pmos w=16u l=0.19u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  ; vq diode: wide, so vq stays above cs and the pair saturated
+XMpm vn vq vdd vdd sg13_lv_pmos w=16u l=0.19u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  ; I_n = I_q
+XMnd vn vn vss vss sg13_lv_nmos w=0.3u l=0.19u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; vn diode, 1/10 of the nmos starver
+XMnm vp vn vss vss sg13_lv_nmos w=0.3u l=0.19u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; I_p = I_n
+XMpd vp vp vdd vdd sg13_lv_pmos w=0.6u l=0.19u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; vp diode, 1/10 of the pmos starver
+Xwvn vn vss cparasitic c=5f
+Xwvp vp vss cparasitic c=5f
+Xwvq vq vss cparasitic c=2f
+Xwvc vctrl vss cparasitic c=2f
+Xwcs cs vss cparasitic c=2f
+Xwvr vrst vss cparasitic c=2f
+.ends tidora_dline_bias
+
+.subckt tidora_dline vdd vss istarve vctrl vrst din refd ref
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
 + t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
 
-* STARVING BIAS
-* istarve (4 uA from the bias) terminates here; the line's current is a copy of it, so tau follows C/I
-XMnref istarve istarve vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; diode for istarve; L 1u for the copy's ratio
-XMnb vp istarve vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; I_b = istarve: the slow end, never zero
-* trim: no cap, so the reset value vdd is still on the slope; flattens near vdd as vp falls and the trim device leaves saturation
-XMntrim vp vctrl vss vss sg13_lv_nmos w=0.4u l=6u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; W/L 0.067: trim 5.9 uA at vdd, so vdd sits at 0.84 T_A (trim sweep, tt)
-* starver gate references, 4-10 uA each: 8x less starver gate area and 2-4x the diode current of
-* the first cut, so the pole of vp and vn is about 10-15x faster (estimate)
-XMpd vp vp vdd vdd sg13_lv_pmos w=0.25u l=0.25u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; vp diode; L as the starvers
-XMpm vn vp vdd vdd sg13_lv_pmos w=0.25u l=0.25u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; copies the vp diode current to the vn diode
-XMnd vn vn vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; vn diode: W/L 1/24 of the starver, narrowest W
-Xwvn vn vss cparasitic c=5f
-Xwvp vp vss cparasitic c=5f
-Xwvc vctrl vss cparasitic c=2f
+* STARVING BIAS AND TRIM
+Xb vdd vss istarve vctrl vrst vn vp tidora_dline_bias
+
+* REFERENCE STAGE
+* the detector's reference path ends in a copy of the launch stage, loaded like t64 (next stage, sampler,
+* wiring, the detector's input), so the loop sets t64 - t0 = t_mid - t_lo
+Xsr vdd vss vn vp refd ref tidora_dline_stage
+Xsr1 vdd vss vn vp ref refx tidora_dline_stage
+Xer vdd vss vdd ref er tidora_tspc
+Xwr ref vss cparasitic c=2f
+Xwrx refx vss cparasitic c=1f
 
 * LAUNCH
 * a dummy first stage, so stage 1 sees the same input edge as every other stage
 Xs0 vdd vss vn vp din t0 tidora_dline_stage
-* t0 carries a tap's load: a dummy sampler, the dummy gate and wiring
-XMc0 vss t0 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u  ; dummy gate: as on t1..t63
+* t0 carries a tap's load: a dummy sampler and wiring
 Xe0 vdd vss vdd t0 e0 tidora_tspc  ; d high, as the early taps see it
 Xw0 t0 vss cparasitic c=2f
 
@@ -117,77 +142,11 @@ Xs64 vdd vss vn vp t63 t64 tidora_dline_stage
 * TAIL
 * a dummy 65th stage gives t64 the next-stage input that every other tap drives; its output a tap's load
 Xs65 vdd vss vn vp t64 t65 tidora_dline_stage
-XMc65 vss t65 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u  ; dummy gate: as on t1..t63
 Xe65 vdd vss vss t65 e65 tidora_tspc
 Xw65 t65 vss cparasitic c=2f
 
-* TAP LOADS
-* t64 also drives the detector's fb input, an inv_1 (0.74u + 1.12u of gate); t1..t63 carry one nmos
-* gate of the same total width: spacing t63-t64 within 1.2 % of the mean (trim sweep, tt, no mismatch)
-XMc1 vss t1 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc2 vss t2 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc3 vss t3 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc4 vss t4 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc5 vss t5 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc6 vss t6 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc7 vss t7 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc8 vss t8 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc9 vss t9 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc10 vss t10 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc11 vss t11 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc12 vss t12 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc13 vss t13 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc14 vss t14 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc15 vss t15 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc16 vss t16 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc17 vss t17 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc18 vss t18 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc19 vss t19 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc20 vss t20 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc21 vss t21 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc22 vss t22 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc23 vss t23 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc24 vss t24 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc25 vss t25 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc26 vss t26 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc27 vss t27 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc28 vss t28 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc29 vss t29 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc30 vss t30 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc31 vss t31 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc32 vss t32 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc33 vss t33 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc34 vss t34 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc35 vss t35 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc36 vss t36 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc37 vss t37 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc38 vss t38 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc39 vss t39 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc40 vss t40 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc41 vss t41 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc42 vss t42 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc43 vss t43 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc44 vss t44 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc45 vss t45 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc46 vss t46 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc47 vss t47 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc48 vss t48 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc49 vss t49 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc50 vss t50 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc51 vss t51 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc52 vss t52 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc53 vss t53 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc54 vss t54 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc55 vss t55 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc56 vss t56 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc57 vss t57 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc58 vss t58 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc59 vss t59 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc60 vss t60 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc61 vss t61 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc62 vss t62 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-XMc63 vss t63 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.6324p as=0.6324p pd=4.4u ps=4.4u
-* wiring, equal on every tap
+* TAP WIRING
+* equal on every tap; t64 and ref also carry the detector's 0.8 um input inverter
 Xw1 t1 vss cparasitic c=2f
 Xw2 t2 vss cparasitic c=2f
 Xw3 t3 vss cparasitic c=2f

@@ -170,3 +170,72 @@ taken from din rather than at the detector. Lock now needs four conversions in a
 to the end of the run, residual and overshoot print the failure value unless the run locked, a missing or
 out-of-order edge fails its conversion, and the phase error is t_fb - t_ref at the detector's inputs. The
 line against the window, (t64 - t0) - (t_mid - t_lo), is printed as a figure of its own (line_gain_lsb).
+
+## Bias start-up bench read 0 ns by construction
+
+bias_start ramped the supply over 10 us and counted settling only after the ramp, so the core had the whole
+ramp to start and the bench passed with the kick device removed. It now also powers up in 10 ns and starts
+from the forced zero-current state at full supply (pcore held at vdd and ncore at 0 through kit
+transistors, then released); the worst start, with every output within 1 %, is start_ns, and each start
+must end at the running current. With the kick left out the 10 ns power-up still starts at tt, ss_hot and
+ff_cold, by coupling and leakage; the dead-state start fails at every corner (tests/faults/bias_kick_missing.patch).
+
+## Bias settles to 0.1 % only after 0.6-1.06 us
+
+bias_start's settle_ns reads 786 ns at tt and 1055 ns at ss_hot, so at ss_hot the bias was still settling at
+the adc bench's first edge (1000 ns). ncas settles last, and nbias with it: its 1 pF sits behind about
+90 kOhm (the 71 kOhm replica resistor and 1/gm, an estimate). Smaller decoupling (ncas and pbias at
+0.25 pF: 281-525 ns) made pw_inl at tt worse (1.06 to 1.96 LSB), since the trio's cascode gates kick ncas at
+each edge; switched fast-charge copies of the three branches (35 devices) reached 391-919 ns but left ncas
+1.8 % low at ss_hot and kicked ncore as they switched off; a kick device four times wider changed nothing.
+The 1 pF stays, and the adc bench's first edge now comes at 1150 ns, after the bias has settled at every
+corner. A lower-impedance ncas (the replica at several times the current, or a follower) is the fix still owed.
+
+## Converter: matching by area
+
+Under mismatch the first trio read 3.5-9.1 LSB of error at tt (pw_inl, 8 samples): its ZCD input was
+1.6/0.13 um (sigma Vt about 8.5 mV) and each sink 2 x 0.5/2.5 um (sigma I about 1.5 %), and nothing trims
+them. The trio now matches by area: a 2.2/7.3 um ZCD input (16 um2), a cascoded 8.4/2.8 um ZCD load, sink
+halves of 11/9.6 um (211 um2 a sink), C about 2.2 pF and I about 45 uA so that T_A stays about 11 ns at
+tt. trio_match (16 fixed-seed samples at tt) reads 0.37-1.60 LSB in 15 samples and 3.52 LSB in sample 5,
+almost all of it a constant offset, although that sample's static trips differ by only 1.1 mV (zcd_trip).
+The offset is thought to come from the ZCD's dynamics (z rising slowly near the load cascode's knee into the
+NOR gate's threshold), which is not yet shown.
+
+## Converter: a long ZCD input never tripped
+
+A 14/1.2 um ZCD input left z low even with the top plate at 0.31 V (zcd_trip, tt). Long NMOS devices here
+have a threshold of about 0.20 V at tt against 0.44 V at 0.13 um (reverse short-channel effect). The
+trip is now set by a 0.26 V overdrive at W/L 0.3 (2.2/7.3 um).
+
+## Trio benches: no operating point at ss_cold
+
+For several sizings the operating point failed at ss_cold (NaN after gmin and source stepping). In hold the
+top plates float: the sampling gate and the sink cascodes are off. Every trio bench now sets a 0.7 V
+nodeset on the three top plates.
+
+## vpc_track read 2.5-6.2 pF of top-plate capacitance
+
+The long ZCD's output was still settling tens of nanoseconds after the shift, and its Miller charge through
+about 80 fF of Cgd counted as capacitance. The charge probe now starts 45 ns after the shift and reads
+2.34-2.43 pF.
+
+## Converter: cascode-gate steering at five times the current
+
+Steering the sink by its cascode gates, as in the first trio, gave pw_inl 1.35 LSB at tt once the current
+was five times larger, and T_A moved with k: switching 11.4 um of cascode gate drew about 60 fC from ncas at
+each trip. The cascode gates now sit still on ncas, and the current is steered at the sinks' common drain sx.
+
+## Converter: the ZCD load in triode until the ramp ended
+
+From each trip until ramp fell the ZCD load stayed in triode, and its gate charge moved pbias and with it the
+local sink reference: nominal trio_match read 1.24 LSB and T_A moved 13.4-14.1 ns with the input's trip
+time. A clamp (XMzk) now pulls z down once the latch has set (0.59 LSB), and the load cascode's gate moved to
+nlx (0.34 LSB nominal; sample 1 went from 1.91 to 1.60 LSB).
+
+## Converter: the k step tuned at tt splits over the corners
+
+C_s of 22.3 um gave +0.3 to +0.6 LSB a coarse step at tt, 22.9 um gave -0.07 to -0.57 LSB, and 22.6 um was
+kept. At ss_cold pw_inl then reads 0.81 LSB with a -0.8 LSB step a k: Cp, mostly the large ZCD gate, is
+smaller there, so C_s = C_u + Cp/2 sized at tt is too large. This is the spread of Cp over the corners that
+R1 budgets; a fixed C_s can only split it between corners.
