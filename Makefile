@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 
-.PHONY: sim test unit signoff lock deps cases count clean
+.PHONY: sim test unit signoff lock deps cases crossings count clean
 
 # the whole circuit at typical: lock run from reset, then the 16 DC levels. It prints the figures and
 # the rows (met, missed or not yet measured) and fails only when the simulation did not finish, which
@@ -34,7 +34,19 @@ cases: deps
 	$(SIGNOFF) sim $(CONFIG) flash_check --corner $(ALL_CORNERS) --out build/cases/flash_check
 	$(SIGNOFF) sim $(CONFIG) bank_hold --corner ss_hot --out build/cases/bank_hold
 	$(SIGNOFF) sim $(CONFIG) dll_loop --corner tt --out build/cases/dll_loop
-	$(SIGNOFF) sim $(CONFIG) adc_recovery --corner tt --out build/cases/adc_recovery
+	$(SIGNOFF) sim $(CONFIG) adc_recovery --corner tt,ss_hot --out build/cases/adc_recovery
+	$(SIGNOFF) sim $(CONFIG) adc_convergence --corner tt --out build/cases/adc_convergence
+	$(SIGNOFF) sim $(CONFIG) dll_trim --corner $(ALL_CORNERS) --out build/cases/dll_trim
+
+# each block's shortest bench at the crossed corners (crossings/tidora_crossings.toml); a missed row is
+# recorded in the README, so the target goes on past it
+CROSSINGS := ss_cold_hv_bcs,ff_hot_lv_wcs,tt_bcs,tt_wcs
+CROSSING_BENCHES := zcd_trip bias_start flash_check dll_trim bank_hold
+
+crossings: deps
+	@for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim crossings/tidora_crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench; \
+	done
 
 count:
 	$(PYTHON) tools/count_devices.py

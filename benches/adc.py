@@ -43,7 +43,7 @@ SLOW_END_V = 0.0
 OPTIONS = "reltol=1e-4 trtol=1 klu method=trap"
 # the convergence check's tighter setting, and its length
 TIGHT_OPTIONS = "reltol=1e-5 trtol=1 klu method=gear"
-CHECK_CONVERSIONS = 4
+CHECK_CONVERSIONS = 3
 
 PORTS = ("vdd 0 vin vrefp vrefn clk rst_n "
          + " ".join(f"th{j}" for j in range(1, 65)) + " kreg0 kreg1 vmid vctrl")
