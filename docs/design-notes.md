@@ -239,3 +239,59 @@ C_s of 22.3 um gave +0.3 to +0.6 LSB a coarse step at tt, 22.9 um gave -0.07 to 
 kept. At ss_cold pw_inl then reads 0.81 LSB with a -0.8 LSB step a k: Cp, mostly the large ZCD gate, is
 smaller there, so C_s = C_u + Cp/2 sized at tt is too large. This is the spread of Cp over the corners that
 R1 budgets; a fixed C_s can only split it between corners.
+
+## Delay line: the trim could not reach the window at ss_hot
+
+The first source-coupled trim fed the vp diode directly. At the fast end vp (0.2 V) fell under the pair's
+common source, and the fast end stayed at 14.8 ns against a 12.3 ns window (a 16-stage segment of the line,
+ss_hot). The pair now feeds a separate wide PMOS diode vq, which is mirrored to vn and then vp; the
+currents were doubled and the NMOS dummy gate on every tap removed. The fast end reached 11.6 ns there, but
+not the 0.85 of T_A that the crossed corners need (signoff/pending).
+
+## Delay line: a floor at slow, hot and low supply
+
+At ss_hot doubling the starving current moved the fast end only from 14.8 to 13.7 ns, with vp near 0.13 V.
+The floor is the stacked starver and switch driving about 10 fF at 1.08 V, about 175 ps a stage. Removing
+the tap dummies gave 12.4 ns and 1.5 times wider devices 11.1 ns. A longer T_A, or single-inverter taps with
+samplers on alternate edges, is still owed.
+
+## dll_trim read short at its first step
+
+A 15 ns settle after a 0.3 V step of vctrl gave 13.98 ns instead of about 20 ns: about 1.5 pF of starver
+gate on vp sits behind its diode, a 1 % settling time of 42 ns. The bench now settles 45 ns before each
+launch.
+
+## dll_loop timed out
+
+The 14-conversion loop bench hit signoff's 30-minute limit at tt. It now runs 12 conversions after a 700 ns
+settle with lumped sampler clock loads and a 90-minute limit, about 28 CPU-minutes at tt.
+
+## DLL: a reset point that moves with mismatch
+
+With vctrl held at the reset level, the 16 dll_dnl samples read 64 tau from 9.29 to 11.31 ns: the replica
+that sets vrst and the trim pair are offset by mismatch, and the trim is steep (Kdl 37-49 ns/V at tt). The
+loop removes it, but the trim's margins must cover about 1 ns more.
+
+## DLL: static phase error of -0.8 LSB at ff_cold
+
+In the pre-CI lock run at ff_cold the error went -8.22, -1.84, -0.48, -0.73 and then stayed at -0.80 LSB, so
+the loop never counts as locked; tt settled at -0.37 LSB and ss_hot at -0.10 LSB. The detector and pump
+leave a static error that grows toward the fast corner, from up/down mismatch, the pump switches' charge or
+the two input paths' loads (t64 against ref). Not yet found; it stands in signoff/pending.
+
+## DLL: the first conversion's window is long
+
+In every pre-CI lock run the first conversion's T_A was longer than the rest: 20.35 against 16.81 ns at
+ss_cold, 14.96 against 14.57 at ss_hot, 11.83 against 11.66 at tt. The loop then acts on a wrong window: at
+ss_cold the error went -15.5, +14.0, -0.6, -2.2 LSB (an overshoot of 14 LSB) before it locked at the sixth
+conversion. The first conversion after power-up differs from the rest (its sink reference and the bootstrap
+capacitors start from their power-up state), which is not yet shown in a block bench.
+
+## adc bench: past its time limit with four corners side by side
+
+With a 12-conversion lock run the four corners' lock runs took 63-83 minutes side by side (about
+5 CPU-minutes a conversion), and signoff stopped the bench at its 100-minute limit while the sixteen
+groups of levels were still running. The lock run is now 6 conversions and the limit 115 minutes; the
+12-conversion records show lock at the third (tt), fourth (ss_hot) and sixth (ss_cold) conversion, so a
+6-conversion run reports ss_hot and ss_cold as unlocked. A cheaper conversion (fewer devices, a parallel
+reset of the line instead of its reset wave) is what would let the lock run grow back.

@@ -13,7 +13,7 @@ and runs named "pre-CI" are the `signoff sim` runs of commit 93751da listed in t
 | R4 | A conversion without done hangs the loop | high | A clk edge that finds a conversion running ends it; the missing t64 leaves the detector pumping the line faster until the clear; the line's slow end is its bias-set current | adc_recovery (loop filter preset at the slow end) is written, not run on this circuit (signoff/pending) |
 | R5 | T_A follows C/I while the line follows the transistors | high | Bias resistor mixes rsil with rppd (sink reference within +-13.4 % over temperature at every process corner, bias_start); the line's starving current is a ratio of the same bias current | adc prints done_ns and trim at each corner; dll_trim prints the trim's ends over T_A |
 | R6 | Reference loading: ladder, sinks and a sink left on past its trip | medium | Ladder about 123 kOhm, 20 pF cap_cmim on each reference, the fixed units' bottom plates on vss, each sink steered off its top plate by its own ZCD | adc prints ref_droop_mv |
-| R7 | The adc bench as first planned could not hold lock, residual and levels, and CI was too long | medium | Lock run from reset of 12 conversions, then levels preset from its final vctrl in four groups side by side | adc; CI time in the README |
+| R7 | The adc bench as first planned could not hold lock, residual and levels, and CI was too long | medium | Lock run from reset, then levels preset from its final vctrl in four groups side by side; the lock run is 6 conversions for CI time (signoff/pending) | adc; CI time in the README |
 | R8 | TSPC outputs leak during a clock stop; kreg changes near the capturing edge; valid during lock | medium | Samplers carry keepers; kreg is latched while tracking and held through the conversion | bank_hold at ss_hot (first circuit's bank, unchanged): no output changed over a 10 us clock stop; valid is owed with the back-end |
 | R9 | SNDR budget left out sink noise over the ramp | medium | Sink halves of 11/9.6 um; the bias's own sink unit reads gm/I 3.4 (ss_hot) to 7.4 (ss_cold) /V (bias_start) | the noise terms from .noise are owed with the model |
 | F1 | The trio is not matched: 3.5-9.1 LSB of error under 8 mismatch samples at tt | high | Area: ZCD input 16 um2, ZCD load 23.5 um2, sink 211 um2, C about 2.2 pF and I about 45 uA, T_A about 11.7 ns at tt | trio_match, 16 fixed-seed samples at tt (row trio_mismatch): 15 samples within 1.60 LSB, sample 5 at 3.52 LSB (signoff/pending) |
@@ -22,9 +22,9 @@ and runs named "pre-CI" are the `signoff sim` runs of commit 93751da listed in t
 | F4 | The loop and the sampling path measure different intervals | high | The detector's reference path is pmid, inv_1, and2_1 and a starved copy of the launch stage, as plo reaches t0; the samplers' d path is not yet matched | adc prints line_gain_lsb; the d path stays open (signoff/pending) |
 | F5 | bias_start reads 0 ns by construction and would pass with the start-up removed | high | Also starts from the forced zero-current state at full supply; start_ns is the worst of three starts | bias_startup at every corner; tests/faults/bias_kick_missing.patch fails it at every corner |
 | F6 | Lock figures that read well for a loop that doesn't lock | medium | Lock needs four conversions in a row under 0.5 LSB to the end of the run; residual and overshoot print the failure value unless locked; a missing or out-of-order edge fails its conversion; the phase error is taken at the detector's inputs | tests/test_timing.py (a diverging sequence, a single dip, a missing edge) and tests/test_adc.py |
-| F7 | A whole-circuit conversion costs about 4.1 CPU-minutes | medium | KLU and the trapezoidal method in the whole-circuit decks | adc prints cpu_min_per_conversion; adc_convergence compares the phase errors with reltol 1e-5; the device count is still 2,127 (signoff/pending) |
+| F7 | A whole-circuit conversion costs about 4.1 CPU-minutes | medium | KLU and the trapezoidal method in the whole-circuit decks | adc prints cpu_min_per_conversion (about 5 CPU-minutes in the pre-CI runs); adc_convergence compares the phase errors with reltol 1e-5, not finished on this circuit; the device count is still 2,127 (signoff/pending) |
 | F8 | No bench bounds the flash's total threshold error | high | flash_offset: 16 fixed-seed samples at tt, the input slewing at 9.5 mV/ns through the strobe | row flash_threshold of the project's own configuration |
-| F9 | The bias is still settling when the runs convert | medium | The first edge comes at 1150 ns; the trio's sink current (from pbias) and istarve settle to 0.1 % by 590 ns at every corner, ncas later (1344 ns at ss_hot, bias_start) | adc prints lock_drift_pct and preset_drift_pct; a faster ncas stays open (signoff/pending) |
+| F9 | The bias is still settling when the runs convert | medium | The first edge comes at 1150 ns; the trio's sink current (from pbias) and istarve settle to 0.1 % by 590 ns at every corner, ncas later (1344 ns at ss_hot, bias_start) | adc prints lock_drift_pct and preset_drift_pct; the first conversion after power-up still has a longer window (20.35 against 16.81 ns at ss_cold) and a faster ncas stays open (signoff/pending) |
 | S1 | The switches that put the shifted units on vrefn are nearly off at ss_cold | high | Already handled: the vrefn NMOS of each shifted unit is bootstrapped (gate near vrefn + vdd) | vpc_track at ss_cold: shift_r_ohm 100 Ohm; pw_inl prints shift_sag_mv |
 | S2 | Trio mismatch breaks the code at coarse boundaries, and no row limits it | high | As F1 | trio_match (row trio_mismatch), with levels on both sides of each coarse boundary |
 | S3 | No bench covers flash offset and strobe skew | high | As F8; the model's flash thresholds take the worst offset and the strobe delay when it is built | flash_threshold; the model is owed |
