@@ -44,19 +44,36 @@ Xwmid pmid 0 cparasitic c=5f
 .tran 1n 2.1u
 .control
 run
-* the trip: top-plate voltage where the ZCD output crosses half the supply on its way up
-meas tran t_trip_in when v(xtrio.xin.z)=$&vdd/2 rise=1 from=60n
-meas tran t_trip_lo when v(xtrio.xlo.z)=$&vdd/2 rise=1 from=60n
-meas tran t_trip_mid when v(xtrio.xmid.z)=$&vdd/2 rise=1 from=60n
-meas tran trip_in_v find v(xtrio.xin.top) at=t_trip_in
-meas tran trip_lo_v find v(xtrio.xlo.top) at=t_trip_lo
-meas tran trip_mid_v find v(xtrio.xmid.top) at=t_trip_mid
-let trip = trip_in_v
-if trip_lo_v > trip
-  let trip = trip_lo_v
+* each ZCD output must start low, its input above the trip: one that starts high has tripped above
+* the sweep's start (0.75 V), and any later edge would not be its trip
+meas tran z_in_start find v(xtrio.xin.z) at=55n
+meas tran z_lo_start find v(xtrio.xlo.z) at=55n
+meas tran z_mid_start find v(xtrio.xmid.z) at=55n
+let zstart = z_in_start
+if z_lo_start > zstart
+  let zstart = z_lo_start
 end
-if trip_mid_v > trip
-  let trip = trip_mid_v
+if z_mid_start > zstart
+  let zstart = z_mid_start
+end
+if zstart > $&vdd/4
+  echo "zcd_trip: a ZCD output is high at the sweep's start, so its trip is above 0.75 V; trip_v is the sweep's start, a lower bound"
+  let trip = 0.75
+else
+* the trip: top-plate voltage where the ZCD output crosses half the supply on its way up
+  meas tran t_trip_in when v(xtrio.xin.z)=$&vdd/2 rise=1 from=60n
+  meas tran t_trip_lo when v(xtrio.xlo.z)=$&vdd/2 rise=1 from=60n
+  meas tran t_trip_mid when v(xtrio.xmid.z)=$&vdd/2 rise=1 from=60n
+  meas tran trip_in_v find v(xtrio.xin.top) at=t_trip_in
+  meas tran trip_lo_v find v(xtrio.xlo.top) at=t_trip_lo
+  meas tran trip_mid_v find v(xtrio.xmid.top) at=t_trip_mid
+  let trip = trip_in_v
+  if trip_lo_v > trip
+    let trip = trip_lo_v
+  end
+  if trip_mid_v > trip
+    let trip = trip_mid_v
+  end
 end
 echo "trip_v = $&trip"
 .endc

@@ -295,3 +295,16 @@ groups of levels were still running. The lock run is now 6 conversions and the l
 12-conversion records show lock at the third (tt), fourth (ss_hot) and sixth (ss_cold) conversion, so a
 6-conversion run reports ss_hot and ss_cold as unlocked. A cheaper conversion (fewer devices, a parallel
 reset of the line instead of its reset wave) is what would let the lock run grow back.
+
+## zcd_trip passed with a ten-times ZCD load; the PMOS model past 16 um a finger
+
+In the CI run of ea791a6 the planted fault zcd_load_tenfold did not fail zcd_trip: with the load drawn
+as one 84 um finger the trip fell from 0.467 V to 0.363 V (tt). A DC sweep at tt showed why: the kit's
+sg13_lv_pmos gives less current per micron as a single finger grows past about 16 um (at l = 0.5 um,
+Vsg 0.52 V: 2.37 uA/um at 4 um, 2.16 at 16 um, 0.37 at 30 um, 0.015 at 84 um). The NMOS does not do this.
+A mis-sized load is now drawn as ten fingers (ng=10), which carries ten times the current. zcd_trip also
+now checks that every ZCD output starts low: an output high at the sweep's start has tripped above
+0.75 V, and the bench prints the sweep's start as a lower bound (0.75 V, which fails the row) instead
+of timing a later edge. Four 16 um single-finger PMOS devices in the product (the line's vq diode and
+mirror, the pump's up reference and source) are at the edge of that range. They are drawn in pairs, so
+their ratios hold, but they should be split into fingers (signoff/pending).
