@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 
-.PHONY: sim test unit signoff lock deps cases crossings count clean
+.PHONY: sim test unit signoff lock deps cases crossings count datasheet clean
 
 # the whole circuit at typical: lock run from reset, then the 16 DC levels. It prints the figures and
 # the rows (met, missed or not yet measured) and fails only when the simulation did not finish, which
@@ -50,6 +50,20 @@ crossings: deps
 
 count:
 	$(PYTHON) tools/count_devices.py
+
+# the datasheet's plots (docs/datasheet/*.png) and its tables (docs/datasheet.md) from finished `signoff sim`
+# run folders: the adc bench (ADC_RUN), dll_dnl (DNL_RUN) and adc_model (MODEL_RUN; a folder that does not
+# exist reads 'not yet run'); TRIO_RUN (trio_match) and RUNS (any others, for the rows table) are optional
+ADC_RUN ?= build/sim
+DNL_RUN ?= build/dnl
+MODEL_RUN ?= build/model/sim
+TRIO_RUN ?=
+RUNS ?=
+
+datasheet:
+	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) tools/datasheet.py --adc $(ADC_RUN) --dnl $(DNL_RUN) --model $(MODEL_RUN) \
+		$(if $(TRIO_RUN),--trio $(TRIO_RUN)) $(foreach run,$(RUNS),--run $(run)) --out docs/datasheet
 
 deps:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not installed" >&2; exit 1; }

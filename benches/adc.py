@@ -17,6 +17,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure import codes, timing  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import adc_model  # noqa: E402
+
 PERIOD_NS = 62.5
 # The circuit powers up from zero (no operating point is solved), so the first edge waits until the bias
 # has settled to 0.1 % at every corner (bias_start settle_ns: 1055 ns at ss_hot).
@@ -25,9 +28,9 @@ STEP_NS = 0.2
 FIRST_EDGE_NS = 1150.0
 RESET_RELEASE_NS = 1120.0
 # The levels run in four groups side by side, so the lock run is the critical path. A conversion costs
-# about 5 CPU-minutes, so the lock run is 6 conversions, against the plan's 12, to keep CI inside its
-# time; lock then shows only at the third conversion or earlier.
-LOCK_CONVERSIONS = 6
+# about 3 CPU-minutes, so the lock run is 10 conversions, against the plan's 12, to keep CI near its time;
+# lock (four conversions in a row under 0.5 LSB) then shows by the sixth conversion or not at all.
+LOCK_CONVERSIONS = 10
 SETTLED_CONVERSIONS = 4
 LEVEL_GROUPS = 4
 LOCK_CODE = 64          # input of the lock run, mid-span
@@ -54,16 +57,48 @@ EDGE_NODES = ["clk", "xdut.trk", "xdut.din", "xdut.xline.t0", "xdut.t64", "xdut.
               "vrefp", "vrefn", "vdd", "vrp_src", "vrn_src"]
 EDGE_CURRENTS = ["vdd#branch", "vrp#branch", "vrn#branch"]
 CODE_NODES = [f"th{j}" for j in range(1, 65)] + ["kreg0", "kreg1"]
+# The levels runs convert through the back-end as well: rtl/tidora_backend.sv behind its d_cosim adapter,
+# compiled by Icarus into each bench run's folder. The d_cosim pins go port by port, each port MSB first,
+# in the adapter's order; the outputs come back through a dac_bridge as analog nodes be_*.
+COSIM_TOP = "tidora_backend_cosim"
+COSIM_SOURCES = [ROOT / "tb" / "tidora_backend_cosim.sv", ROOT / "rtl" / "tidora_backend.sv"]
+COSIM_INPUTS = ["rst_n", "clk", "kreg1", "kreg0"] + [f"th{j}" for j in range(64, 0, -1)]
+COSIM_OUTPUTS = ["valid"] + [f"code{b}" for b in range(6, -1, -1)]
+# The code registered at an edge is read this long after it: the bridges and d_cosim, 10 ps each and a
+# 100 ps output ramp, put it on be_* about 0.2 ns after the edge. The run ends 0.5 ns later, on the grid.
+COSIM_READ_NS = 1.5
 
 
-def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None, options=OPTIONS):
+def backend_lines(vdd, backend):
+    """Deck lines that run the compiled back-end (a vvp file) on th, kreg, clk and rst_n through d_cosim and
+    put its outputs on the analog nodes be_valid and be_code6 .. be_code0."""
+    digital_in = " ".join(f"d_{n}" for n in COSIM_INPUTS)
+    digital_out = " ".join(f"d_{n}" for n in COSIM_OUTPUTS)
+    analog_out = " ".join(f"be_{n}" for n in COSIM_OUTPUTS)
+    # the bridges switch at vdd/2, and an unknown output comes back at vdd/2, far from either level
+    return [f"abe_in [{' '.join(COSIM_INPUTS)}] [{digital_in}] be_in",
+            f".model be_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
+            f"abe [{digital_in}] [{digital_out}] be",
+            f'.model be d_cosim simulation="ivlng" sim_args=["{backend}"] delay=10p',
+            f"abe_out [{digital_out}] [{analog_out}] be_out",
+            f".model be_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p"]
+
+
+def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None, options=OPTIONS,
+         backend=None):
     """One transient of the whole converter with vin stepping to levels_v[n] before conversion n.
 
-    Without a preset the supplies ramp up from zero and reset holds the loop at its fast end until
-    RESET_RELEASE_NS. With a preset the supplies step up at once, reset stays released and the loop filter
-    starts at preset_vctrl: a slow ramp would forward-bias the reset switch's drain and discharge it.
+    Reset is held until RESET_RELEASE_NS in every run: it holds the sampling gates, whose bootstrap
+    capacitors charge meanwhile, and ties the loop filter to the trim's centre. Without a preset the
+    supplies ramp up from zero. With a preset the supplies step up at once and the loop filter starts at
+    preset_vctrl: a slow ramp would forward-bias the reset switch's drain and discharge it.
+    With backend, the compiled back-end (a vvp file), the back-end takes th and kreg through d_cosim, its
+    outputs are saved with the codes, and the run goes on past the edge that registers the last code.
     """
-    stop_ns = FIRST_EDGE_NS + PERIOD_NS * conversions - 1.0
+    if backend is None:
+        stop_ns = FIRST_EDGE_NS + PERIOD_NS * conversions - 1.0
+    else:
+        stop_ns = FIRST_EDGE_NS + PERIOD_NS * conversions + COSIM_READ_NS + 0.5
     ramp_ns = RAMP_NS if preset_vctrl is None else STEP_NS
     pwl = [(0.0, 0.0), (ramp_ns, levels_v[0])]
     for n in range(1, conversions):
@@ -71,14 +106,14 @@ def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None, o
         change = FIRST_EDGE_NS + PERIOD_NS * (n - 1) + 12.0
         pwl += [(change, levels_v[n - 1]), (change + 1.0, levels_v[n])]
     pwl_text = " ".join(f"{t:.3f}n {v:.6f}" for t, v in pwl)
+    rst = f"pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})"
     if preset_vctrl is None:
-        rst = f"pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})"
         ic = []
     else:
-        rst = f"pwl(0 0 {STEP_NS}n {vdd})"
         # The loop filter is held at the preset through the vctrl test pin while the bias settles, and let
-        # go before the first edge. An initial condition alone does not hold: the filter shares its charge
-        # with the gates on vctrl as the circuit powers up, and started 0.25 V off.
+        # go before the first edge, 10 ns after reset's own switch to the trim's centre has opened. An
+        # initial condition alone does not hold: the filter shares its charge with the gates on vctrl as
+        # the circuit powers up, and started 0.25 V off.
         release = FIRST_EDGE_NS - 20.0
         ic = [f"Vpre pre_src 0 {preset_vctrl:.6f}",
               f"Vhold hold 0 pwl(0 1 {release}n 1 {release + 0.1}n 0)",
@@ -87,6 +122,10 @@ def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None, o
     th_loads = "\n".join(f"Xl{j} th{j} 0 cparasitic c=3f" for j in range(1, 65))
     edge_vectors = " ".join(f"v({n})" for n in EDGE_NODES) + " " + " ".join(EDGE_CURRENTS)
     code_vectors = " ".join(f"v({n})" for n in CODE_NODES)
+    cosim = []
+    if backend is not None:
+        cosim = backend_lines(vdd, backend)
+        code_vectors += " " + " ".join(f"v(be_{n})" for n in COSIM_OUTPUTS)
     return f"""* adc {name} run
 .include {header}
 .include {netlist}
@@ -107,7 +146,7 @@ Xdut {PORTS} tidora
 {th_loads}
 Xlk0 kreg0 0 cparasitic c=3f
 Xlk1 kreg1 0 cparasitic c=3f
-{chr(10).join(ic)}
+{chr(10).join(ic + cosim)}
 .save {edge_vectors} {code_vectors}
 .tran {SAMPLE_STEP_NS}n {stop_ns:.3f}n 0 {MAX_STEP_NS}n uic
 .control
@@ -144,7 +183,8 @@ def finish(name, process, workdir):
     process.returncode = os.waitstatus_to_exitcode(status)
     log = workdir / f"{name}.log"
     text = log.read_text(errors="replace")
-    fatal = ("Timestep too small", "simulation(s) aborted", "Transient solution failed", "no such vector")
+    fatal = ("Timestep too small", "simulation(s) aborted", "Transient solution failed", "no such vector",
+             "mismatched XSPICE/co-simulator")
     if process.returncode != 0 or any(word in text for word in fatal):
         raise RuntimeError(f"ngspice failed in {name}; see {log}")
     return load(workdir / f"{name}.edges.txt"), load(workdir / f"{name}.codes.txt"), usage.ru_utime + usage.ru_stime
@@ -235,6 +275,65 @@ def sampled_codes(samples, count, vdd):
     return result
 
 
+def compile_backend(workdir):
+    """Compile the back-end behind its d_cosim adapter in workdir; returns the vvp file's absolute path."""
+    image = (workdir / f"{COSIM_TOP}.vvp").resolve()
+    image.unlink(missing_ok=True)
+    log = workdir / "iverilog_backend.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["iverilog", "-g2012", "-s", COSIM_TOP, "-o", str(image)]
+                                + [str(source) for source in COSIM_SOURCES],
+                                cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
+    # d_cosim waits forever on a vvp file it cannot open, so a failed compile stops the bench here
+    if result.returncode != 0 or not image.is_file():
+        raise RuntimeError(f"iverilog failed on the back-end; see {log}")
+    return image
+
+
+def logic_level(v, vdd):
+    """1 or 0 for a voltage within 0.1 vdd of a rail, else None (an unknown output sits at vdd/2)."""
+    if not np.isfinite(v):
+        return None
+    if abs(v - vdd) <= 0.1 * vdd:
+        return 1
+    if abs(v) <= 0.1 * vdd:
+        return 0
+    return None
+
+
+def backend_codes(samples, count, vdd):
+    """The back-end's code of each conversion, read COSIM_READ_NS after the edge that registers it (edge n + 1
+    for conversion n); None for a code whose outputs, valid included, are not all at a logic level.
+
+    A missing output or a record that ends before the reading raises RuntimeError.
+    """
+    t = samples["time"]
+    result = []
+    for n in range(count):
+        read_at = (FIRST_EDGE_NS + PERIOD_NS * (n + 1) + COSIM_READ_NS) * 1e-9
+        k = int(np.argmin(np.abs(t - read_at)))
+        if abs(t[k] - read_at) > 0.5 * SAMPLE_STEP_NS * 1e-9:
+            raise RuntimeError(f"no back-end sample at {read_at * 1e9:.1f} ns (conversion {n})")
+        bits = {name: logic_level(column(samples, f"be_{name}")[k], vdd) for name in COSIM_OUTPUTS}
+        if None in bits.values():
+            result.append(None)
+        else:
+            result.append(sum(bits[f"code{b}"] << b for b in range(7)))
+    return result
+
+
+def check_backend(targets, analog, backend):
+    """Print cosim_mismatches, the conversions whose back-end code is unknown (None) or differs from the
+    analog decode; raise RuntimeError naming each with both codes."""
+    if not len(targets) == len(analog) == len(backend):
+        raise RuntimeError("the back-end and the analog decode read different numbers of conversions")
+    wrong = [f"conversion {n} (level {target}): analog {a}, back-end {'unknown' if b is None else b}"
+             for n, (target, a, b) in enumerate(zip(targets, analog, backend)) if b != a]
+    print(f"cosim_mismatches = {len(wrong)}")
+    if wrong:
+        raise RuntimeError("back-end code against the analog decode: " + "; ".join(wrong))
+
+
 def recovery(vdd, header, netlist, workdir):
     """Listed case R4: the loop filter preset at the slow end with reset released; the loop must recover."""
     mid_v = codes.level_voltage(LOCK_CODE)
@@ -273,6 +372,32 @@ def convergence(vdd, header, netlist, workdir):
     print(f"tight_cpu_s = {cpu['tight']:.1f}")
 
 
+def model_check(trio, workdir, vdd, targets, measured, level_gains):
+    """The model against the transistors on the same levels: model codes and the largest difference.
+
+    The model takes the trio's parameters from the trio run at this corner and the line against the window
+    (line_gain_lsb, the mean over the levels run) from this run. Its noise terms are zero and its flash sits
+    at its nominal thresholds, since the transistor runs are noiseless and have no mismatch (the worst-case
+    flash offset of adc_model's SNDR run would move levels near 3/8 of the span to another k). A run or fit
+    that fails prints why and gives 1000, which fails the row.
+    """
+    try:
+        fit, _ = adc_model.finish_trio(trio, workdir, vdd)
+        gains = np.asarray(level_gains, dtype=float)
+        if gains.size == 0 or not np.all(np.isfinite(gains)):
+            raise RuntimeError("a levels conversion has no line gain")
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+        params = adc_model.model_params(fit, corner, temp_k, line_error_lsb=float(np.mean(gains)), noise=False,
+                                          flash_offset_v=0.0)
+        (workdir / "model_params.txt").write_text("".join(f"{n} = {x:.9g}\n" for n, x in params.items()))
+        model_codes, _ = adc_model.model_dc_codes(workdir, params, [codes.level_voltage(n) for n in targets])
+        return model_codes, codes.worst_code_error(measured, model_codes)
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"model comparison failed: {error}")
+        return [None] * len(targets), 1000.0
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -286,6 +411,13 @@ def main():
         return
     if sys.argv[1:]:
         raise SystemExit(f"unknown case {sys.argv[1:]}")
+
+    # the back-end that the levels runs convert through, built first so that a broken build stops the bench
+    # before its long runs
+    backend = compile_backend(workdir)
+
+    # the model's trio run (the trio alone with its bias, this corner) beside the lock run
+    trio = adc_model.start_trio(header, netlist, vdd, workdir)
 
     # lock run from reset, input held mid-span
     mid_v = codes.level_voltage(LOCK_CODE)
@@ -303,10 +435,10 @@ def main():
         name = f"levels{index + 1}"
         targets = LEVEL_ORDER[index * size:(index + 1) * size]
         text = deck(name, vdd, [codes.level_voltage(n) for n in targets], len(targets), header, netlist,
-                    preset_vctrl=final_vctrl)
+                    preset_vctrl=final_vctrl, backend=backend)
         running.append((name, targets, start(name, text, workdir)))
 
-    measured, expected, level_errors, level_gains, level_windows = [], [], [], [], []
+    measured, expected, level_errors, level_gains, level_windows, backend_measured = [], [], [], [], [], []
     done, power, droop_mv = [], [], []
     for name, targets, process in running:
         edges, samples, _ = finish(name, process, workdir)
@@ -319,6 +451,7 @@ def main():
         level_gains += line_gains(rows)
         level_windows += windows_ns(rows)
         measured += sampled_codes(samples, len(targets), vdd)
+        backend_measured += backend_codes(samples, len(targets), vdd)
         expected += targets
         done += [(row["end"] - row["start"]) * 1e9 if row["end"] is not None else 1000.0 for row in rows]
 
@@ -344,13 +477,19 @@ def main():
     level_drift = 100 * largest_finite(np.asarray(level_windows) - window_end) / window_end
     line_gain = largest_finite(lock_gains[-SETTLED_CONVERSIONS:] + level_gains)
 
+    model_codes, model_err = model_check(trio, workdir, vdd, expected, measured, level_gains)
+
     for target, code in zip(expected, measured):
         print(f"level: target {target} code {code}")
+    print("model codes, same levels: " + " ".join(str(c) for c in model_codes))
+    print("cosim codes, same levels: "
+          + " ".join("unknown" if c is None else str(c) for c in backend_measured))
     print("lock run phase errors (LSB): " + " ".join(f"{e:.2f}" for e in lock_errors))
     print("levels run phase errors (LSB): " + " ".join(f"{e:.2f}" for e in level_errors))
     print("lock run T_A (ns): " + " ".join(f"{w:.3f}" for w in lock_windows))
     print("lock run loop gain a conversion: " + " ".join(f"{g:.2f}" for g in gains))
     print(f"code_err_lsb = {code_err:.3f}")
+    print(f"model_err_lsb = {model_err:.3f}")
     print(f"power_mw = {np.mean(power) * 1e3:.4f}")
     # an unlocked or broken run prints a figure that fails its row, never a pass
     print(f"lock_cycles = {cycles if cycles is not None else 1000}")
@@ -366,6 +505,7 @@ def main():
     print(f"ref_droop_mv = {max(droop_mv):.3f}")
     # CPU time of the lock run a conversion, its settling included
     print(f"cpu_min_per_conversion = {lock_cpu / 60 / LOCK_CONVERSIONS:.3f}")
+    check_backend(expected, measured, backend_measured)
 
 
 if __name__ == "__main__":

@@ -37,8 +37,8 @@ XMpr vrst pq vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4
 XMnr vrst vrst rs vss sg13_lv_nmos w=1.25u l=0.25u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u  ; replica: a quarter of the pair device at a quarter of its balanced current
 XRr rs vss vss rppd w=0.5u l=120u  ; 62 kOhm: the tail's Vds, 0.25 V at 4 uA, so the dump follower's input range covers the trim
 * starver gate references
-XMpq2 vq vq vdd vdd sg13_lv_pmos w=16u l=0.19u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  ; vq diode: wide, so vq stays above cs and the pair saturated
-XMpm vn vq vdd vdd sg13_lv_pmos w=16u l=0.19u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  ; I_n = I_q
+XMpq2 vq vq vdd vdd sg13_lv_pmos w=16u l=0.19u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; vq diode: wide, so vq stays above cs and the pair saturated; two 8 um fingers: the kit model gives a single PMOS finger past about 16 um less current a micron
+XMpm vn vq vdd vdd sg13_lv_pmos w=16u l=0.19u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; I_n = I_q
 XMnd vn vn vss vss sg13_lv_nmos w=0.3u l=0.19u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; vn diode, 1/10 of the nmos starver
 XMnm vp vn vss vss sg13_lv_nmos w=0.3u l=0.19u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; I_p = I_n
 XMpd vp vp vdd vdd sg13_lv_pmos w=0.6u l=0.19u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; vp diode, 1/10 of the pmos starver

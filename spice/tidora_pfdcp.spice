@@ -36,8 +36,8 @@ Xdnx dnx dn dnd vdd vss sg13g2_nand2_1
 XMnicp icp icp vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; diode for the 2 uA icp; W/L 2 for a low Vds,sat in its copies
 XMndn ndn icp vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; down current Icp = icp = 2 uA: sets G with C_lf (1 uA gave G about 0.22 at tt, dll_loop)
 XMnpr pref icp vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; feeds the up reference, Icp
-XMppr pref pref vdd vdd sg13_lv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  ; up reference diode
-XMpup pup pref vdd vdd sg13_lv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  ; up current Icp; W/L 8 for headroom above the trim's range (vctrl up to vrst + 0.15 V)
+XMppr pref pref vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; up reference diode; two 8 um fingers: the kit model gives a single PMOS finger past about 16 um less current a micron
+XMpup pup pref vdd vdd sg13_lv_pmos w=14u l=2u ng=2 ad=2.38p as=4.76p pd=14.68u ps=29.36u  ; up current Icp; W/L 7 for headroom above the trim's range (vctrl up to vrst + 0.15 V). 14u, not 16u: XMnpr and this source sit at larger Vds than their diodes, and at 16u Iup was 11 % (tt) to 18 % (ff_cold) above Idn (pump alone, DC at vctrl 0.5-0.8 V), a static phase error of -87 to -126 ps; 14u leaves -2 % to +2 % (tt, ss_cold, ff_cold) and -4 % at ss_hot
 * STEERING
 * each current always flows: into vctrl while its pulse is high, else into the dump node
 XMsu vctrl upv pup vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; small: its channel charge lands on vctrl

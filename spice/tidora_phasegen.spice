@@ -16,11 +16,18 @@ Xdone doneb rampd pmidb t64 vdd vss sg13g2_nand3_1
 Xresb resb doneb rst_n vdd vss sg13g2_and2_1
 
 * TRACKING
-* two stages on each side so that trk and trkb cross together; inv_4 drives three gates and their bootstraps
-Xtrkpre trkpre conv vdd vss sg13g2_inv_1
+* Tracking while no conversion runs; rst_n low holds the gates instead, so the bootstrap capacitors, which
+* charge only in hold, are full when tracking starts at reset's release. Tracking from power-up left them
+* empty: the first conversion then sampled through the PMOS halves alone and its window was 20.3 ns
+* against 16.8 ns at ss_cold (adc lock run). After the NOR, trk takes a buffer and trkb an inverter: one
+* inversion apart, as the paths were before reset joined them; the x4 gates drive three sampling gates
+* and their bootstraps.
+Xrstb rstb rst_n vdd vss sg13g2_inv_1
+Xtrkpre trkpre conv rstb vdd vss sg13g2_nor2_1
 Xtrk trk trkpre vdd vss sg13g2_buf_4
-Xtrkb trkb conv vdd vss sg13g2_buf_4
-Xclr clr trkpre vdd vss sg13g2_buf_1
+Xtrkb trkb trkpre vdd vss sg13g2_inv_4
+* clears din and the detector whenever no conversion runs, reset included
+Xclr clr convn vdd vss sg13g2_buf_1
 Xw1 trk vss cparasitic c=4f
 Xw2 trkb vss cparasitic c=4f
 

@@ -1,4 +1,6 @@
 import importlib.util
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -68,3 +70,156 @@ def test_largest_finite_fails_on_a_missing_value():
     assert adc.largest_finite([-0.5, 0.2]) == pytest.approx(0.5)
     assert adc.largest_finite([0.2, float("nan")]) == 1000.0
     assert adc.largest_finite([]) == 1000.0
+
+
+def test_model_check_failed_trio_run_fails_the_row(tmp_path):
+    import subprocess
+    (tmp_path / "trio.log").write_text("")
+    process = subprocess.Popen(["false"], cwd=tmp_path)
+    model_codes, err = adc.model_check(process, tmp_path, VDD, [4, 12], [4, 12], [0.1, 0.1])
+    assert err == 1000.0 and model_codes == [None, None]
+
+
+def backend_record(codes_read, swap=False, end_ns=None):
+    """Codes record with the back-end's outputs on be_*: the code of conversion n appears 0.2 ns after edge
+    n + 1, 0 before the first; swap writes bit b on be_code(6 - b), an MSB/LSB swap of the wiring."""
+    count = len(codes_read)
+    if end_ns is None:
+        end_ns = adc.FIRST_EDGE_NS + adc.PERIOD_NS * count + adc.COSIM_READ_NS + 0.5
+    t = np.arange(0.0, end_ns + 1e-6, adc.SAMPLE_STEP_NS) * 1e-9
+    code = np.zeros(t.size, dtype=int)
+    for n, c in enumerate(codes_read):
+        code[t >= (adc.FIRST_EDGE_NS + adc.PERIOD_NS * (n + 1) + 0.2) * 1e-9] = c
+    record = {"time": t, "v(be_valid)": np.zeros_like(t)}
+    for b in range(7):
+        node = 6 - b if swap else b
+        record[f"v(be_code{node})"] = VDD * ((code >> b) & 1)
+    return record
+
+
+def read_index(record, n):
+    """Index of the sample at which backend_codes reads conversion n."""
+    read_at = (adc.FIRST_EDGE_NS + adc.PERIOD_NS * (n + 1) + adc.COSIM_READ_NS) * 1e-9
+    return int(np.argmin(np.abs(record["time"] - read_at)))
+
+
+def test_backend_codes_read_each_conversion_after_the_edge_that_registers_it():
+    assert adc.backend_codes(backend_record([6, 100, 1, 64]), 4, VDD) == [6, 100, 1, 64]
+
+
+def test_backend_codes_catch_a_swapped_bit_order(capsys):
+    # 6 = 0000110 read MSB first is 0110000 = 48; 100 = 1100100 gives 0010011 = 19
+    read = adc.backend_codes(backend_record([6, 100, 1, 64], swap=True), 4, VDD)
+    assert read == [48, 19, 64, 1]
+    with pytest.raises(RuntimeError, match=r"conversion 0 \(level 6\): analog 6, back-end 48"):
+        adc.check_backend([6, 100, 1, 64], [6, 100, 1, 64], read)
+    assert "cosim_mismatches = 4" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("node, volts", [
+    ("be_code3", VDD / 2),          # the dac_bridge's unknown
+    ("be_valid", VDD / 2),
+    ("be_code0", 0.3),              # between the levels
+    ("be_code6", float("nan")),
+])
+def test_an_output_off_its_logic_levels_is_unknown_and_fails(node, volts, capsys):
+    record = backend_record([20, 100])
+    record[f"v({node})"][read_index(record, 1)] = volts
+    read = adc.backend_codes(record, 2, VDD)
+    assert read == [20, None]
+    with pytest.raises(RuntimeError, match=r"conversion 1 \(level 100\): analog 100, back-end unknown"):
+        adc.check_backend([20, 100], [20, 100], read)
+    assert "cosim_mismatches = 1" in capsys.readouterr().out
+
+
+def test_check_backend_passes_only_on_agreement(capsys):
+    adc.check_backend([20, 100], [20, 100], [20, 100])
+    assert capsys.readouterr().out == "cosim_mismatches = 0\n"
+    with pytest.raises(RuntimeError, match=r"conversion 1 \(level 100\): analog 99, back-end 100"):
+        adc.check_backend([20, 100], [20, 99], [20, 100])
+    assert capsys.readouterr().out == "cosim_mismatches = 1\n"
+    with pytest.raises(RuntimeError, match="different numbers"):
+        adc.check_backend([20, 100], [20, 100], [20])
+
+
+def test_missing_or_short_backend_record_fails():
+    record = backend_record([20, 100])
+    del record["v(be_code2)"]
+    with pytest.raises(RuntimeError, match="be_code2 missing"):
+        adc.backend_codes(record, 2, VDD)
+    # a run that stops 1 ns before the last edge, as the lock run does, never shows the last code
+    short = backend_record([20, 100], end_ns=adc.FIRST_EDGE_NS + 2 * adc.PERIOD_NS - 1.0)
+    with pytest.raises(RuntimeError, match="no back-end sample"):
+        adc.backend_codes(short, 2, VDD)
+
+
+def test_garbled_or_missing_codes_file_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="wrote no"):
+        adc.load(tmp_path / "levels1.codes.txt")
+    path = tmp_path / "levels1.codes.txt"
+    path.write_text(" time v(be_code0) v(be_code1)\n 0.0 1.2\n 5e-10 1.2\n")
+    with pytest.raises(RuntimeError, match="unreadable"):
+        adc.load(path)
+    path.write_text(" time v(be_code0)\n 0.0 x\n")
+    with pytest.raises(ValueError):
+        adc.load(path)
+
+
+def test_only_a_deck_with_the_backend_runs_d_cosim_past_the_last_edge():
+    last_edge = adc.FIRST_EDGE_NS + 2 * adc.PERIOD_NS
+    text = adc.deck("levels1", VDD, [0.7, 0.9], 2, "h", "n", preset_vctrl=0.55, backend="/run/b.vvp")
+    assert float(re.search(r"^\.tran \S+ (\S+)n", text, re.M).group(1)) == last_edge + adc.COSIM_READ_NS + 0.5
+    assert 'd_cosim simulation="ivlng" sim_args=["/run/b.vvp"]' in text
+    bridge = re.search(r"^abe_in \[([^]]*)\]", text, re.M).group(1).split()
+    assert bridge == ["rst_n", "clk", "kreg1", "kreg0"] + [f"th{j}" for j in range(64, 0, -1)]
+    assert re.search(r"^wrdata levels1\.codes\.txt .* v\(be_code0\)", text, re.M)
+    lock = adc.deck("lock", VDD, [0.7, 0.9], 2, "h", "n")
+    assert float(re.search(r"^\.tran \S+ (\S+)n", lock, re.M).group(1)) == last_edge - 1.0
+    assert "d_cosim" not in lock and "be_code" not in lock
+
+
+def test_adapter_ports_fit_ivlng_and_the_deck_order():
+    """ivlng carries a port in one 32-bit word: every port at most 32 bits, declared in the deck's order."""
+    text = (ROOT / "tb" / "tidora_backend_cosim.sv").read_text()
+    ports = re.findall(r"^\s*(input|output)\s+logic\s+\[(\d+):(\d+)\]\s+(\w+)", text, re.M)
+    widths = {name: int(hi) - int(lo) + 1 for _, hi, lo, name in ports}
+    assert [name for _, _, _, name in ports] == ["ctl", "th_hi", "th_lo", "q"]
+    assert max(widths.values()) <= 32
+    assert widths["ctl"] + widths["th_hi"] + widths["th_lo"] == len(adc.COSIM_INPUTS)
+    assert widths["q"] == len(adc.COSIM_OUTPUTS)
+
+
+def test_backend_through_d_cosim_gives_known_codes(tmp_path):
+    """Known th and kreg words through ngspice, d_cosim and Icarus: the words test the order of the th
+    halves and their ends, which the count of a clean thermometer word would not show."""
+    words = [(set(range(1, 21)), 0, 0, 20), (set(range(1, 37)), 1, 1, 100), ({1}, 0, 0, 1),
+             ({64}, 0, 0, 0), (set(range(1, 34)) - {17}, 0, 1, 65)]
+    image = adc.compile_backend(tmp_path)
+
+    def pwl(values):
+        # word n from 10 ns after edge n, so that edge n + 1 registers it
+        points = [(0.0, 0.0)]
+        for n, v in enumerate(values):
+            change = adc.FIRST_EDGE_NS + adc.PERIOD_NS * n + 10.0
+            points += [(change, points[-1][1]), (change + 0.1, v)]
+        return "pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in points) + ")"
+
+    high_ns = adc.PERIOD_NS / 2 - 0.1
+    lines = ["* back-end through d_cosim",
+             f"Vclk clk 0 pulse(0 {VDD} {adc.FIRST_EDGE_NS}n 100p 100p {high_ns}n {adc.PERIOD_NS}n)",
+             f"Vrst rst_n 0 pwl(0 0 {adc.RESET_RELEASE_NS}n 0 {adc.RESET_RELEASE_NS + 0.1}n {VDD})"]
+    lines += [f"Vth{j} th{j} 0 " + pwl([VDD * (j in w[0]) for w in words]) for j in range(1, 65)]
+    lines += [f"Vk{b} kreg{b} 0 " + pwl([VDD * w[1 + b] for w in words]) for b in (0, 1)]
+    lines += adc.backend_lines(VDD, image)
+    vectors = " ".join(f"v(be_{n})" for n in adc.COSIM_OUTPUTS)
+    stop = adc.FIRST_EDGE_NS + adc.PERIOD_NS * len(words) + adc.COSIM_READ_NS + 0.5
+    lines += [f".tran {adc.SAMPLE_STEP_NS}n {stop}n 0 {adc.MAX_STEP_NS}n", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"linearize {vectors}", f"wrdata cosim.codes.txt {vectors}", "quit",
+              ".endc", ".end"]
+    (tmp_path / "cosim.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "mismatched" not in result.stdout + result.stderr
+    samples = adc.load(tmp_path / "cosim.codes.txt")
+    assert adc.backend_codes(samples, len(words), VDD) == [w[3] for w in words]
