@@ -240,3 +240,16 @@ def test_ramp_error_of_an_ideal_and_an_offset_quantiser():
     assert v[0] == pytest.approx(0.6 + lsb / 2)
     _, err = ds.ramp_error(vin, ideal + 1, 4)
     assert np.allclose(err, 1.0)
+
+
+def test_row_with_its_own_corners_is_judged_there_alone():
+    row = {"name": "power", "about": "Power", "unit": "mW", "min": None, "max": 0.5, "stretch": False,
+           "samples": 0, "bench": "adc", "figure": "power_mw", "own": False, "corners": ["tt"]}
+    at_tt = {"row": "power", "where": "tt", "value": 0.43, "unit": "mW", "netlist": "schematic", "run": "r"}
+    at_ff = {"row": "power", "where": "ff_cold", "value": 0.56, "unit": "mW", "netlist": "schematic", "run": "r"}
+    for values in ([at_tt, at_ff], [at_ff, at_tt]):
+        line = ds.row_table([row], values).splitlines()[-1]
+        assert "| 0.43 |" in line and "| met |" in line and "ff_cold" not in line
+    row["corners"] = None
+    line = ds.row_table([row], [at_tt, at_ff]).splitlines()[-1]
+    assert "| 0.56 |" in line and "| missed |" in line

@@ -141,7 +141,8 @@ def read_rows(limits=LIMITS, project=PROJECT):
             bench, _, figure = spec["figure"].partition(".")
             rows.append({"name": spec["name"], "about": spec.get("about", spec["name"]), "unit": spec["unit"],
                          "min": spec.get("min"), "max": spec.get("max"), "stretch": spec.get("stretch", False),
-                         "samples": spec.get("samples", 0), "bench": bench, "figure": figure, "own": own})
+                         "samples": spec.get("samples", 0), "bench": bench, "figure": figure, "own": own,
+                         "corners": spec.get("corners")})
     names = [row["name"] for row in rows]
     if len(set(names)) != len(names):
         raise RecordError("a row is named twice in the limits and the project's configuration")
@@ -211,7 +212,9 @@ def row_table(rows, values):
     """One line of the datasheet's table a row: worst figure, its corner, status, source and run folders."""
     lines = ["| Row | Limit | Worst | Unit | Where | Status | Source | Run |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        mine = [v for v in values if v["row"] == row["name"]]
+        # a row with corners of its own is judged at those alone, as the sign-off tool judges it
+        mine = [v for v in values if v["row"] == row["name"]
+                and (not row.get("corners") or v["where"].partition(" sample")[0] in row["corners"])]
         about = row["about"].replace("|", r"\|") + (" (project row)" if row["own"] else "")
         if not mine:
             status = "not measured" + " (stretch)" * row["stretch"]

@@ -25,55 +25,82 @@ fine window absorbs up to 50 mV of comparator offset. The code is min(127, fine 
 ```
 
 The circuit is hand-written SPICE on the kit's devices and standard cells, one block a file in spice/.
-The back-end logic and the real-number model are not built yet, so the adc bench decodes th and kreg with
-the project's measurement code (measure/codes.py: 3-input majority bubble correction with virtual ends
-th0 = 1 and th65 = 0, fine 0..64, code = min(127, fine + 32 k)).
+The back-end (rtl/tidora_backend.sv, synthesisable SystemVerilog) turns th and kreg into the code: 3-input
+majority bubble correction with virtual ends th0 = 1 and th65 = 0, fine 0..64, code = min(127, fine + 32 k),
+registered on clk, with valid low for 128 conversions after reset (longer than the lock row's 120). Its
+self-checking bench and reset test run in Icarus (logic_tb), and the kit's stock OpenROAD flow routes it
+and times it at the slow and fast corners with a 5 % derate (flow/, logic_flow). The whole-circuit
+run's levels convert through it as well, joined to ngspice by d_cosim (Icarus), and the adc bench fails
+where its code differs from the project's own decode of th and kreg (measure/codes.py). A real-number
+model (model/tidora_model.sv, parameters from the trio's transistor run at each corner, the rest labelled
+estimates) gives the SNDR near Nyquist and the DNL of a slow ramp through the same back-end (adc_model),
+and the adc bench compares it with the transistors' codes on the 16 levels (model_err_lsb).
+
+Reset: rst_n low holds the sampling gates, so that their bootstrap capacitors charge, and ties the loop
+filter to the trim's centre; tracking starts when rst_n is released, which the adc bench does 30 ns before
+the first clock edge.
+
+The adc bench runs a lock run from reset (10 conversions, input mid-span), then the 16 DC levels in four
+runs of four conversions side by side. Each levels run holds the loop filter at the lock run's final
+control voltage through a bench switch on the vctrl test pin until 20 ns before its first edge, and then
+lets the loop run; its supplies step up at once and reset is released 30 ns before the first edge.
 
 ## Results
 
-No whole CI run was made on this circuit. The table comes from the pre-CI runs: `signoff sim` of every
-bench at its row's corners on commit 93751da (bias_start with the loads committed after it), every figure from the schematic with estimated wire loads
-(no layout is drawn and no model exists yet). Those runs' lock runs were 12 conversions; the adc figures
-are those of their first 6 conversions, as the bench now runs them, with the levels preset from the sixth
-conversion's control voltage. Rows that are missed stand in signoff/pending with their cause.
+The figures come from `signoff sim` runs of the circuit of commit f0c037f, all from the schematic with
+estimated wire loads (no layout is drawn): adc at the four corners (its bench then had neither the model
+comparison nor d_cosim; the model comparison was run afterwards on that run's records and decks),
+adc_model at the four corners and dll_dnl with 16 samples. Rows marked "pre-CI" come from the `signoff sim`
+runs of commit 93751da, whose trio, bias and flash are unchanged since; the back-end's rows come from
+logic_tb and logic_flow runs of this commit's RTL. The last whole CI run was on f79a671, before this
+commit's changes. Rows that are missed stand in signoff/pending with their cause; docs/datasheet.md has the
+same rows with their plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Converts 16 DC levels within +-2 LSB at typical | at most 2 | 1 | LSB | tt | 1 | 1 | met |
-| Code error on 16 DC levels, loop filter preset near lock | at most 2 | 14 | LSB | ss_cold | 1 | 14 | missed |
-| Supply and reference power while converting | at most 0.5 | 0.435 | mW | tt | 0.435 | 0.435 | met |
-| DLL lock from reset: conversions until the phase error stays under 0.5 LSB | at most 120 | 1000 | cycles | ss_hot, ss_cold, ff_cold | 3 | 1000 | missed |
-| DLL residual phase error once locked | at most 0.5 | 1000 | LSB | ss_hot, ss_cold, ff_cold | 1.28 | 1000 | missed |
-| DLL loop stability: phase-error overshoot past zero during lock | at most 0.5 | 1000 | LSB | ss_hot, ss_cold, ff_cold | 0 | 1000 | missed |
-| Model against transistors on the same 16 DC levels | at most 1 | | LSB | | | | not measured |
-| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample | at most 0.4 | 0.0528 | LSB | tt sample 6 | 0.0330 | 0.0528 | met |
-| Pulse-width INL of the converter trio over the span | at most 0.5 | 1.160 | LSB | ss_hot | 0.330 | 1.160 | missed |
-| Code-time error of the converter trio under mismatch, every sample | at most 2 | 3.521 | LSB | tt sample 5 | 0.369 | 3.521 | missed |
-| Zero-crossing detector trip point, highest of the three converters | at most 0.6 | 0.490 | V | ss_cold | 0.451 | 0.490 | met |
-| Beta-multiplier start-up: worst of a 10 us ramp, a 10 ns power-up and the forced dead state | at most 1000 | 944 | ns | ss_hot | 528 | 944 | met |
-| Coarse flash threshold error against the sampled input under mismatch (own row) | at most 50 | 24.5 | mV | tt sample 16 | 6.5 | 24.5 | met |
-| SNDR near Nyquist at the worst corner (model) | at least 40 | | dB | | | | not measured |
-| SNDR near Nyquist at typical, stretch (model) | at least 42 | | dB | | | | not measured (stretch) |
-| Code DNL from a long ramp, stretch (model) | at most 0.5 | | LSB | | | | not measured (stretch) |
-| Back-end bench, reset test, routing and slack (RTL and flow, five rows) | | | | | | | not measured |
+| Code error on 16 DC levels, loop filter preset near lock | at most 2 | 2 | LSB | ss_hot | 1 | 2 | met |
+| Supply and reference power while converting (at typical) | at most 0.5 | 0.428 | mW | tt | 0.428 | 0.428 | met |
+| DLL lock from reset: conversions until the phase error stays under 0.5 LSB | at most 120 | 4 | cycles | ss_hot, ss_cold | 3 | 4 | met |
+| DLL residual phase error once locked | at most 0.5 | 1.205 | LSB | tt | 0.884 | 1.205 | missed |
+| DLL loop stability: phase-error overshoot past zero during lock | at most 0.5 | 0.644 | LSB | ss_cold | 0 | 0.644 | missed |
+| Model against transistors on the same 16 DC levels | at most 1 | 2 | LSB | ss_hot | 1 | 2 | missed |
+| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample | at most 0.4 | 0.0516 | LSB | tt sample 6 | 0.0363 | 0.0516 | met |
+| Pulse-width INL of the converter trio over the span (pre-CI) | at most 0.5 | 1.160 | LSB | ss_hot | 0.330 | 1.160 | missed |
+| Code-time error of the converter trio under mismatch, every sample (pre-CI) | at most 2 | 3.521 | LSB | tt sample 5 | 0.369 | 3.521 | missed |
+| Zero-crossing detector trip point, highest of the three converters (pre-CI) | at most 0.6 | 0.490 | V | ss_cold | 0.451 | 0.490 | met |
+| Beta-multiplier start-up: worst of a 10 us ramp, a 10 ns power-up and the forced dead state (pre-CI) | at most 1000 | 944 | ns | ss_hot | 528 | 944 | met |
+| Coarse flash threshold error against the sampled input under mismatch (own row, pre-CI) | at most 50 | 24.5 | mV | tt sample 16 | 6.5 | 24.5 | met |
+| SNDR near Nyquist at the worst corner (model) | at least 40 | 38.56 | dB | ff_cold | 38.56 | 40.36 | missed |
+| SNDR near Nyquist at typical, stretch (model) | at least 42 | 40.36 | dB | tt | 40.36 | 40.36 | missed (stretch) |
+| Code DNL from a long ramp, stretch (model) | at most 0.5 | 0.792 | LSB | ss_cold | 0.228 | 0.792 | missed (stretch) |
+| Back-end self-checking bench (RTL) | at most 0 | 0 | failures | | | | met |
+| Back-end outputs unknown after reset (RTL, Icarus) | at most 0 | 0 | outputs | | | | met |
+| Back-end router violations, stock flow | at most 0 | 0 | violations | | | | met |
+| Back-end worst setup slack, slow and fast corners, 5 % derate | at least 0 | 9.57 | ns | | | | met |
+| Back-end worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.128 | ns | | | | met |
 
-The adc bench's own figures in the same runs (schematic, 6-conversion view): the window T_A was 11.67 ns at
-tt, 14.57 at ss_hot, 16.81 at ss_cold and 8.92 at ff_cold once settled; the line against the window
-(line_gain_lsb) followed the phase error within 0.05 LSB, so the reference path's launch copy tracks;
-the loop gain a conversion was 0.66-0.87 at tt, 0.51-0.74 at ss_hot, 0.74-0.78 at ff_cold and 0.75-1.91 at
-ss_cold; a conversion ended (done_ns) within 31.3 ns at tt and 43.1 ns at ss_cold (the first conversion).
-The levels read one code high at the first conversion of each group and in most others at tt (0.435 mW,
-reference droop up to 33 mV at the pins), two high at ss_hot; at ss_cold the first conversion of each group
-reads 12-14 high and the next one 2-7 low (signoff/pending, code_error). The residual at tt (1.28 LSB) comes
-from the same first conversions, whose window is 1.4 % long.
+The adc bench's own figures in the same runs (schematic): the window T_A settled at 11.67 ns at tt, 14.58
+at ss_hot, 16.81 at ss_cold and 8.92 at ff_cold. The lock runs' phase errors went -8.88, -3.22, -0.19, +0.24
+and then within 0.04 LSB at tt; at ss_hot they settled at +0.29, at ss_cold at +0.15 after +0.64, and at
+ff_cold at -0.41 LSB (the pump's static error, signoff/pending). The residual is set by the levels runs:
+each starts its bias from rest with the loop preset to the lock run's converting state, and its first
+conversion reads -0.3 to -1.2 LSB while T_A drifts 0.3-1.8 % (preset_drift_pct). In a trio bench a 1 nF
+capacitor on pbias removed that drift (docs/design-notes.md). The transistors' codes read one above the
+level's centre in 5 to 8 of the 16 levels at each corner, where the model's read the centre at tt. Power at the other corners: 0.343 mW
+(ss_hot), 0.307 (ss_cold) and 0.559 (ff_cold, 1.32 V); the power row holds at typical. A conversion ended
+(done_ns) within 31.6 ns at tt and 39.9 ns at ss_hot. The model, with the trio's parameters from its
+schematic run and estimated flash, line and noise terms (printed as estimates by adc_model), reads 40.36 dB
+at tt, 40.29 at ss_hot, 39.89 at ss_cold and 38.56 at ff_cold: the switched units' shift moves from 98.2 mV
+(ff_cold) to 101.5 mV (ss_cold), pw_inl's cause.
 
 ## Listed cases
 
 These benches sit beside the rows, so `signoff run` leaves them out; `make cases` runs them and
 `make crossings` runs each block's shortest bench at the crossed corners. The figures are from the
-schematic. Those of vpc_track, dll_trim and adc_convergence come from `signoff sim` runs of the blocks as
-committed here; flash_check and bank_hold were last run on the first circuit, whose flash and bank are
-unchanged; the rest were not run on this circuit.
+schematic. Those of vpc_track, dll_trim and adc_convergence come from `signoff sim` runs of the blocks of
+commit 93751da; flash_check and bank_hold were last run at these corners on the first circuit, whose flash
+and bank are unchanged; the rest were not run on this circuit.
 
 | case | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -89,7 +116,24 @@ unchanged; the rest were not run on this circuit.
 | loop filter preset at the slow end (R4) | adc_recovery | not run | not run | not run | not run |
 | line and loop alone from reset | dll_loop | not rerun with Icp 2 uA | not run | not run | not run |
 | step settings against reltol 1e-5, first 3 conversions (F7) | adc_convergence, step_error_lsb | stopped before the tighter run ended | not run | not run | not run |
-| crossed corners | make crossings | not run | | | |
+
+The crossed corners (`make crossings`, run on the circuit of commit f0c037f): ss transistors at 1.32 V and
+-40 C with bcs passives; ff transistors at 1.08 V and 125 C with wcs passives; tt with bcs and with wcs
+passives.
+
+| case | bench | ss, 1.32 V, -40 C, bcs | ff, 1.08 V, 125 C, wcs | tt, bcs | tt, wcs |
+|---|---|---|---|---|---|
+| ZCD trip, highest (row zcd_trip, at most 0.6 V) | zcd_trip, trip_v | 0.529 | 0.399 | 0.486 | 0.451 |
+| bias start-up, worst of three starts (row bias_startup, at most 1000 ns) | bias_start, start_ns | 542 | 992 | 575 | 844 |
+| flash decision time, 5 mV from a threshold (ns) | flash_check, t_decide_ns | 0.46 | 0.69 | 0.58 | 0.57 |
+| flash wrong decisions | flash_check, errors | 0 | 0 | 0 | 0 |
+| line's fast end over T_A (plan: at most 0.85) | dll_trim, trim_fast_ratio | 0.832 | 0.789 | 0.910 | 0.708 |
+| line's slow end over T_A | dll_trim, trim_slow_ratio | 1.84 | 1.53 | 1.81 | 1.56 |
+| bank outputs changed over a 10 us clock stop | bank_hold, held_errors | 0 | 0 | 0 | 0 |
+
+Every block works at the crossings. bias_start comes within 8 ns of the row's 1000 ns at ff, 1.08 V, 125 C
+with wcs passives, and the line's fast end at tt with bcs passives is 0.91 of
+T_A, within reach but with 9 % to spare against the plan's 15 % (signoff/pending, dll_trim_crossings).
 
 ## Commands
 
@@ -102,8 +146,8 @@ make test    # measurement tests (pytest), then the whole sign-off: signoff run 
 
 `make sim` prints the adc bench's figures and the rows that read them (met, missed or not yet measured),
 and fails only when the simulation did not finish. At typical it takes about an hour on a machine with
-four free cores (about 125 CPU-minutes, estimated from the pre-CI runs): the lock run is about 35 minutes,
-then the four groups of levels run side by side for about 25.
+four free cores: the lock run took 30 minutes at tt in the session runs, then the four groups of levels
+ran side by side for about 32.
 `make sim CORNER=ss_cold` runs another corner, `make cases` runs the listed cases beside the rows,
 `make crossings` the crossed corners, and `make count` counts the transistors. CI (`.ci/run`) installs the
 Python packages, runs `make test` and prints `signoff/pending`.
@@ -115,6 +159,8 @@ Python packages, runs `make test` and prints `signoff/pending`.
   means that everything that failed is listed in `signoff/pending`, with its reason.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models and `sg13g2_stdcell`).
 - Python 3 with numpy, scipy and pytest (installed by `make` and by CI when missing).
+- Icarus Verilog (iverilog, vvp) for the back-end's bench and the model; Yosys with its built-in slang
+  reader and the OpenROAD flow scripts at `$FLOW_HOME` (platform ihp-sg13g2) for the back-end's flow.
 
 ## Simulation cost
 
@@ -122,17 +168,17 @@ The whole circuit has 2,127 transistors (`make count`): the sampling bank 916, t
 converter trio 210, the sequencer 202, the charge pump 130, the flash 46 and the bias 16. That is over the
 plan's budget of 1,800, which stands in signoff/pending.
 
-The adc decks run the trapezoidal method with KLU at reltol = 1e-4 and a 0.5 ns step limit. In the pre-CI
-runs a 12-conversion lock run took 3,801 s of analysis at ss_hot, 4,069 s at tt, 4,500 s at ff_cold and
-5,010 s at ss_cold, with the first edge at 1.15 us: about 5 CPU-minutes a conversion, against the plan's 2.
-With four corners side by side the adc bench then ran past its 100-minute limit before its levels ended,
-so the lock run is now 6 conversions and the bench's limit 115 minutes. The 16 levels run in four groups of
-four side by side. The levels of the table were run apart from signoff (the bench's own decks, headers and
-netlists of the pre-CI run), preset from the sixth conversion's control voltage.
+The adc decks run the trapezoidal method with KLU at reltol = 1e-4 and a 0.5 ns step limit. Each run waits
+1.15 us for the bias to settle before its first edge. In the session runs (commit f0c037f) the 10-conversion
+lock run cost 2.95 CPU-minutes a conversion at tt (2.78 at ss_hot, 3.26 at ss_cold, 3.00 at ff_cold,
+cpu_min_per_conversion, the settle included), against the plan's 2; the lock run is therefore 10
+conversions, against the plan's 12. The 16 levels run in four groups of four side by side, each group a run
+of its own with the same settle. With the four corners side by side, and other runs sharing the 8 cores,
+the adc bench took 62 minutes at tt and 71 at ss_cold. Its model comparison adds a trio run of about 2
+CPU-minutes beside the lock run, and d_cosim added about 1 % in a two-conversion run.
 
-No whole CI run was made on this circuit. From the pre-CI runs it is estimated at about 90 minutes on 8
-cores and about 650 core-minutes: the four lock runs take 30-45 minutes, then the sixteen groups of levels
-about 23 CPU-minutes each. That is over the plan's 45 minutes and 360 core-minutes (signoff/pending).
+The last whole CI run (commit f79a671, with a 6-conversion lock run) took 6,261 s, 104 minutes, on 8 cores,
+against the plan's 45 minutes (signoff/pending, ci_time).
 
 ## Repository
 
@@ -143,6 +189,10 @@ about 23 CPU-minutes each. That is over the plan's 45 minutes and 360 core-minut
 | measure/ | measurement code: thermometer decoding, code error, edge times, phase error, lock figures |
 | tests/ | known-answer tests of the measurement code, and planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
-| docs/ | design notes (failures met, with cause and fix) and the review table |
+| docs/ | design notes (failures met, with cause and fix), the review table, and the datasheet with its plots (generated by `make datasheet`) |
 | crossings/ | the crossed corners' configuration, which includes signoff/tidora.toml |
-| tools/ | transistor count |
+| rtl/ | the back-end logic, synthesisable SystemVerilog |
+| tb/ | the back-end's self-checking bench and reset test (Icarus), and its d_cosim adapter for the whole-circuit run |
+| flow/ | the stock OpenROAD flow's configuration, constraints and run script for the back-end |
+| tools/ | transistor count, and the datasheet's generator (`make datasheet`) |
+| model/ | the real-number model of the analog part (SystemVerilog, Icarus) |

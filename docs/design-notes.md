@@ -279,6 +279,21 @@ the loop never counts as locked; tt settled at -0.37 LSB and ss_hot at -0.10 LSB
 leave a static error that grows toward the fast corner, from up/down mismatch, the pump switches' charge or
 the two input paths' loads (t64 against ref). Not yet found; it stands in signoff/pending.
 
+Found since, with the pump alone (tidora_pfdcp with an ideal 2 uA icp, ref and fb pulsed together each
+62.5 ns with clr as in a conversion, vctrl near 0.55 V): at zero phase error vctrl climbed 2.90 mV a
+conversion at ff_cold, 1.70 at tt and 1.03 at ss_hot and ss_cold; with fb 100 ps late it climbed 2.30,
+1.96, 1.74 and 1.70 mV more. The pump therefore balances at fb 126 ps (ff_cold), 87 ps (tt), 60 ps (ss_hot)
+and 60 ps (ss_cold) ahead of ref, which at T_A/64 is -0.8 LSB at ff_cold, as the lock run read. The cause
+is the pump's current mismatch: at DC, vctrl 0.5-0.8 V, Iup was 2.77-2.80 uA against Idn 2.31-2.51 uA at
+ff_cold (11 % high at tt, 12 % at ss), because the up reference's copy (XMnpr) and the up source work at a
+Vds of 0.7-0.9 V against the 0.4 V of their diodes. The excess flows into the dump node while neither
+pulse is on, so the dump follower sits 10-23 mV above vctrl (DC, vctrl 0.5-0.6 V), and the tail nodes carry
+that step into vctrl each time they switch; during the pulses both currents flow into vctrl, and the
+mismatch adds its own charge. Longer mirror devices did not help (W and L times four: the same slope of
+the follower's offset). The up source is now 14 um instead of 16 um: the pump alone then balances at
+92 ps (ff_cold), 33 ps (tt), -10 ps (ss_cold) and -25 ps (ss_hot) ahead of ref. The full fix is mirrors
+whose copies see their diode's Vds (cascoded or regulated), with the follower's offset below a few mV.
+
 ## DLL: the first conversion's window is long
 
 In every pre-CI lock run the first conversion's T_A was longer than the rest: 20.35 against 16.81 ns at
@@ -286,6 +301,16 @@ ss_cold, 14.96 against 14.57 at ss_hot, 11.83 against 11.66 at tt. The loop then
 ss_cold the error went -15.5, +14.0, -0.6, -2.2 LSB (an overshoot of 14 LSB) before it locked at the sixth
 conversion. The first conversion after power-up differs from the rest (its sink reference and the bootstrap
 capacitors start from their power-up state), which is not yet shown in a block bench.
+
+Cause and fix: the sequencer tracked while rst_n was low (trk = not conv, and reset holds conv at 0), so
+tracking began at power-up, before the bootstrap capacitors, which charge only in hold, had ever charged.
+The first sample then went through the PMOS halves of the sampling gates alone, and the lo converter's top
+plate did not reach 0.6 V. Reset now holds the gates (trk low, trkb high) and tracking starts when rst_n
+is released, 30 ns before the first edge in the adc bench, which now holds reset that long in its preset
+runs too. In the next lock run (6 conversions, same circuit otherwise) the first window at ss_cold was
+16.84 ns against 16.81-16.83 for the rest, and the error went -5.56, -1.58, +0.28, +0.04, -0.20, -0.18 LSB;
+the first windows at tt, ss_hot and ff_cold were 11.73, 14.79 and 8.94 ns against final ones of 11.67,
+14.59 and 8.92 ns.
 
 ## adc bench: past its time limit with four corners side by side
 
@@ -308,3 +333,76 @@ now checks that every ZCD output starts low: an output high at the sweep's start
 of timing a later edge. Four 16 um single-finger PMOS devices in the product (the line's vq diode and
 mirror, the pump's up reference and source) are at the edge of that range. They are drawn in pairs, so
 their ratios hold, but they should be split into fingers (signoff/pending).
+
+Fix: the four devices are now two 8 um fingers each (ng=2). A DC check at tt (l = 0.19 um, Vsg 0.6 V,
+Vsd 0.8 V) gave 8.58 uA/um for one 16 um finger, 9.52 for two 8 um fingers and 9.66 for one 4 um finger;
+at l = 2 um, 1.32, 1.36 and 1.40 uA/um.
+
+## adc bench: six conversions could not show lock
+
+A lock run of 6 conversions can show lock (four in a row under 0.5 LSB) only by its third conversion. With
+the bootstrap fix the tt run went -8.88, -3.49, -0.55, -0.13, -0.30, -0.38 LSB: conversions 4 to 6 were under
+0.5 LSB, and the run ended before a fourth. Its lock run cost 1,050 CPU-s
+(tt) to 1,230 CPU-s (ss_cold) for 6 conversions after the 1.15 us settle, about 3 CPU-minutes a conversion
+with the present line, so the lock run is now 10 conversions.
+
+## adc_model bench: trio parameters taken before the trio had settled
+
+The first trio run for the model fitted conversions 2 to 16 from the operating point. t_lo went 15.15,
+15.63, 15.89, 16.02, 16.09, 16.16 ns over conversions 2 to 7 (tt), and the in converter's linear fit left
+0.42 ns (2.3 LSB), while the sink reference and bias moved from their resting to their converting state.
+Fix: eight warm-up conversions over every k before the fitted ones; from the seventh conversion on t_lo
+moves about 0.01 ns, and the fit leaves 0.29 LSB (tt).
+
+## adc_model bench: the back-end never left reset in the model run
+
+The generated testbench started rst_n at 0, so there was no falling edge for the back-end's asynchronous
+reset; valid stayed unknown, no code was written and the run went on until it was stopped (17 CPU-minutes).
+Fix: rst_n starts at 1 and falls at 1 ns; the bench fails when a record is short.
+
+## Model: SNDR under 40 dB at ss_cold and ff_cold (open)
+
+adc_model (run build/me/model_tt and build/me/model_all of this commit's circuit; model with the trio's
+parameters from its schematic run at each corner) read sndr_db 40.36 at tt, 40.29 at ss_hot, 39.89 at
+ss_cold and 38.56 at ff_cold (row sndr, at least 40), and dnl_lsb 0.23, 0.26, 0.79 and 0.56 (stretch, at most
+0.5). The trio run fitted the switched units' shifts at 99.4 and 100.1 mV at tt, 99.7 and 100.6 at ss_hot,
+101.0 and 101.5 at ss_cold and 98.2 and 98.9 at ff_cold. At ss_cold a k = 1 step is then
+64 x 101.0 / (400 - 202.5) = 32.7 fine codes instead of 32, so the code after each coarse boundary is 0.7 LSB
+too wide; at ff_cold the steps are short by 0.6 and 1.0 LSB. The worst codes at ss_cold are 92 (+0.79) and 61
+(+0.65), the two coarse boundaries where the flash's estimated +40.6 mV offset puts them. C_s = C_u + Cp/2
+was sized against tt's Cp; this is the same cause as pw_inl's miss (signoff/pending). With the noise terms
+set to zero the tt run reads 41.5 dB, and 43.1 dB with an ideal line and flash as well: the budget's noise
+terms (0.15, 0.08 and 0.08 LSB rms, estimates, not .noise results) cost about 1.1 dB and the line's budgeted
+errors about 1.6 dB. Not fixed yet: the shift's spread over corners belongs to the converter.
+
+## Back-end through d_cosim: a wide port lost its upper bits
+
+The first adapter put all 68 inputs in one port, {rst_n, clk, kreg, th}. The back-end's code never left 0 and
+ngspice printed nothing: ivlng carries each Verilog port in one 32-bit VPI word, so bits 32 and up, here rst_n
+and clk, never reached Icarus, while the pin counts still matched. Fix: ports of at most 32 bits (ctl[3:0],
+th_hi[31:0], th_lo[31:0] in tb/tidora_backend_cosim.sv), listed port by port with each port MSB first; a
+known-answer ngspice test with asymmetric th words checks the order, since a clean thermometer word counts
+the same in either order. Two more faults came up. The bridges' and d_cosim's default 1 ns delays put the
+code 3 ns after the clock edge, where a read at 1.5 ns still saw the previous code; all three are now 10 ps,
+with 100 ps output edges. A vvp file that d_cosim cannot open makes ngspice wait with no error, so the bench
+compiles the back-end first and stops on a failed compile. Levels runs now stop 2 ns after the edge that
+registers their last code. d_cosim cost about 1 % CPU in a two-conversion run at tt (476 s against 471 s,
+one run each on a shared machine).
+
+## Levels runs: the first conversions read off while the bias leaves its resting state (open)
+
+In the session adc runs (circuit of commit f0c037f) the lock runs settled within 0.03 LSB at tt, but each
+levels run's first conversion read -0.97 to -1.20 LSB at tt (-0.25 to -0.42 at ss_cold) and its second +0.68
+to +0.97, so dll_residual read 0.88-1.21 LSB at the four corners and several levels read one code high. The
+levels runs start their supplies and bias from rest, with the loop filter preset to the lock run's final
+control voltage, which belongs to the bias's converting state: T_A in the levels runs was 0.30-1.81 % off the
+lock run's final value (preset_drift_pct), and over the lock run it moved 0.19-1.49 % after the first edge
+(lock_drift_pct). The trio bench of adc_model shows the same: t_lo moved from 14.28 to 16.16 ns over the
+first seven conversions at tt. With a 1 nF capacitor added on each bias line in turn (the trio bench at tt,
+23 conversions), ncas and nbias changed nothing, while on pbias t_lo stayed within 16.16-16.22 ns from the
+first conversion. pbias feeds both the ZCD loads, whose drains swing rail to rail once a conversion, and
+the sink reference's current source (XMlp in tidora_vpc3), so the ZCDs' kicks move the sinks' current.
+Whether pbias's converting state differs from its resting one at DC (charge injected each period against
+the bias's output resistance) or only while it settles was not yet shown. The fix under consideration is a
+separate pbias line for the sink reference, from its own diode in the bias, so that the ZCDs' kicks no
+longer reach the sink current.

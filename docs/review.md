@@ -2,20 +2,20 @@
 
 Findings of the design reviews, each with the test or run that shows it handled, or what is still owed.
 R1-R9 come from the review of the architecture plan, F1-F9 from the review of the first whole circuit, and
-S1-S5 from a second reading of the plan. Figures name their bench and corner; all are from the schematic,
+S1-S5 from a second reading of the plan, and N1 from the whole-circuit runs since. Figures name their bench and corner; all are from the schematic,
 and runs named "pre-CI" are the `signoff sim` runs of commit 93751da listed in the README.
 
 | id | failing case | severity | fix | test or run |
 |---|---|---|---|---|
 | R1 | Top-plate parasitic Cp makes each coarse shift smaller than 100 mV on C + Cp, so pw_inl fails with every k | high | The two switched quarter units are C_u + 125 fF against Cp/2 of about 110 fF (spice/tidora_vpc.spice) | pw_inl, every k that 50 mV of flash offset allows, at every corner (row pw_inl); at ss_cold Cp is smaller than at tt and the k step reads -0.8 LSB (signoff/pending); the Cp sweep of the trio is owed with the layout |
-| R2 | The 65-state fine count wraps to 0 in a 6-bit encoder | high | Fine count 0..64 with virtual ends th0 = 1 and th65 = 0; code = min(127, fine + 32 k) | tests/test_codes.py on measure/codes.py; logic_tb is owed with the back-end |
+| R2 | The 65-state fine count wraps to 0 in a 6-bit encoder | high | Fine count 0..64 with virtual ends th0 = 1 and th65 = 0; code = min(127, fine + 32 k) | tests/test_codes.py on measure/codes.py; logic_tb on rtl/tidora_backend.sv (fine = 64 at each k, both sides of each coarse boundary, bubbles; 0 failures), with its planted fault (coarse weight 31) |
 | R3 | A plain CMOS gate barely tracks 0.6 V at ss_cold and its tau moves several-fold over the span | high | The sampling gate's NMOS is bootstrapped; 8 um wide for the 2.2 pF trio | vpc_track: R 124-145 Ohm and tau spread 0.062 ns over 0.6-1.0 V at ss_cold; tau(v) in the model is owed |
 | R4 | A conversion without done hangs the loop | high | A clk edge that finds a conversion running ends it; the missing t64 leaves the detector pumping the line faster until the clear; the line's slow end is its bias-set current | adc_recovery (loop filter preset at the slow end) is written, not run on this circuit (signoff/pending) |
 | R5 | T_A follows C/I while the line follows the transistors | high | Bias resistor mixes rsil with rppd (sink reference within +-13.4 % over temperature at every process corner, bias_start); the line's starving current is a ratio of the same bias current | adc prints done_ns and trim at each corner; dll_trim prints the trim's ends over T_A |
 | R6 | Reference loading: ladder, sinks and a sink left on past its trip | medium | Ladder about 123 kOhm, 20 pF cap_cmim on each reference, the fixed units' bottom plates on vss, each sink steered off its top plate by its own ZCD | adc prints ref_droop_mv |
 | R7 | The adc bench as first planned could not hold lock, residual and levels, and CI was too long | medium | Lock run from reset, then levels preset from its final vctrl in four groups side by side; the lock run is 6 conversions for CI time (signoff/pending) | adc; CI time in the README |
 | R8 | TSPC outputs leak during a clock stop; kreg changes near the capturing edge; valid during lock | medium | Samplers carry keepers; kreg is latched while tracking and held through the conversion | bank_hold at ss_hot (first circuit's bank, unchanged): no output changed over a 10 us clock stop; valid is owed with the back-end |
-| R9 | SNDR budget left out sink noise over the ramp | medium | Sink halves of 11/9.6 um; the bias's own sink unit reads gm/I 3.4 (ss_hot) to 7.4 (ss_cold) /V (bias_start) | the noise terms from .noise are owed with the model |
+| R9 | SNDR budget left out sink noise over the ramp | medium | Sink halves of 11/9.6 um; the bias's own sink unit reads gm/I 3.4 (ss_hot) to 7.4 (ss_cold) /V (bias_start) | adc_model prints each noise term; they are the budget's estimates, not .noise results (signoff/pending) |
 | F1 | The trio is not matched: 3.5-9.1 LSB of error under 8 mismatch samples at tt | high | Area: ZCD input 16 um2, ZCD load 23.5 um2, sink 211 um2, C about 2.2 pF and I about 45 uA, T_A about 11.7 ns at tt | trio_match, 16 fixed-seed samples at tt (row trio_mismatch): 15 samples within 1.60 LSB, sample 5 at 3.52 LSB (signoff/pending) |
 | F2 | The line cannot reach T_A at every corner, and reset sits where the trim is flat | high | Trim is a source-coupled pair steering 8 x istarve on top of a fixed 1 x istarve; reset ties vctrl to a replica level vrst inside the pair's range | dll_trim at tt: fast end 0.795 and slow end 1.68 of T_A; the fast end misses 0.85 at ss_hot and ss_cold with -10 % MIM and at ff, 125 C, 1.08 V (signoff/pending); dll_lock and dll_residual at every corner |
 | F3 | Loop dynamics: G from 0.2 at reset to above 1 near lock cold, a slow vp pole, pump sources out of saturation, a follower that needs vctrl >= 0.70 V, floating pump tails | high | C_lf 96 fF of MIM, Icp 2 uA, make-before-break steering, wide pump sources, a dump follower that copies the trim pair; vp settles to 1 % in 42 ns (dll_trim, tt) | dll_loop at tt (Icp 1 uA): G 0.21-0.23, no overshoot; dll_stability and dll_lock at every corner in adc; pump match and follower stability are not shown (signoff/pending) |
@@ -27,6 +27,7 @@ and runs named "pre-CI" are the `signoff sim` runs of commit 93751da listed in t
 | F9 | The bias is still settling when the runs convert | medium | The first edge comes at 1150 ns; the trio's sink current (from pbias) and istarve settle to 0.1 % by 590 ns at every corner, ncas later (1344 ns at ss_hot, bias_start) | adc prints lock_drift_pct and preset_drift_pct; the first conversion after power-up still has a longer window (20.35 against 16.81 ns at ss_cold) and a faster ncas stays open (signoff/pending) |
 | S1 | The switches that put the shifted units on vrefn are nearly off at ss_cold | high | Already handled: the vrefn NMOS of each shifted unit is bootstrapped (gate near vrefn + vdd) | vpc_track at ss_cold: shift_r_ohm 100 Ohm; pw_inl prints shift_sag_mv |
 | S2 | Trio mismatch breaks the code at coarse boundaries, and no row limits it | high | As F1 | trio_match (row trio_mismatch), with levels on both sides of each coarse boundary |
-| S3 | No bench covers flash offset and strobe skew | high | As F8; the model's flash thresholds take the worst offset and the strobe delay when it is built | flash_threshold; the model is owed |
+| S3 | No bench covers flash offset and strobe skew | high | As F8; the model's flash thresholds carry the worst offset the row allows with the input's slope through a 1 ns strobe delay (40.6 mV, an estimate) | flash_threshold; adc_model |
 | S4 | The phase error includes the dummy stage, so the line locks 65 stages to T_A | high | The reference path now carries a copy of the dummy launch stage, and the phase error is taken at the detector's inputs (t64 against ref); the pin path is not yet matched | adc prints line_gain_lsb ((t64 - t0) against T_A); the d path stays open (signoff/pending) |
 | S5 | The bias start-up bench can pass with a start-up circuit that does not work | high | As F5 | bias_startup and its fault |
+| N1 | The first conversion after power-up has a long window (20.35 against 16.81 ns at ss_cold), and the loop overshoots acting on it | high | The sequencer tracked while rst_n was low, so the sampling gates' bootstrap capacitors, which charge only in hold, never charged before the first sample; rst_n now holds the gates (trk low) and tracking starts at its release, 30 ns before the first edge. This departs from the plan, where rst_n forced tracking | adc lock runs: first window 16.84 ns at ss_cold against 16.81 settled (docs/design-notes.md) |

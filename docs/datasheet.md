@@ -1,0 +1,179 @@
+# tidora datasheet
+
+7-bit, 16 MS/s zero-crossing time-domain ADC for the telemetry path of a power-management chip, IHP SG13G2.
+
+The blocks between `<!-- ... begin -->` and `<!-- ... end -->` markers are written by `tools/datasheet.py`
+(`make datasheet`) from the records of `signoff sim` run folders; the run folders are named in each block.
+Edit the text outside the markers only. No layout is drawn: every transistor figure here comes from the
+schematic (hand-written SPICE with estimated wire loads), never from an extracted layout.
+
+## Description
+
+tidora converts rail, current-sense and die-temperature voltages between vrefn (0.6 V) and vrefp (1.0 V)
+without trim. Three converters matched by area sample the input, vrefn and vrefp on about 2.2 pF each and
+ramp them down with equal 45 uA sinks to zero-crossing detectors. The lo and mid pulses bound a reference
+window T_A = (C + Cp) 0.2 V / I, about 11.7 ns at typical, which a delay-locked line of 64 current-starved
+stages divides into LSB steps; 64 TSPC samplers clocked by the taps sample the input's pulse into a
+thermometer word th1..th64. A 1.5-bit flash (thresholds at 3/8 and 5/8 of the span) shifts the input down by
+0, 100 or 200 mV before the ramp and sets kreg0, kreg1. The back-end (rtl/tidora_backend.sv) corrects bubbles
+with a 3-input majority (virtual ends th0 = 1, th65 = 0), counts the fine code 0..64 and gives
+code = min(127, fine + 32 k), k = kreg0 + kreg1.
+
+LSB = 0.4 V / 128 = 3.125 mV; in time, T_A / 64.
+
+## Pins
+
+Analog core, `tidora` in spice/tidora.spice:
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08-1.32 V core supply and ground |
+| vin | analog in | input, 0.6-1.0 V; sampled on the rising edge of clk |
+| vrefp, vrefn | analog in | references, 1.0 V and 0.6 V; 20 pF of on-chip decoupling each |
+| clk | digital in | conversion clock, 16 MHz; a rising edge starts a conversion |
+| rst_n | digital in | active-low reset of the sequencer and the loop (see Operating conditions) |
+| th1..th64 | digital out | thermometer word, held until the next conversion's samplers fire |
+| kreg0, kreg1 | digital out | coarse shift bits, latched while the converters track |
+| vmid | analog out | (vrefp + vrefn)/2 from the flash's ladder, a monitor only |
+| vctrl | analog | the line's loop-filter voltage, a test pin (benches preset and observe it) |
+
+Back-end, `tidora_backend` in rtl/tidora_backend.sv:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | the core's clk; the output register takes conversion n on edge n + 1 |
+| rst_n | in | asynchronous active-low reset of code, valid and the valid counter |
+| th[64:1], kreg[1:0] | in | from the core |
+| code[6:0] | out | output code, 0..127 |
+| valid | out | high from 128 conversions after reset on |
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply vdd | 1.08-1.32 V (corners at 1.08, 1.2 and 1.32 V) |
+| Temperature | -40 to 125 C |
+| Input span | vrefn to vrefp: 0.6-1.0 V |
+| Clock | 16 MHz (62.5 ns a conversion), 50 % duty in the benches |
+| Corners | tt (1.2 V, 27 C); ss_hot (1.08 V, 125 C); ss_cold (1.08 V, -40 C); ff_cold (1.32 V, -40 C) |
+
+Reset: rst_n low holds the sampling gates and ties the loop filter to the trim's centre. Release rst_n at
+least 30 ns before the first clock edge, as the adc bench does (released at 1120 ns, first edge at 1150 ns,
+after the bias has settled from power-up). The loop then locks over the first conversions; the back-end
+marks codes valid 128 conversions after reset, above the lock limit of 120 conversions.
+
+## Rows
+
+Every row of signoff/tidora.limits.toml, then the project's own rows (signoff/tidora.toml), with the worst
+figure over the run folders given. A row with no figure in those runs reads 'not measured'; a missed row
+gives its figure. Source: schematic (SPICE on transistors), model (real-number model), RTL or stock flow.
+The run folders below are `signoff sim` runs of the circuit of commit f0c037f (build/ is not committed).
+Rows that those runs do not cover read 'not measured' here; the README's Results give their figures from
+the earlier runs named there. The adc run in build/me/adc3 predates the bench's model comparison: run
+afterwards on that run's own records, the model read within 1 code of the transistors at tt, ss_cold and
+ff_cold and within 2 at ss_hot (row model_agreement, at most 1: signoff/pending).
+
+<!-- runs begin -->
+| Option | Run folder | Bench | Folders | Source |
+|---|---|---|---|---|
+| --adc | build/me/adc3 | adc | tt, ss_hot, ss_cold, ff_cold | schematic |
+| --dnl | build/me/dnl | dll_dnl | 16 samples | schematic |
+| --model | build/me/model | adc_model | tt, ss_hot, ss_cold, ff_cold | model |
+<!-- runs end -->
+
+<!-- rows begin -->
+| Row | Limit | Worst | Unit | Where | Status | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Converts 16 DC levels within +-2 LSB at typical (transistors, schematic) | at most 2 | 1 | LSB | tt | met | schematic | build/me/adc3 |
+| Code error on 16 DC levels, loop filter preset near lock (transistors, schematic) | at most 2 | 2 | LSB | ss_hot | met | schematic | build/me/adc3 |
+| Supply and reference power while converting (transistors, schematic) | at most 0.5 | 0.4284 | mW | tt | met | schematic | build/me/adc3 |
+| DLL lock from reset: conversions until the phase error stays under 0.5 LSB (transistors, schematic) | at most 120 | 4 | cycles | ss_hot | met | schematic | build/me/adc3 |
+| DLL residual phase error once locked (transistors, schematic) | at most 0.5 | 1.205 | LSB | tt | missed | schematic | build/me/adc3 |
+| DLL loop stability: phase-error overshoot past zero during lock (transistors, schematic) | at most 0.5 | 0.644 | LSB | ss_cold | missed | schematic | build/me/adc3 |
+| Model against transistors on the same 16 DC levels (model and transistors) | at most 1 | | LSB | | not measured | | |
+| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample (transistors, schematic) | at most 0.4 | 0.05164 | LSB | tt sample 6 | met | schematic | build/me/dnl |
+| Code-time error of the converter trio over the span under mismatch, every sample: offset, gain and coarse steps against the ideal line (transistors) | at most 2 | | LSB | | not measured | | |
+| Pulse-width INL of the converter trio over the span (transistors, extracted layout once drawn) | at most 0.5 | | LSB | | not measured | | |
+| Zero-crossing detector trip point, highest of the three converters (transistors, schematic) | at most 0.6 | | V | | not measured | | |
+| Beta-multiplier start-up: settling after the supply ramp (transistors, schematic) | at most 1000 | | ns | | not measured | | |
+| SNDR for an input near Nyquist at the worst corner (model) | at least 40 | 38.56 | dB | ff_cold | missed | model | build/me/model |
+| SNDR near Nyquist at typical, stretch (model) | at least 42 | 40.36 | dB | tt | missed (stretch) | model | build/me/model |
+| Code DNL from a long ramp, stretch (model) | at most 0.5 | 0.7918 | LSB | ss_cold | missed (stretch) | model | build/me/model |
+| Back-end self-checking bench around the model (RTL) | at most 0 | | failures | | not measured | | |
+| Back-end outputs unknown after reset (RTL, Icarus) | at most 0 | | outputs | | not measured | | |
+| Back-end routed by the stock OpenROAD flow: router violations | at most 0 | | violations | | not measured | | |
+| Back-end worst setup slack, slow and fast corners, 5% derate | at least 0 | | ns | | not measured | | |
+| Back-end worst hold slack, slow and fast corners, 5% derate | at least 0 | | ns | | not measured | | |
+| Coarse flash threshold error against the sampled input, slewing 9.5 mV/ns, under mismatch (transistors, schematic) (project row) | at most 50 | | mV | | not measured | | |
+<!-- rows end -->
+
+## Power
+
+<!-- power begin -->
+From the adc bench in build/me/adc3 (schematic, estimated wire loads): mean supply and reference power over the level runs' conversions, and the reference span's largest droop at the pins.
+
+| Corner | Power (mW) | Reference droop (mV) | Conversion done (ns) |
+|---|---|---|---|
+| tt | 0.4284 | 32.78 | 31.57 |
+| ss_hot | 0.3429 | 30.59 | 39.88 |
+| ss_cold | 0.3069 | 29.58 | 39.78 |
+| ff_cold | 0.5589 | 32.29 | 24.37 |
+<!-- power end -->
+
+## Noise
+
+<!-- noise begin -->
+Estimate only, from the adc_model bench in build/me/model: these are the model's noise terms, not the results of a noise analysis. kT/C follows from the trio's capacitance; the sink, detector and jitter terms are the architecture's budget. Code-referred rms, in LSB; the total takes the terms as independent and adds them in power with 1/sqrt(12) LSB of quantisation.
+
+| Corner | kT/C on the in and lo converters | current sinks | zero-crossing detectors | delay-line jitter | total | SNDR (dB) | ENOB |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0187 | 0.15 | 0.08 | 0.08 | 0.3449 | 40.36 | 6.496 |
+| ss_hot | 0.0215 | 0.15 | 0.08 | 0.08 | 0.3451 | 40.29 | 6.483 |
+| ss_cold | 0.0165 | 0.15 | 0.08 | 0.08 | 0.3448 | 39.89 | 6.417 |
+| ff_cold | 0.0165 | 0.15 | 0.08 | 0.08 | 0.3448 | 38.56 | 6.197 |
+<!-- noise end -->
+
+## Lock from reset
+
+<!-- lock begin -->
+From the adc bench's lock run in build/me/adc3 (schematic): conversions from reset until the phase error stays under 0.5 LSB, the residual and the overshoot past zero once settled, the loop gain a conversion and the control voltage at the run's end.
+
+| Corner | Lock (conversions) | Residual (LSB) | Overshoot (LSB) | Loop gain | vctrl at end (V) |
+|---|---|---|---|---|---|
+| tt | 3 | 1.205 | 0.239 | 0.64-0.94 | 0.6597 |
+| ss_hot | 4 | 1.126 | 0.364 | 0.43-0.9 | 0.662 |
+| ss_cold | 4 | 0.884 | 0.644 | 0.76-1.5 | 0.6892 |
+| ff_cold | 3 | 1.169 | 0 | 0.78-0.94 | 0.673 |
+<!-- lock end -->
+
+## Mismatch
+
+<!-- mismatch begin -->
+Phase-spacing DNL (build/me/dnl, dll_dnl, schematic, 16 samples, control voltage at the trim's reset point): worst 0.0516 LSB, mean 0.0427; 64 tau 9.26-11.24 ns over the samples.
+
+Converter trio offset and gain under mismatch: not in these runs.
+<!-- mismatch end -->
+
+## Plots
+
+<!-- plots begin -->
+![code_error](datasheet/code_error.png)
+
+*Code error of the 16 DC levels (code minus the level's centre code) at tt, ss_hot, ss_cold, ff_cold: bench adc, run build/me/adc3, schematic. Generated by tools/datasheet.py.*
+
+![lock](datasheet/lock.png)
+
+*Lock from reset at tt, ss_hot, ss_cold, ff_cold: the phase error of each conversion (grey: +-0.5 LSB) and v(vctrl) over the lock run: bench adc, run build/me/adc3, schematic. Generated by tools/datasheet.py.*
+
+![phase_dnl](datasheet/phase_dnl.png)
+
+*Phase-spacing DNL of the 64 stages over 16 mismatch samples, the worst of each sample and each spacing: bench dll_dnl, tt, run build/me/dnl, schematic. Generated by tools/datasheet.py.*
+
+![model_spectrum](datasheet/model_spectrum.png)
+
+*Spectrum of the model's -0.5 dBFS sine near Nyquist at ff_cold, the corner of lowest SNDR: bench adc_model, run build/me/model, model. Generated by tools/datasheet.py.*
+
+![model_transfer](datasheet/model_transfer.png)
+
+*Transfer of the model on a slow ramp, and its code against an ideal quantiser averaged over each LSB of the ramp, at tt, ss_hot, ss_cold, ff_cold: bench adc_model, run build/me/model, model. Generated by tools/datasheet.py.*
+<!-- plots end -->
