@@ -253,3 +253,13 @@ def test_row_with_its_own_corners_is_judged_there_alone():
     row["corners"] = None
     line = ds.row_table([row], [at_tt, at_ff]).splitlines()[-1]
     assert "| 0.56 |" in line and "| missed |" in line
+
+
+def test_trio_figures_among_repeated_measurements():
+    text = "t_in = 1.0e-07\nt_in = 1.7e-07\noffset_lsb = 0.13\ngain_lsb = 0.30\nerr_lsb = 0.5\n"
+    got = ds.parse_figures(text, "run.log", only=["offset_lsb", "gain_lsb", "err_lsb"])
+    assert got == {"offset_lsb": 0.13, "gain_lsb": 0.30, "err_lsb": 0.5}
+    with pytest.raises(ds.RecordError):
+        ds.parse_figures(text + "offset_lsb = 0.2\n", "run.log", only=["offset_lsb"])
+    with pytest.raises(ds.RecordError):
+        ds.parse_figures(text, "run.log")

@@ -108,16 +108,16 @@ def parse_series(text, label, where="command.log"):
     return [number(field, f"{where}: {label}") for field in fields]
 
 
-def parse_figures(text, where="command.log", skip=()):
-    """{name: value} of the `name = number` lines but those named in skip; a repeated name or a value that
-    is no number raises."""
+def parse_figures(text, where="command.log", skip=(), only=None):
+    """{name: value} of the `name = number` lines but those named in skip (or, with only, those named there
+    alone); a repeated name or a value that is no number raises."""
     figures = {}
     for n, line in enumerate(text.splitlines(), 1):
         match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", line.strip())
         if not match or line.lstrip().startswith("#"):
             continue
         name = match[1]
-        if name in skip:
+        if name in skip or (only is not None and name not in only):
             continue
         if name in figures:
             raise RecordError(f"{where}:{n}: {name} printed twice")
@@ -382,7 +382,9 @@ def read_trio(run):
     result = {}
     for name, folder in corner_folders(run, "trio_match").items():
         log = folder / "run.log"
-        result[name] = need(parse_figures(read_text(log), log), ["offset_lsb", "gain_lsb", "err_lsb"], log)
+        # the deck's per-level measurements (t_in, t_lo, ...) repeat once a level; only the sample's figures count
+        names = ["offset_lsb", "gain_lsb", "err_lsb"]
+        result[name] = need(parse_figures(read_text(log), log, only=names), names, log)
     return result
 
 

@@ -47,14 +47,11 @@ lets the loop run; its supplies step up at once and reset is released 30 ns befo
 
 ## Results
 
-The figures come from `signoff sim` runs of the circuit of commit f0c037f, all from the schematic with
-estimated wire loads (no layout is drawn): adc at the four corners (its bench then had neither the model
-comparison nor d_cosim; the model comparison was run afterwards on that run's records and decks),
-adc_model at the four corners and dll_dnl with 16 samples. Rows marked "pre-CI" come from the `signoff sim`
-runs of commit 93751da, whose trio, bias and flash are unchanged since; the back-end's rows come from
-logic_tb and logic_flow runs of this commit's RTL. The last whole CI run was on f79a671, before this
-commit's changes. Rows that are missed stand in signoff/pending with their cause; docs/datasheet.md has the
-same rows with their plots.
+The table comes from the whole CI run of commit 55900f1 (`.ci/run` on a clean clone with an empty HOME,
+3647 s on 8 cores, `SIGNOFF OPEN`): every figure from the schematic with estimated wire loads (no layout is
+drawn), the SNDR and DNL rows from the model with the trio's parameters from its schematic run at each
+corner. The circuit is that of commit f0c037f. Rows that are missed stand in signoff/pending with their
+cause; docs/datasheet.md has the same rows, made from that run's records, with their plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,32 +59,33 @@ same rows with their plots.
 | Code error on 16 DC levels, loop filter preset near lock | at most 2 | 2 | LSB | ss_hot | 1 | 2 | met |
 | Supply and reference power while converting (at typical) | at most 0.5 | 0.428 | mW | tt | 0.428 | 0.428 | met |
 | DLL lock from reset: conversions until the phase error stays under 0.5 LSB | at most 120 | 4 | cycles | ss_hot, ss_cold | 3 | 4 | met |
-| DLL residual phase error once locked | at most 0.5 | 1.205 | LSB | tt | 0.884 | 1.205 | missed |
+| DLL residual phase error once locked | at most 0.5 | 1.205 | LSB | tt | 0.885 | 1.205 | missed |
 | DLL loop stability: phase-error overshoot past zero during lock | at most 0.5 | 0.644 | LSB | ss_cold | 0 | 0.644 | missed |
 | Model against transistors on the same 16 DC levels | at most 1 | 2 | LSB | ss_hot | 1 | 2 | missed |
 | Phase-spacing DNL of the 64 DLL phases under mismatch, every sample | at most 0.4 | 0.0516 | LSB | tt sample 6 | 0.0363 | 0.0516 | met |
-| Pulse-width INL of the converter trio over the span (pre-CI) | at most 0.5 | 1.160 | LSB | ss_hot | 0.330 | 1.160 | missed |
-| Code-time error of the converter trio under mismatch, every sample (pre-CI) | at most 2 | 3.521 | LSB | tt sample 5 | 0.369 | 3.521 | missed |
-| Zero-crossing detector trip point, highest of the three converters (pre-CI) | at most 0.6 | 0.490 | V | ss_cold | 0.451 | 0.490 | met |
-| Beta-multiplier start-up: worst of a 10 us ramp, a 10 ns power-up and the forced dead state (pre-CI) | at most 1000 | 944 | ns | ss_hot | 528 | 944 | met |
-| Coarse flash threshold error against the sampled input under mismatch (own row, pre-CI) | at most 50 | 24.5 | mV | tt sample 16 | 6.5 | 24.5 | met |
+| Pulse-width INL of the converter trio over the span | at most 0.5 | 1.160 | LSB | ss_hot | 0.330 | 1.160 | missed |
+| Code-time error of the converter trio under mismatch, every sample | at most 2 | 3.521 | LSB | tt sample 5 | 0.369 | 3.521 | missed |
+| Zero-crossing detector trip point, highest of the three converters | at most 0.6 | 0.490 | V | ss_cold | 0.451 | 0.490 | met |
+| Beta-multiplier start-up: worst of a 10 us ramp, a 10 ns power-up and the forced dead state | at most 1000 | 944 | ns | ss_hot | 528 | 944 | met |
+| Coarse flash threshold error against the sampled input under mismatch (own row) | at most 50 | 24.5 | mV | tt sample 16 | 6.5 | 24.5 | met |
 | SNDR near Nyquist at the worst corner (model) | at least 40 | 38.56 | dB | ff_cold | 38.56 | 40.36 | missed |
 | SNDR near Nyquist at typical, stretch (model) | at least 42 | 40.36 | dB | tt | 40.36 | 40.36 | missed (stretch) |
 | Code DNL from a long ramp, stretch (model) | at most 0.5 | 0.792 | LSB | ss_cold | 0.228 | 0.792 | missed (stretch) |
-| Back-end self-checking bench (RTL) | at most 0 | 0 | failures | | | | met |
+| Back-end self-checking bench (RTL) | at most 0 | 0 | failures | | 0 | 0 | met |
 | Back-end outputs unknown after reset (RTL, Icarus) | at most 0 | 0 | outputs | | | | met |
 | Back-end router violations, stock flow | at most 0 | 0 | violations | | | | met |
 | Back-end worst setup slack, slow and fast corners, 5 % derate | at least 0 | 9.57 | ns | | | | met |
 | Back-end worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.128 | ns | | | | met |
 
-The adc bench's own figures in the same runs (schematic): the window T_A settled at 11.67 ns at tt, 14.58
+The adc bench's own figures in the same run (schematic): the window T_A settled at 11.67 ns at tt, 14.58
 at ss_hot, 16.81 at ss_cold and 8.92 at ff_cold. The lock runs' phase errors went -8.88, -3.22, -0.19, +0.24
 and then within 0.04 LSB at tt; at ss_hot they settled at +0.29, at ss_cold at +0.15 after +0.64, and at
 ff_cold at -0.41 LSB (the pump's static error, signoff/pending). The residual is set by the levels runs:
 each starts its bias from rest with the loop preset to the lock run's converting state, and its first
 conversion reads -0.3 to -1.2 LSB while T_A drifts 0.3-1.8 % (preset_drift_pct). In a trio bench a 1 nF
-capacitor on pbias removed that drift (docs/design-notes.md). The transistors' codes read one above the
-level's centre in 5 to 8 of the 16 levels at each corner, where the model's read the centre at tt. Power at the other corners: 0.343 mW
+capacitor on pbias removed that drift (docs/design-notes.md). The transistors' codes read one or two above
+the model's in 6 (tt) to 10 (ss_hot, ss_cold) of the 16 levels and below it in one, and the model's read the
+level's centre at tt. Power at the other corners: 0.343 mW
 (ss_hot), 0.307 (ss_cold) and 0.559 (ff_cold, 1.32 V); the power row holds at typical. A conversion ended
 (done_ns) within 31.6 ns at tt and 39.9 ns at ss_hot. The model, with the trio's parameters from its
 schematic run and estimated flash, line and noise terms (printed as estimates by adc_model), reads 40.36 dB
@@ -107,7 +105,7 @@ and bank are unchanged; the rest were not run on this circuit.
 | sampling gate R over 0.6-1.0 V, largest (R3) | vpc_track, r_on_max_ohm | not rerun | not run | 145 | not run |
 | sampling gate tau spread over the span (R3) | vpc_track, tau_spread_ns | not rerun | not run | 0.062 | not run |
 | shifted unit's vrefn switch R (S1) | vpc_track, shift_r_ohm | not rerun | not run | 100 | not run |
-| shifted plate's sag while ramping, mV (S1) | pw_inl, shift_sag_mv (pre-CI run) | 0.70 | 0.95 | 0.79 | 0.62 |
+| shifted plate's sag while ramping, mV (S1) | pw_inl, shift_sag_mv (CI run of 55900f1) | 0.70 | 0.95 | 0.79 | 0.62 |
 | line's fast end over T_A | dll_trim, trim_fast_ratio | 0.795 | not run | not run | not run |
 | line's slow end over T_A | dll_trim, trim_slow_ratio | 1.68 | not run | not run | not run |
 | flash decision time, 5 mV from a threshold (ns) | flash_check, t_decide_ns | 0.58 | 0.95 | 0.80 | 0.38 |
@@ -146,8 +144,8 @@ make test    # measurement tests (pytest), then the whole sign-off: signoff run 
 
 `make sim` prints the adc bench's figures and the rows that read them (met, missed or not yet measured),
 and fails only when the simulation did not finish. At typical it takes about an hour on a machine with
-four free cores: the lock run took 30 minutes at tt in the session runs, then the four groups of levels
-ran side by side for about 32.
+four free cores: in a run beside others, the lock run took 30 minutes at tt, then the four groups of
+levels ran side by side for about 32.
 `make sim CORNER=ss_cold` runs another corner, `make cases` runs the listed cases beside the rows,
 `make crossings` the crossed corners, and `make count` counts the transistors. CI (`.ci/run`) installs the
 Python packages, runs `make test` and prints `signoff/pending`.
@@ -169,16 +167,15 @@ converter trio 210, the sequencer 202, the charge pump 130, the flash 46 and the
 plan's budget of 1,800, which stands in signoff/pending.
 
 The adc decks run the trapezoidal method with KLU at reltol = 1e-4 and a 0.5 ns step limit. Each run waits
-1.15 us for the bias to settle before its first edge. In the session runs (commit f0c037f) the 10-conversion
-lock run cost 2.95 CPU-minutes a conversion at tt (2.78 at ss_hot, 3.26 at ss_cold, 3.00 at ff_cold,
+1.15 us for the bias to settle before its first edge. In the CI run of 55900f1 the 10-conversion lock run
+cost 3.05 CPU-minutes a conversion at tt (2.84 at ss_hot, 3.39 at ss_cold, 3.02 at ff_cold,
 cpu_min_per_conversion, the settle included), against the plan's 2; the lock run is therefore 10
 conversions, against the plan's 12. The 16 levels run in four groups of four side by side, each group a run
-of its own with the same settle. With the four corners side by side, and other runs sharing the 8 cores,
-the adc bench took 62 minutes at tt and 71 at ss_cold. Its model comparison adds a trio run of about 2
-CPU-minutes beside the lock run, and d_cosim added about 1 % in a two-conversion run.
+of its own with the same settle. The adc bench's model comparison adds a trio run of about 2 CPU-minutes
+beside the lock run, and d_cosim added about 1 % in a two-conversion run at tt.
 
-The last whole CI run (commit f79a671, with a 6-conversion lock run) took 6,261 s, 104 minutes, on 8 cores,
-against the plan's 45 minutes (signoff/pending, ci_time).
+The whole CI run of 55900f1 took 3647 s (61 minutes) on 8 cores, against the plan's 45 minutes; the adc
+bench, with its four corners side by side, took 52-59 minutes of it (signoff/pending, ci_time).
 
 ## Repository
 

@@ -67,63 +67,62 @@ marks codes valid 128 conversions after reset, above the lock limit of 120 conve
 Every row of signoff/tidora.limits.toml, then the project's own rows (signoff/tidora.toml), with the worst
 figure over the run folders given. A row with no figure in those runs reads 'not measured'; a missed row
 gives its figure. Source: schematic (SPICE on transistors), model (real-number model), RTL or stock flow.
-The run folders below are `signoff sim` runs of the circuit of commit f0c037f (build/ is not committed).
-Rows that those runs do not cover read 'not measured' here; the README's Results give their figures from
-the earlier runs named there. The adc run in build/me/adc3 predates the bench's model comparison: run
-afterwards on that run's own records, the model read within 1 code of the transistors at tt, ss_cold and
-ff_cold and within 2 at ss_hot (row model_agreement, at most 1: signoff/pending).
+The run folder below, build/ci_55900f1, is the sign-off's own record (build/signoff/tidora) of the whole CI
+run of commit 55900f1 (`.ci/run` on a clean clone with an empty HOME), copied; build/ is not committed. The
+circuit is that of commit f0c037f.
 
 <!-- runs begin -->
 | Option | Run folder | Bench | Folders | Source |
 |---|---|---|---|---|
-| --adc | build/me/adc3 | adc | tt, ss_hot, ss_cold, ff_cold | schematic |
-| --dnl | build/me/dnl | dll_dnl | 16 samples | schematic |
-| --model | build/me/model | adc_model | tt, ss_hot, ss_cold, ff_cold | model |
+| --adc | build/ci_55900f1 | adc | tt, ss_hot, ss_cold, ff_cold | schematic |
+| --dnl | build/ci_55900f1 | dll_dnl | 16 samples | schematic |
+| --model | build/ci_55900f1 | adc_model | tt, ss_hot, ss_cold, ff_cold | model |
+| --trio | build/ci_55900f1 | trio_match | 16 samples | schematic |
 <!-- runs end -->
 
 <!-- rows begin -->
 | Row | Limit | Worst | Unit | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Converts 16 DC levels within +-2 LSB at typical (transistors, schematic) | at most 2 | 1 | LSB | tt | met | schematic | build/me/adc3 |
-| Code error on 16 DC levels, loop filter preset near lock (transistors, schematic) | at most 2 | 2 | LSB | ss_hot | met | schematic | build/me/adc3 |
-| Supply and reference power while converting (transistors, schematic) | at most 0.5 | 0.4284 | mW | tt | met | schematic | build/me/adc3 |
-| DLL lock from reset: conversions until the phase error stays under 0.5 LSB (transistors, schematic) | at most 120 | 4 | cycles | ss_hot | met | schematic | build/me/adc3 |
-| DLL residual phase error once locked (transistors, schematic) | at most 0.5 | 1.205 | LSB | tt | missed | schematic | build/me/adc3 |
-| DLL loop stability: phase-error overshoot past zero during lock (transistors, schematic) | at most 0.5 | 0.644 | LSB | ss_cold | missed | schematic | build/me/adc3 |
-| Model against transistors on the same 16 DC levels (model and transistors) | at most 1 | | LSB | | not measured | | |
-| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample (transistors, schematic) | at most 0.4 | 0.05164 | LSB | tt sample 6 | met | schematic | build/me/dnl |
-| Code-time error of the converter trio over the span under mismatch, every sample: offset, gain and coarse steps against the ideal line (transistors) | at most 2 | | LSB | | not measured | | |
-| Pulse-width INL of the converter trio over the span (transistors, extracted layout once drawn) | at most 0.5 | | LSB | | not measured | | |
-| Zero-crossing detector trip point, highest of the three converters (transistors, schematic) | at most 0.6 | | V | | not measured | | |
-| Beta-multiplier start-up: settling after the supply ramp (transistors, schematic) | at most 1000 | | ns | | not measured | | |
-| SNDR for an input near Nyquist at the worst corner (model) | at least 40 | 38.56 | dB | ff_cold | missed | model | build/me/model |
-| SNDR near Nyquist at typical, stretch (model) | at least 42 | 40.36 | dB | tt | missed (stretch) | model | build/me/model |
-| Code DNL from a long ramp, stretch (model) | at most 0.5 | 0.7918 | LSB | ss_cold | missed (stretch) | model | build/me/model |
-| Back-end self-checking bench around the model (RTL) | at most 0 | | failures | | not measured | | |
-| Back-end outputs unknown after reset (RTL, Icarus) | at most 0 | | outputs | | not measured | | |
-| Back-end routed by the stock OpenROAD flow: router violations | at most 0 | | violations | | not measured | | |
-| Back-end worst setup slack, slow and fast corners, 5% derate | at least 0 | | ns | | not measured | | |
-| Back-end worst hold slack, slow and fast corners, 5% derate | at least 0 | | ns | | not measured | | |
-| Coarse flash threshold error against the sampled input, slewing 9.5 mV/ns, under mismatch (transistors, schematic) (project row) | at most 50 | | mV | | not measured | | |
+| Converts 16 DC levels within +-2 LSB at typical (transistors, schematic) | at most 2 | 1 | LSB | tt | met | schematic | build/ci_55900f1 |
+| Code error on 16 DC levels, loop filter preset near lock (transistors, schematic) | at most 2 | 2 | LSB | ss_hot | met | schematic | build/ci_55900f1 |
+| Supply and reference power while converting (transistors, schematic) | at most 0.5 | 0.4284 | mW | tt | met | schematic | build/ci_55900f1 |
+| DLL lock from reset: conversions until the phase error stays under 0.5 LSB (transistors, schematic) | at most 120 | 4 | cycles | ss_hot | met | schematic | build/ci_55900f1 |
+| DLL residual phase error once locked (transistors, schematic) | at most 0.5 | 1.205 | LSB | tt | missed | schematic | build/ci_55900f1 |
+| DLL loop stability: phase-error overshoot past zero during lock (transistors, schematic) | at most 0.5 | 0.644 | LSB | ss_cold | missed | schematic | build/ci_55900f1 |
+| Model against transistors on the same 16 DC levels (model and transistors) | at most 1 | 2 | LSB | ss_hot | missed | schematic | build/ci_55900f1 |
+| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample (transistors, schematic) | at most 0.4 | 0.05164 | LSB | tt sample 6 | met | schematic | build/ci_55900f1 |
+| Code-time error of the converter trio over the span under mismatch, every sample: offset, gain and coarse steps against the ideal line (transistors) | at most 2 | 3.521 | LSB | tt sample 5 | missed | schematic | build/ci_55900f1 |
+| Pulse-width INL of the converter trio over the span (transistors, extracted layout once drawn) | at most 0.5 | 1.16 | LSB | ss_hot | missed | schematic | build/ci_55900f1 |
+| Zero-crossing detector trip point, highest of the three converters (transistors, schematic) | at most 0.6 | 0.4903 | V | ss_cold | met | schematic | build/ci_55900f1 |
+| Beta-multiplier start-up: settling after the supply ramp (transistors, schematic) | at most 1000 | 944.5 | ns | ss_hot | met | schematic | build/ci_55900f1 |
+| SNDR for an input near Nyquist at the worst corner (model) | at least 40 | 38.56 | dB | ff_cold | missed | model | build/ci_55900f1 |
+| SNDR near Nyquist at typical, stretch (model) | at least 42 | 40.36 | dB | tt | missed (stretch) | model | build/ci_55900f1 |
+| Code DNL from a long ramp, stretch (model) | at most 0.5 | 0.7918 | LSB | ss_cold | missed (stretch) | model | build/ci_55900f1 |
+| Back-end self-checking bench around the model (RTL) | at most 0 | 0 | failures | tt | met | RTL | build/ci_55900f1 |
+| Back-end outputs unknown after reset (RTL, Icarus) | at most 0 | 0 | outputs | tt | met | RTL | build/ci_55900f1 |
+| Back-end routed by the stock OpenROAD flow: router violations | at most 0 | 0 | violations | tt | met | stock flow | build/ci_55900f1 |
+| Back-end worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.567 | ns | tt | met | stock flow | build/ci_55900f1 |
+| Back-end worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.128 | ns | tt | met | stock flow | build/ci_55900f1 |
+| Coarse flash threshold error against the sampled input, slewing 9.5 mV/ns, under mismatch (transistors, schematic) (project row) | at most 50 | 24.54 | mV | tt sample 16 | met | schematic | build/ci_55900f1 |
 <!-- rows end -->
 
 ## Power
 
 <!-- power begin -->
-From the adc bench in build/me/adc3 (schematic, estimated wire loads): mean supply and reference power over the level runs' conversions, and the reference span's largest droop at the pins.
+From the adc bench in build/ci_55900f1 (schematic, estimated wire loads): mean supply and reference power over the level runs' conversions, and the reference span's largest droop at the pins.
 
 | Corner | Power (mW) | Reference droop (mV) | Conversion done (ns) |
 |---|---|---|---|
 | tt | 0.4284 | 32.78 | 31.57 |
 | ss_hot | 0.3429 | 30.59 | 39.88 |
-| ss_cold | 0.3069 | 29.58 | 39.78 |
-| ff_cold | 0.5589 | 32.29 | 24.37 |
+| ss_cold | 0.3067 | 29.58 | 39.78 |
+| ff_cold | 0.5589 | 32.3 | 24.37 |
 <!-- power end -->
 
 ## Noise
 
 <!-- noise begin -->
-Estimate only, from the adc_model bench in build/me/model: these are the model's noise terms, not the results of a noise analysis. kT/C follows from the trio's capacitance; the sink, detector and jitter terms are the architecture's budget. Code-referred rms, in LSB; the total takes the terms as independent and adds them in power with 1/sqrt(12) LSB of quantisation.
+Estimate only, from the adc_model bench in build/ci_55900f1: these are the model's noise terms, not the results of a noise analysis. kT/C follows from the trio's capacitance; the sink, detector and jitter terms are the architecture's budget. Code-referred rms, in LSB; the total takes the terms as independent and adds them in power with 1/sqrt(12) LSB of quantisation.
 
 | Corner | kT/C on the in and lo converters | current sinks | zero-crossing detectors | delay-line jitter | total | SNDR (dB) | ENOB |
 |---|---|---|---|---|---|---|---|
@@ -136,22 +135,22 @@ Estimate only, from the adc_model bench in build/me/model: these are the model's
 ## Lock from reset
 
 <!-- lock begin -->
-From the adc bench's lock run in build/me/adc3 (schematic): conversions from reset until the phase error stays under 0.5 LSB, the residual and the overshoot past zero once settled, the loop gain a conversion and the control voltage at the run's end.
+From the adc bench's lock run in build/ci_55900f1 (schematic): conversions from reset until the phase error stays under 0.5 LSB, the residual and the overshoot past zero once settled, the loop gain a conversion and the control voltage at the run's end.
 
 | Corner | Lock (conversions) | Residual (LSB) | Overshoot (LSB) | Loop gain | vctrl at end (V) |
 |---|---|---|---|---|---|
 | tt | 3 | 1.205 | 0.239 | 0.64-0.94 | 0.6597 |
 | ss_hot | 4 | 1.126 | 0.364 | 0.43-0.9 | 0.662 |
-| ss_cold | 4 | 0.884 | 0.644 | 0.76-1.5 | 0.6892 |
+| ss_cold | 4 | 0.885 | 0.644 | 0.76-1.5 | 0.6892 |
 | ff_cold | 3 | 1.169 | 0 | 0.78-0.94 | 0.673 |
 <!-- lock end -->
 
 ## Mismatch
 
 <!-- mismatch begin -->
-Phase-spacing DNL (build/me/dnl, dll_dnl, schematic, 16 samples, control voltage at the trim's reset point): worst 0.0516 LSB, mean 0.0427; 64 tau 9.26-11.24 ns over the samples.
+Phase-spacing DNL (build/ci_55900f1, dll_dnl, schematic, 16 samples, control voltage at the trim's reset point): worst 0.0516 LSB, mean 0.0427; 64 tau 9.26-11.24 ns over the samples.
 
-Converter trio offset and gain under mismatch: not in these runs.
+Converter trio (build/ci_55900f1, trio_match, schematic, 16 samples): offset sigma 0.9965 LSB (mean -0.2042), gain sigma 0.7796 LSB (mean -0.0596), worst code-time error 3.521 LSB.
 <!-- mismatch end -->
 
 ## Plots
@@ -159,21 +158,21 @@ Converter trio offset and gain under mismatch: not in these runs.
 <!-- plots begin -->
 ![code_error](datasheet/code_error.png)
 
-*Code error of the 16 DC levels (code minus the level's centre code) at tt, ss_hot, ss_cold, ff_cold: bench adc, run build/me/adc3, schematic. Generated by tools/datasheet.py.*
+*Code error of the 16 DC levels (code minus the level's centre code) at tt, ss_hot, ss_cold, ff_cold: bench adc, run build/ci_55900f1, schematic. Generated by tools/datasheet.py.*
 
 ![lock](datasheet/lock.png)
 
-*Lock from reset at tt, ss_hot, ss_cold, ff_cold: the phase error of each conversion (grey: +-0.5 LSB) and v(vctrl) over the lock run: bench adc, run build/me/adc3, schematic. Generated by tools/datasheet.py.*
+*Lock from reset at tt, ss_hot, ss_cold, ff_cold: the phase error of each conversion (grey: +-0.5 LSB) and v(vctrl) over the lock run: bench adc, run build/ci_55900f1, schematic. Generated by tools/datasheet.py.*
 
 ![phase_dnl](datasheet/phase_dnl.png)
 
-*Phase-spacing DNL of the 64 stages over 16 mismatch samples, the worst of each sample and each spacing: bench dll_dnl, tt, run build/me/dnl, schematic. Generated by tools/datasheet.py.*
+*Phase-spacing DNL of the 64 stages over 16 mismatch samples, the worst of each sample and each spacing: bench dll_dnl, tt, run build/ci_55900f1, schematic. Generated by tools/datasheet.py.*
 
 ![model_spectrum](datasheet/model_spectrum.png)
 
-*Spectrum of the model's -0.5 dBFS sine near Nyquist at ff_cold, the corner of lowest SNDR: bench adc_model, run build/me/model, model. Generated by tools/datasheet.py.*
+*Spectrum of the model's -0.5 dBFS sine near Nyquist at ff_cold, the corner of lowest SNDR: bench adc_model, run build/ci_55900f1, model. Generated by tools/datasheet.py.*
 
 ![model_transfer](datasheet/model_transfer.png)
 
-*Transfer of the model on a slow ramp, and its code against an ideal quantiser averaged over each LSB of the ramp, at tt, ss_hot, ss_cold, ff_cold: bench adc_model, run build/me/model, model. Generated by tools/datasheet.py.*
+*Transfer of the model on a slow ramp, and its code against an ideal quantiser averaged over each LSB of the ramp, at tt, ss_hot, ss_cold, ff_cold: bench adc_model, run build/ci_55900f1, model. Generated by tools/datasheet.py.*
 <!-- plots end -->

@@ -362,8 +362,8 @@ Fix: rst_n starts at 1 and falls at 1 ns; the bench fails when a record is short
 
 ## Model: SNDR under 40 dB at ss_cold and ff_cold (open)
 
-adc_model (run build/me/model_tt and build/me/model_all of this commit's circuit; model with the trio's
-parameters from its schematic run at each corner) read sndr_db 40.36 at tt, 40.29 at ss_hot, 39.89 at
+adc_model (`signoff sim` of the circuit of commit f0c037f, and the same in the CI run of 55900f1; model
+with the trio's parameters from its schematic run at each corner) read sndr_db 40.36 at tt, 40.29 at ss_hot, 39.89 at
 ss_cold and 38.56 at ff_cold (row sndr, at least 40), and dnl_lsb 0.23, 0.26, 0.79 and 0.56 (stretch, at most
 0.5). The trio run fitted the switched units' shifts at 99.4 and 100.1 mV at tt, 99.7 and 100.6 at ss_hot,
 101.0 and 101.5 at ss_cold and 98.2 and 98.9 at ff_cold. At ss_cold a k = 1 step is then
