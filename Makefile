@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 
-.PHONY: sim test unit signoff lock deps cases crossings count datasheet clean
+.PHONY: sim test unit signoff lock deps cases crossings count datasheet layout clean
 
 # the whole circuit at typical: lock run from reset, then the 16 DC levels. It prints the figures and
 # the rows (met, missed or not yet measured) and fails only when the simulation did not finish, which
@@ -22,8 +22,10 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: lock
+# the whole converter (kind models), then the drawn trio (kind analog)
+signoff: lock layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/tidora_vpc3.toml
 
 lock:
 	$(SIGNOFF) lock
@@ -33,7 +35,6 @@ cases: deps
 	$(SIGNOFF) sim $(CONFIG) vpc_track --corner $(ALL_CORNERS) --out build/cases/vpc_track
 	$(SIGNOFF) sim $(CONFIG) flash_check --corner $(ALL_CORNERS) --out build/cases/flash_check
 	$(SIGNOFF) sim $(CONFIG) bank_hold --corner ss_hot --out build/cases/bank_hold
-	$(SIGNOFF) sim $(CONFIG) dll_loop --corner tt --out build/cases/dll_loop
 	$(SIGNOFF) sim $(CONFIG) adc_recovery --corner tt,ss_hot --out build/cases/adc_recovery
 	$(SIGNOFF) sim $(CONFIG) adc_convergence --corner tt --out build/cases/adc_convergence
 	$(SIGNOFF) sim $(CONFIG) dll_trim --corner $(ALL_CORNERS) --out build/cases/dll_trim
@@ -64,6 +65,11 @@ datasheet:
 	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) tools/datasheet.py --adc $(ADC_RUN) --dnl $(DNL_RUN) --model $(MODEL_RUN) \
 		$(if $(TRIO_RUN),--trio $(TRIO_RUN)) $(foreach run,$(RUNS),--run $(run)) --out docs/datasheet
+
+# the drawn converter trio: build/layout/tidora_vpc3.gds and the generated picture docs/tidora_vpc3_layout.png;
+# signoff/tidora_vpc3.toml checks it (DRC, LVS, pw_inl on the extracted netlist)
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tidora_vpc3.py
 
 deps:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not installed" >&2; exit 1; }

@@ -34,6 +34,12 @@ LOCK_CONVERSIONS = 10
 SETTLED_CONVERSIONS = 4
 LEVEL_GROUPS = 4
 LOCK_CODE = 64          # input of the lock run, mid-span
+# Each levels run opens with one conversion at the lock run's input while the bench switch still holds the
+# loop filter at its preset; it is not counted. Reset holds the sampling gates, and the trio's first
+# conversion after it reads T_A about 0.6 % long (lock runs: 11.734 ns, settling to 11.666 ns at tt); the
+# loop then answered that error and put the first two levels -1.1 and +0.9 LSB off. With the conversion
+# held out, the same levels read -0.22 and +0.32 LSB (levels1 at tt, docs/design-notes.md).
+WARMUP_CONVERSIONS = 1
 # scrambled order of the code centres 4 + 8 i
 LEVEL_ORDER = [60, 4, 124, 36, 92, 12, 108, 68, 28, 84, 44, 116, 20, 100, 52, 76]
 VREFP = 1.0
@@ -85,7 +91,7 @@ def backend_lines(vdd, backend):
 
 
 def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None, options=OPTIONS,
-         backend=None):
+         backend=None, held=0):
     """One transient of the whole converter with vin stepping to levels_v[n] before conversion n.
 
     Reset is held until RESET_RELEASE_NS in every run: it holds the sampling gates, whose bootstrap
@@ -94,6 +100,7 @@ def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None, o
     preset_vctrl: a slow ramp would forward-bias the reset switch's drain and discharge it.
     With backend, the compiled back-end (a vvp file), the back-end takes th and kreg through d_cosim, its
     outputs are saved with the codes, and the run goes on past the edge that registers the last code.
+    With held = n, the preset holds the loop filter through the first n conversions as well.
     """
     if backend is None:
         stop_ns = FIRST_EDGE_NS + PERIOD_NS * conversions - 1.0
@@ -114,7 +121,7 @@ def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None, o
         # go before the first edge, 10 ns after reset's own switch to the trim's centre has opened. An
         # initial condition alone does not hold: the filter shares its charge with the gates on vctrl as
         # the circuit powers up, and started 0.25 V off.
-        release = FIRST_EDGE_NS - 20.0
+        release = FIRST_EDGE_NS + PERIOD_NS * held - 20.0
         ic = [f"Vpre pre_src 0 {preset_vctrl:.6f}",
               f"Vhold hold 0 pwl(0 1 {release}n 1 {release + 0.1}n 0)",
               "Spre pre_src vctrl hold 0 preset_switch",
@@ -434,31 +441,34 @@ def main():
     for index in range(LEVEL_GROUPS):
         name = f"levels{index + 1}"
         targets = LEVEL_ORDER[index * size:(index + 1) * size]
-        text = deck(name, vdd, [codes.level_voltage(n) for n in targets], len(targets), header, netlist,
-                    preset_vctrl=final_vctrl, backend=backend)
+        levels_v = [mid_v] * WARMUP_CONVERSIONS + [codes.level_voltage(n) for n in targets]
+        text = deck(name, vdd, levels_v, len(levels_v), header, netlist,
+                    preset_vctrl=final_vctrl, backend=backend, held=WARMUP_CONVERSIONS)
         running.append((name, targets, start(name, text, workdir)))
 
     measured, expected, level_errors, level_gains, level_windows, backend_measured = [], [], [], [], [], []
     done, power, droop_mv = [], [], []
     for name, targets, process in running:
         edges, samples, _ = finish(name, process, workdir)
-        first_edge = (FIRST_EDGE_NS - 1.0) * 1e-9
-        preset_error = abs(float(np.interp(first_edge, edges["time"], column(edges, "vctrl"))) - final_vctrl)
+        count = WARMUP_CONVERSIONS + len(targets)
+        first_counted = FIRST_EDGE_NS + PERIOD_NS * WARMUP_CONVERSIONS
+        preset_error = abs(float(np.interp((first_counted - 21.0) * 1e-9, edges["time"],
+                                           column(edges, "vctrl"))) - final_vctrl)
         if preset_error > 0.02:
-            raise RuntimeError(f"{name}: the loop filter did not start at its preset ({preset_error:.3f} V off)")
-        rows = conversions(edges, len(targets), vdd)
+            raise RuntimeError(f"{name}: the loop filter was not held at its preset ({preset_error:.3f} V off)")
+        rows = conversions(edges, count, vdd)[WARMUP_CONVERSIONS:]
         level_errors += phase_errors(rows)
         level_gains += line_gains(rows)
         level_windows += windows_ns(rows)
-        measured += sampled_codes(samples, len(targets), vdd)
-        backend_measured += backend_codes(samples, len(targets), vdd)
+        measured += sampled_codes(samples, count, vdd)[WARMUP_CONVERSIONS:]
+        backend_measured += backend_codes(samples, count, vdd)[WARMUP_CONVERSIONS:]
         expected += targets
         done += [(row["end"] - row["start"]) * 1e9 if row["end"] is not None else 1000.0 for row in rows]
 
-        # power and reference droop over the group's conversions
+        # power and reference droop over the group's counted conversions
         t = edges["time"]
-        begin = FIRST_EDGE_NS * 1e-9
-        end = (FIRST_EDGE_NS + PERIOD_NS * len(targets) - 2.0) * 1e-9
+        begin = first_counted * 1e-9
+        end = (FIRST_EDGE_NS + PERIOD_NS * count - 2.0) * 1e-9
         sources = [("vdd", "vdd#branch"), ("vrp_src", "vrp#branch"), ("vrn_src", "vrn#branch")]
         power.append(sum(abs(timing.mean_power(t, column(edges, node), edges[branch], begin, end))
                          for node, branch in sources))

@@ -8,9 +8,16 @@ Runs under signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNO
    curvature B and the two switched units' shifts S1, S2 (model/tidora_model.sv has the equation); lo and
    mid get the in converter's A, B and S (one cell, no mismatch in this run) and their own t_off for each k
    of the in converter, and all three their own trip, the top plate's voltage at the pulse's fall.
-2. Not simulated here, taken as labelled estimates: the flash (offset from the flash_offset row's 50 mV
+2. Noise, from .noise runs of its own at this corner (ngspice's devices are silent in transient and it has no
+   periodic noise analysis), each deck in the run folder on the same header and netlist, built from the
+   netlist's own device lines: one converter's sink (output current density at mid-ramp, integrated over
+   the pulse) and ZCD (at its trip, over its own bandwidth, through the ramp's slope) in noise_converter.sp,
+   and one delay-line stage (tidora_dline from the netlist, at the bias where 64 stages span the trio's window)
+   in noise_line_lock.sp and noise_line.sp; kT/C is a formula on the fitted A times the sink's current. A
+   missing or garbled .noise result fails the bench. The architecture's budget figures are printed beside.
+   Not simulated here, taken as labelled estimates: the flash (offset from the flash_offset row's 50 mV
    budget), the line's taps (ideal at lock, spread from the phase_dnl figure), the gate's tau (vpc_track's
-   recorded figures), and the noise terms (the architecture's SNDR budget; kT/C from the trio's capacitance).
+   recorded figures) and the DLL's loop gain (the part of a common error that the loop follows).
 3. Model and back-end (rtl/tidora_backend.sv) in Icarus: a -0.5 dBFS sine at 2039/4096 fs over 4096
    conversions gives sndr_db; a ramp from 8 LSB below the span to 8 LSB above it, 64 conversions an LSB,
    gives dnl_lsb (code density, codes 1..126).
@@ -60,13 +67,27 @@ RAMP_LEN_NS = 36.0
 DC_REPEATS = 4           # conversions a DC level in the model's comparison with transistor codes
 LEVEL_NS = 40.0          # a new level 40 ns into the period before its conversion, while the gate is off
 
-# ESTIMATES (not simulated by this bench)
-# Noise, code-referred rms from the architecture's SNDR budget: not .noise results.
+# NOISE (.noise runs of this bench, section 2 of the docstring)
+# The architecture's SNDR budget, code-referred rms: printed beside the .noise figures, not used.
+BUDGET_KTC_LSB = 0.05
 BUDGET_SINK_LSB = 0.15
 BUDGET_ZCD_LSB = 0.08
 BUDGET_JITTER_LSB = 0.08
-# kT/C on C + Cp: 2 x 489 fF + 2 x 614 fF of quarter units (spice/tidora_vpc.spice) plus about 0.22 pF of Cp
-# (vpc_track, tt, recorded in the converter's comments)
+# .noise sweep: 20 points a decade from 1 kHz to 10 GHz; the densities are integrated from the sine record's
+# lowest bin, fs/4096 (3.9 kHz): slower noise is an offset over the record, outside the SNDR's bins.
+NOISE_SWEEP = "dec 20 1k 10g"
+F_LOW_HZ = FS_HZ / RECORD
+# mean top plate at the ramp's start: the in converter's shifted input spans 0.6-0.8 V
+V_START_MEAN = 0.7
+# the DLL follows a window error common to a conversion's three pulses below G fs / 2 pi; G = 0.5 is the
+# middle of the plan's 0.3-0.7 loop gain a conversion (estimate: the loop is not simulated here)
+LOOP_GAIN = 0.5
+# delay-line lock: the reset point vctrl = vrst and 50 mV below it bracket the tt lock (first cut)
+LOCK_TRIES_V = (0.0, -0.05)
+
+# ESTIMATES (not simulated by this bench)
+# C + Cp from the unit sizes: 2 x 489 fF + 2 x 614 fF of quarter units (spice/tidora_vpc.spice) plus about
+# 0.22 pF of Cp (vpc_track, tt); the gate's tau below only. kT/C uses the fitted A times the sink's current.
 C_TOTAL_F = 2.43e-12
 # The flash: its row's 50 mV budget holds the static offset and the input's slope through the strobe. A
 # -0.5 dBFS sine at 2039/4096 fs slews at most 9.45 mV/ns; with a strobe 1.0 ns after the sampling instant
@@ -257,6 +278,504 @@ def fit_in(v, k, t, vtrip):
     return np.array([c[0], a, c[2] / a, shift[0] * a, shift[1] * a]), r
 
 
+# NOISE RUNS
+# ngspice's devices are silent in transient and it has no periodic noise analysis, so each term is a .noise run
+# at a static operating point standing for the instant that matters, integrated by the functions below.
+
+def density(path):
+    """Frequency and noise density columns of a wrdata file of onoise_spectrum (V or A per root Hz).
+
+    A missing file, too few rows, a non-rising frequency or a density that is not finite and positive fails.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise RuntimeError(f"{path.name}: no .noise result")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 21 or lines[0][:2] != ["frequency", "onoise_spectrum"]:
+        raise RuntimeError(f"{path.name}: not a .noise density (header {lines[0] if lines else 'none'})")
+    try:
+        data = np.array([[float(x) for x in row[:2]] for row in lines[1:]])
+    except (ValueError, IndexError):
+        raise RuntimeError(f"{path.name}: a row that is not two numbers")
+    f, s = data[:, 0], data[:, 1]
+    if np.any(np.diff(f) <= 0) or f[0] <= 0 or not np.all(np.isfinite(s)) or np.any(s <= 0):
+        raise RuntimeError(f"{path.name}: frequencies not rising or a density not finite and positive")
+    return f, s
+
+
+def _loglog(f, s, grid):
+    """Density at grid frequencies, interpolated in log-log between the tabulated points (held at the ends)."""
+    return np.exp(np.interp(np.log(grid), np.log(f), np.log(s)))
+
+
+def band_power(f, s, f_low, weight=None):
+    """Integral of s^2 (times weight(f), if given) over f_low .. the last tabulated frequency."""
+    grid = np.geomspace(f_low, f[-1], 4000)
+    g = _loglog(f, s, grid) ** 2
+    if weight is not None:
+        g = g * weight(grid)
+    return float(np.trapezoid(g, grid))
+
+
+def window_power(f, s, t_s, f_low, weight=None):
+    """Variance of the integral over t_s seconds of a noise of one-sided density s (per root Hz).
+
+    The integral's transfer is |sin(pi f T) / (pi f)|^2, so white noise gives s^2 T / 2, and a slow noise
+    (flicker below 1/T) counts as a constant over the window, s^2 T^2. Up to 40/T the transfer is sampled
+    within each of its lobes; above, its mean 1 / (2 pi^2 f^2) is used, and past the last tabulated point the
+    density is held white.
+    """
+    if t_s <= 0:
+        raise RuntimeError(f"an integration time of {t_s} s")
+    f_mid = max(40.0 / t_s, 2 * f_low)
+    low = np.union1d(np.geomspace(f_low, f_mid, 2000), np.linspace(f_low, f_mid, 16000))
+    h = (np.sin(np.pi * low * t_s) / (np.pi * low)) ** 2
+    g = _loglog(f, s, low) ** 2 * h
+    if weight is not None:
+        g = g * weight(low)
+    total = float(np.trapezoid(g, low))
+    top = max(f[-1], 10 * f_mid)
+    high = np.geomspace(f_mid, top, 2000)
+    g = _loglog(f, s, high) ** 2 / (2 * np.pi ** 2 * high ** 2)
+    if weight is not None:
+        g = g * weight(high)
+    total += float(np.trapezoid(g, high))
+    tail = _loglog(f, s, np.array([top]))[0] ** 2
+    return total + tail / (2 * np.pi ** 2 * top) * (1.0 if weight is None else float(weight(np.array([top]))[0]))
+
+
+def loop_highpass(f_loop):
+    """What a first-order loop of bandwidth f_loop leaves of a common error: f^2 / (f^2 + f_loop^2)."""
+    return lambda f: f ** 2 / (f ** 2 + f_loop ** 2)
+
+
+def values(log_path, names):
+    """`value NAME NUMBER` lines that a deck echoed into its log; a missing or non-numeric one fails."""
+    text = Path(log_path).read_text(errors="replace")
+    found = {}
+    for name in names:
+        m = re.findall(rf"^value {re.escape(name)} (\S+)\s*$", text, re.M)
+        try:
+            found[name] = float(m[-1])
+        except (IndexError, ValueError):
+            raise RuntimeError(f"{Path(log_path).name}: no value of {name}")
+        if not math.isfinite(found[name]):
+            raise RuntimeError(f"{Path(log_path).name}: {name} is not finite")
+    return found
+
+
+def cell_lines(netlist_text, cell, names):
+    """The device lines of these instances in a subcircuit of the netlist, comments cut off."""
+    m = re.search(rf"^\.subckt {cell}\s.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise RuntimeError(f"the netlist has no subcircuit {cell}")
+    body = {}
+    for line in m.group(1).splitlines():
+        line = line.split(";")[0].strip()
+        if line and not line.startswith("*"):
+            body.setdefault(line.split()[0], line)
+    missing = [n for n in names if n not in body]
+    if missing:
+        raise RuntimeError(f"{cell} has no {', '.join(missing)}: the noise decks name its devices")
+    return "\n".join(body[n] for n in names)
+
+
+# tidora_bias as the trio run has it; istarve ends on the line's bias or, in the converter deck, on a diode
+BIAS_LINES = """Xbias vdd 0 nbias ncas pbias istarve icp tidora_bias
+XMcp icp icp 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xwnb nbias 0 cparasitic c=20f
+Xwnc ncas 0 cparasitic c=20f
+Xwpb pbias 0 cparasitic c=20f"""
+
+
+def converter_deck(header, netlist, vdd, v_ramp):
+    """The sink and the ZCD of one converter, from the netlist's own device lines.
+
+    Sink: both halves, the steering pair with the pulse high and the cascodes, on tidora_vpc3's local
+    reference and tidora_bias, the three converters' sinks on it, their tops at v_ramp. Its current into an
+    ideal top is read through a 1 Ohm transresistance. A copy on noiseless gate sources at the same voltages
+    gives the converter's own share; the rest comes through nsink and ncas, common to the three converters.
+    ZCD: with its gate on an ideal source at its static trip (z at vdd/2), its load's gates pbias and nlow on
+    noiseless sources (their noise is common to the three and moves the trips alike), loaded by its latch.
+    """
+    text = Path(netlist).read_text()
+    sink = cell_lines(text, "tidora_vpc", ["XMsb1", "XMsb2", "XMst", "XMsw", "XMsc1", "XMsc2", "XMsd",
+                                           "Xwsx", "Xwst", "Xwsd"])
+    zcd = cell_lines(text, "tidora_vpc", ["XMz", "XMzl", "XMzc", "XMzk", "Xnorqb", "Xwz", "Xwzl"])
+    ref = cell_lines(text, "tidora_vpc3", ["XMlp", "XMlc", "XMld", "Xwns"])
+    return f"""* adc_model noise: one converter's sink and ZCD (devices of tidora_vpc and tidora_vpc3)
+.include {header}
+.include {netlist}
+.subckt noise_sink vdd vss nsink ncas top pout poutb
+{sink}
+.ends noise_sink
+.subckt noise_zcd vdd vss top pbias nlow z q qb
+{zcd}
+.ends noise_zcd
+.subckt noise_ref vdd vss pbias ncas nsink nlx
+{ref}
+.ends noise_ref
+Vdd vdd 0 {vdd}
+{BIAS_LINES}
+XMdl istarve istarve 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xref vdd 0 pbias ncas nsink nlx noise_ref
+* the three sinks running, mid-ramp; the measured one's current through Vsen
+Vtop vt 0 dc {v_ramp:.4f} ac 1
+Vsen vt topm dc 0
+Hsen isen 0 Vsen 1
+Xsin vdd 0 nsink ncas topm vdd 0 noise_sink
+Vtopo vto 0 dc {v_ramp:.4f}
+Xslo vdd 0 nsink ncas vto vdd 0 noise_sink
+Xsmid vdd 0 nsink ncas vto vdd 0 noise_sink
+* the three ZCDs on pbias and nlx, not tripped
+Xzin vdd 0 vto pbias nlx zin 0 qbin noise_zcd
+Xzlo vdd 0 vto pbias nlx zlo 0 qblo noise_zcd
+Xzmid vdd 0 vto pbias nlx zmid 0 qbmid noise_zcd
+* the measured sink's copy on noiseless gate sources
+Vnsl nsl 0 dc 0.5
+Vncl ncl 0 dc 0.6
+Vsenl vt topl dc 0
+Hsenl isenl 0 Vsenl 1
+Xsloc vdd 0 nsl ncl topl vdd 0 noise_sink
+* the measured ZCD on an ideal gate and noiseless load gates
+Vzg zg 0 dc 0.4 ac 1
+Vpbl pbl 0 dc 0.7
+Vnll nll 0 dc 0.25
+Xzm vdd 0 zg pbl nll zm 0 qbm noise_zcd
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vns = v(nsink)
+let vnc = v(ncas)
+let vpb = v(pbias)
+let vnl = v(nlx)
+alter Vnsl dc = $&vns
+alter Vncl dc = $&vnc
+alter Vpbl dc = $&vpb
+alter Vnll dc = $&vnl
+dc Vzg 0.1 0.8 0.0005
+meas dc vzt find v(zg) when v(zm)={vdd / 2:.4f}
+echo "value zcd_trip_v $&vzt"
+alter Vzg dc = $&vzt
+op
+let isink = i(vsen)
+let iloc = i(vsenl)
+let zop = v(zm)
+echo "value i_sink $&isink"
+echo "value i_local $&iloc"
+echo "value zcd_z_v $&zop"
+noise v(isen) Vtop {NOISE_SWEEP}
+setplot previous
+wrdata noise_sink.txt onoise_spectrum
+noise v(isenl) Vtop {NOISE_SWEEP}
+setplot previous
+wrdata noise_sink_local.txt onoise_spectrum
+noise v(zm) Vzg {NOISE_SWEEP}
+setplot previous
+wrdata noise_zcd.txt onoise_spectrum
+let zgain = abs(onoise_spectrum[0] / inoise_spectrum[0])
+echo "value zcd_gain $&zgain"
+quit
+.endc
+.end
+"""
+
+
+def line_decks(header, netlist, vdd, dv_list, tran_only):
+    """One stage of tidora_dline at its starving bias (tidora_dline_bias on tidora_bias's istarve, vctrl at
+    vrst + dv), the bias lines loaded by 66 more stages.
+
+    tran_only: a rising edge through two stages into the measured one (two inverters, the second loaded by
+    the next stage, a sampler's clock and 2 fF like a tap), its delay at each dv in dv_list.
+    Otherwise, at dv_list[0]: each inverter alone on an ideal input at its trip (output at vdd/2), .noise of
+    its output with the line's own bias and again with vn, vp on noiseless sources, and the edge's slopes
+    at vdd/2 from the same timing chain.
+    """
+    text = Path(netlist).read_text()
+    names1 = ["XMps1", "XMp1", "XMn1", "XMns1"]
+    names2 = ["XMps2", "XMp2", "XMn2", "XMns2"]
+    inv1 = cell_lines(text, "tidora_dline_stage", names1)
+    inv2 = cell_lines(text, "tidora_dline_stage", names2)
+    dummies = "\n".join(f"Xd{i} vdd 0 vn vp 0 yd{i} tidora_dline_stage" for i in range(66))
+    half = vdd / 2
+    if tran_only:
+        runs = []
+        for n, dv in enumerate(dv_list):
+            runs.append(f"alter Vdv dc = {dv:.5f}\ntran 5p 4n\n"
+                        f"meas tran tc{n} when v(c2)={half:.4f} rise=1\n"
+                        f"meas tran ty{n} when v(cy)={half:.4f} rise=1\n"
+                        f"let d{n} = ty{n} - tc{n}\necho \"value stage_delay_{n} $&d{n}\"")
+        control = "\n".join(runs)
+    else:
+        control = f"""op
+let vnv = v(vn)
+let vpv = v(vp)
+alter Vnl dc = $&vnv
+alter Vpl dc = $&vpv
+dc Va1 0.2 1.0 0.001
+meas dc a1t find v(a1) when v(x1)={half:.4f}
+alter Va1 dc = $&a1t
+alter Va1l dc = $&a1t
+dc Va2 0.2 1.0 0.001
+meas dc a2t find v(a2) when v(y2)={half:.4f}
+alter Va2 dc = $&a2t
+alter Va2l dc = $&a2t
+op
+let x1v = v(x1)
+let y2v = v(y2)
+let x1l = v(x1l)
+let y2l = v(y2l)
+echo "value x_op $&x1v"
+echo "value y_op $&y2v"
+echo "value x_op_local $&x1l"
+echo "value y_op_local $&y2l"
+noise v(x1) Va1 {NOISE_SWEEP}
+setplot previous
+wrdata noise_line_x.txt onoise_spectrum
+noise v(y2) Va2 {NOISE_SWEEP}
+setplot previous
+wrdata noise_line_y.txt onoise_spectrum
+noise v(x1l) Va1l {NOISE_SWEEP}
+setplot previous
+wrdata noise_line_x_local.txt onoise_spectrum
+noise v(y2l) Va2l {NOISE_SWEEP}
+setplot previous
+wrdata noise_line_y_local.txt onoise_spectrum
+tran 5p 4n
+meas tran tc2 when v(c2)={half:.4f} rise=1
+meas tran tfx when v(cx)={half:.4f} fall=1
+meas tran tfy when v(cy)={half:.4f} rise=1
+let dx = deriv(v(cx))
+let dy = deriv(v(cy))
+meas tran sx find dx at=tfx
+meas tran sy find dy at=tfy
+let dly = tfy - tc2
+echo "value stage_delay $&dly"
+echo "value slope_x $&sx"
+echo "value slope_y $&sy\""""
+    return f"""* adc_model noise: one delay-line stage at its starving bias (devices of tidora_dline)
+.include {header}
+.include {netlist}
+.subckt noise_inv1 vdd vss vn vp a x
+{inv1}
+.ends noise_inv1
+.subckt noise_inv2 vdd vss vn vp x y
+{inv2}
+.ends noise_inv2
+Vdd vdd 0 {vdd}
+{BIAS_LINES}
+Xlb vdd 0 istarve vctrl vrst vn vp tidora_dline_bias
+Ectl vctrl dv vrst 0 1
+Vdv dv 0 dc {dv_list[0]:.5f}
+* the other stages' starver gates on vn and vp, idle
+{dummies}
+* timing chain: a 50 ps edge through two stages into the measured one, which drives a tap's load
+Vp pa 0 pulse(0 {vdd} 1n 50p 50p 5n 20n)
+Xc1 vdd 0 vn vp pa c1 tidora_dline_stage
+Xc2 vdd 0 vn vp c1 c2 tidora_dline_stage
+Xci1 vdd 0 vn vp c2 cx noise_inv1
+Xci2 vdd 0 vn vp cx cy noise_inv2
+Xcn vdd 0 vn vp cy cz tidora_dline_stage
+Xct vdd 0 vdd cy cq tidora_tspc
+Xcw cy 0 cparasitic c=2f
+* first inverter on an ideal input, loaded by the second
+Va1 a1 0 dc 0.6 ac 1
+Xm1 vdd 0 vn vp a1 x1 noise_inv1
+Xl1 vdd 0 vn vp x1 y1 noise_inv2
+* second inverter on an ideal input, loaded like a tap
+Va2 a2 0 dc 0.6 ac 1
+Xm2 vdd 0 vn vp a2 y2 noise_inv2
+Xl2n vdd 0 vn vp y2 z2 tidora_dline_stage
+Xl2t vdd 0 vdd y2 q2 tidora_tspc
+Xl2w y2 0 cparasitic c=2f
+* the same two on noiseless starver gates
+Vnl vnl 0 dc 0.7
+Vpl vpl 0 dc 0.4
+Va1l a1l 0 dc 0.6 ac 1
+Xm1l vdd 0 vnl vpl a1l x1l noise_inv1
+Xl1l vdd 0 vnl vpl x1l y1l noise_inv2
+Va2l a2l 0 dc 0.6 ac 1
+Xm2l vdd 0 vnl vpl a2l y2l noise_inv2
+Xl2nl vdd 0 vnl vpl y2l z2l tidora_dline_stage
+Xl2tl vdd 0 vdd y2l q2l tidora_tspc
+Xl2wl y2l 0 cparasitic c=2f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+quit
+.endc
+.end
+"""
+
+
+def run_deck(workdir, name, text, outputs=()):
+    """Write a deck into the run folder and run ngspice on it (one thread), its outputs of an earlier run
+    removed first; a failure raises."""
+    (workdir / f"{name}.sp").write_text(text)
+    for old in outputs:
+        (workdir / old).unlink(missing_ok=True)
+    cpu = run(["ngspice", "-b", f"{name}.sp"], workdir, f"{name}.log")
+    return workdir / f"{name}.log", cpu
+
+
+def sink_terms(f, s_total, s_local, i_sink, t_lo_s, t_in_s, t_lsb_s, f_loop):
+    """Sink noise from its output-current densities (A per root Hz) and its current i_sink (A).
+
+    The converter's own share (s_local) is independent between converters: a pulse of length T carries a
+    time variance window_power(T) / I^2; the in-lo pair at mid-window gives the code-referred rms, and the
+    model's SINK_RATE (s^2 of variance a second of pulse) is their sum over their lengths. The shared share
+    (s_total^2 - s_local^2: the reference and the bias) is common to the three converters in a conversion: a
+    relative current error g that stretches t_in - t_lo, g (t_in - t_lo), less what the loop follows
+    (loop_highpass(f_loop)); rms over the fine codes 0-64, 64 g / sqrt(3) LSB.
+    """
+    var_in = window_power(f, s_local, t_in_s, F_LOW_HZ) / i_sink ** 2
+    var_lo = window_power(f, s_local, t_lo_s, F_LOW_HZ) / i_sink ** 2
+    shared = np.sqrt(np.clip(s_total ** 2 - s_local ** 2, 1e-60, None))
+    g = math.sqrt(window_power(f, shared, t_in_s, F_LOW_HZ, loop_highpass(f_loop))) / (i_sink * t_in_s)
+    g_open = math.sqrt(window_power(f, shared, t_in_s, F_LOW_HZ)) / (i_sink * t_in_s)
+    return {"local_lsb": math.sqrt(var_in + var_lo) / t_lsb_s, "rate_s": (var_in + var_lo) / (t_in_s + t_lo_s),
+            "gain": g, "shared_lsb": 64 * g / math.sqrt(3), "shared_open_lsb": 64 * g_open / math.sqrt(3)}
+
+
+def zcd_terms(f, s_out, gain, a_s_per_v, t_lsb_s):
+    """ZCD noise: its output density over its own bandwidth, referred to its gate by the low-frequency gain,
+    then to time by the ramp's slope 1/A; the in and lo trips are independent (code rms sqrt 2 of one)."""
+    if not gain > 1:
+        raise RuntimeError(f"ZCD gain {gain} at its trip: not biased in its linear range")
+    v_in = math.sqrt(band_power(f, s_out, F_LOW_HZ)) / gain
+    t_rms = v_in * a_s_per_v
+    return {"v_rms": v_in, "t_rms_s": t_rms, "lsb": t_rms * math.sqrt(2) / t_lsb_s}
+
+
+def line_terms(spectra, slopes, t_lsb_s, f_loop):
+    """Line jitter from each inverter's output density at its trip over its edge's slope (V/s).
+
+    spectra: {(inverter, share): (f, s)} for inverters "x" and "y", shares "total" and "local". A stage's
+    local variance adds over 64 stages (independent devices: a random walk); the rest, through vn and vp, is
+    common to the stages and adds in amplitude, 64 times a stage's, less what the loop follows.
+    """
+    local = total = shared = 0.0
+    for inv in ("x", "y"):
+        f, s_tot = spectra[(inv, "total")]
+        _, s_loc = spectra[(inv, "local")]
+        slope = abs(slopes[inv])
+        if not slope > 0:
+            raise RuntimeError(f"line inverter {inv}: no edge slope")
+        local += band_power(f, s_loc, F_LOW_HZ) / slope ** 2
+        total += band_power(f, s_tot, F_LOW_HZ) / slope ** 2
+        rest = np.sqrt(np.clip(s_tot ** 2 - s_loc ** 2, 1e-60, None))
+        shared += band_power(f, rest, F_LOW_HZ, loop_highpass(f_loop)) / slope ** 2
+    jit64 = math.sqrt(64 * local + 64 ** 2 * shared)
+    # mean square over the taps: half the random walk's at tap 64, a third of the common part's
+    code = math.sqrt(64 * local / 2 + 64 ** 2 * shared / 3) / t_lsb_s
+    return {"stage_local_s": math.sqrt(local), "stage_total_s": math.sqrt(total), "stage_shared_s": math.sqrt(shared),
+            "jit64_s": jit64, "lsb": code}
+
+
+def noise_runs(fit, header, netlist, vdd, temp_k, workdir):
+    """The .noise runs of this corner and the four terms; every figure in seconds, volts and amperes."""
+    t_lsb = fit["ta"] / 64 * 1e-9
+    a_s_per_v = fit["a"] * 1e-9
+    t_lo = fit["t_lo_mean"] * 1e-9
+    t_in = t_lo + fit["ta"] / 2 * 1e-9
+    f_loop = LOOP_GAIN * FS_HZ / (2 * math.pi)
+    v_ramp = (V_START_MEAN + fit["vtrip"]["in"]) / 2
+
+    log, cpu = run_deck(workdir, "noise_converter", converter_deck(header, netlist, vdd, v_ramp),
+                   ["noise_sink.txt", "noise_sink_local.txt", "noise_zcd.txt"])
+    got = values(log, ["i_sink", "i_local", "zcd_trip_v", "zcd_z_v", "zcd_gain"])
+    i_sink = got["i_sink"]
+    if not 1e-6 < i_sink < 1e-3 or abs(got["i_local"] / i_sink - 1) > 0.01:
+        raise RuntimeError(f"sink current {i_sink:.3e} A, its noiseless-gate copy {got['i_local']:.3e} A")
+    if abs(got["zcd_z_v"] - vdd / 2) > 0.01:
+        raise RuntimeError(f"ZCD not at its trip: z {got['zcd_z_v']:.3f} V")
+    f, s_tot = density(workdir / "noise_sink.txt")
+    f2, s_loc = density(workdir / "noise_sink_local.txt")
+    if not np.array_equal(f, f2):
+        raise RuntimeError("the sink's two .noise runs have different frequencies")
+    sink = sink_terms(f, s_tot, s_loc, i_sink, t_lo, t_in, t_lsb, f_loop)
+    fz, s_z = density(workdir / "noise_zcd.txt")
+    zcd = zcd_terms(fz, s_z, got["zcd_gain"], a_s_per_v, t_lsb)
+
+    # kT/C: no .noise; C + Cp from the trio's fitted A = (C + Cp)/I and the sink's current
+    c_total = a_s_per_v * i_sink
+    ktc_v = math.sqrt(BOLTZMANN * temp_k / c_total)
+
+    # the line: find the starving bias where 64 stage delays span the trio's window, then its noise
+    log, used = run_deck(workdir, "noise_line_lock", line_decks(header, netlist, vdd, LOCK_TRIES_V, True))
+    cpu += used
+    d = values(log, [f"stage_delay_{n}" for n in range(len(LOCK_TRIES_V))])
+    rate = [1 / d[f"stage_delay_{n}"] for n in range(len(LOCK_TRIES_V))]
+    if not all(r > 0 for r in rate) or rate[0] == rate[1]:
+        raise RuntimeError(f"line stage delays {d} do not bracket a lock")
+    target = 64 / (fit["ta"] * 1e-9)
+    dv = LOCK_TRIES_V[0] + (target - rate[0]) * (LOCK_TRIES_V[1] - LOCK_TRIES_V[0]) / (rate[1] - rate[0])
+    log, used = run_deck(workdir, "noise_line", line_decks(header, netlist, vdd, [dv], False),
+                   [f"noise_line_{i}{x}.txt" for i in ("x", "y") for x in ("", "_local")])
+    cpu += used
+    got_line = values(log, ["x_op", "y_op", "x_op_local", "y_op_local", "stage_delay", "slope_x", "slope_y"])
+    for key in ("x_op", "y_op", "x_op_local", "y_op_local"):
+        if abs(got_line[key] - vdd / 2) > 0.02:
+            raise RuntimeError(f"line inverter not at its trip: {key} {got_line[key]:.3f} V")
+    spectra = {}
+    for inv in ("x", "y"):
+        spectra[(inv, "total")] = density(workdir / f"noise_line_{inv}.txt")
+        spectra[(inv, "local")] = density(workdir / f"noise_line_{inv}_local.txt")
+    line = line_terms(spectra, {"x": got_line["slope_x"], "y": got_line["slope_y"]}, t_lsb, f_loop)
+    return {"t_lsb": t_lsb, "t_in": t_in, "t_lo": t_lo, "v_ramp": v_ramp, "i_sink": i_sink, "sink": sink,
+            "zcd": zcd, "zcd_trip_v": got["zcd_trip_v"], "zcd_gain": got["zcd_gain"], "c_total": c_total,
+            "ktc_v": ktc_v, "ktc_lsb": ktc_v * math.sqrt(2) / LSB_V, "line": line, "line_dv": dv,
+            "line_delay": got_line["stage_delay"], "f_loop": f_loop, "cpu_s": cpu,
+            "zcd_late_ns": (got["zcd_trip_v"] - fit["vtrip"]["in"]) * fit["a"]}
+
+
+def print_noise(noise, temp_k):
+    """The four noise terms, code-referred rms in LSB, each with its source and assumptions; the budget's
+    figures beside them for comparison only."""
+    t_lsb_ns = noise["t_lsb"] * 1e9
+    sink, zcd, line = noise["sink"], noise["zcd"], noise["line"]
+    print(f"# noise_ktc_lsb: formula, no .noise: kT/(C + Cp) at {temp_k:.0f} K on the in and lo converters, "
+          f"independent; C + Cp = {noise['c_total'] * 1e12:.3f} pF = the trio's fitted A times the sink's "
+          f"{noise['i_sink'] * 1e6:.2f} uA (noise_converter.sp op); budget {BUDGET_KTC_LSB}")
+    print(f"noise_ktc_lsb = {noise['ktc_lsb']:.4f}")
+    print(f"# noise_sink_lsb: .noise of one sink's output current (noise_converter.sp: both halves, steering and "
+          f"cascodes, top at {noise['v_ramp']:.3f} V mid-ramp, on tidora_vpc3's reference and tidora_bias), "
+          f"integrated over the pulse through |sin(pi f T)/(pi f)|^2 from {F_LOW_HZ / 1e3:.1f} kHz (white: "
+          f"S T/2; flicker below 1/T counts as a constant current error over the pulse), T = "
+          f"{noise['t_lo'] * 1e9:.2f} ns (lo) and {noise['t_in'] * 1e9:.2f} ns (in, mid-window), over "
+          f"I = {noise['i_sink'] * 1e6:.2f} uA; own devices' share, independent between converters, in and lo "
+          f"together: {sink['local_lsb']:.4f} LSB; the reference's and bias's share is common to the three: "
+          f"a relative current error of {sink['gain'] * 1e2:.4f} % rms on t_in - t_lo, less what the loop "
+          f"follows below {noise['f_loop'] / 1e6:.2f} MHz (G {LOOP_GAIN}, estimate), {sink['shared_lsb']:.4f} LSB "
+          f"over the fine codes ({sink['shared_open_lsb']:.4f} LSB if the loop followed none); budget "
+          f"{BUDGET_SINK_LSB}")
+    print(f"noise_sink_local_lsb = {sink['local_lsb']:.4f}")
+    print(f"noise_sink_shared_lsb = {sink['shared_lsb']:.4f}")
+    print(f"noise_sink_lsb = {math.hypot(sink['local_lsb'], sink['shared_lsb']):.4f}")
+    print(f"# noise_zcd_lsb: .noise of one ZCD's output at its static trip (noise_converter.sp: gate on an ideal "
+          f"source at {noise['zcd_trip_v']:.4f} V, z at vdd/2, load gates on noiseless sources: their noise "
+          f"moves the three trips alike and cancels), integrated from {F_LOW_HZ / 1e3:.1f} kHz over the ZCD's "
+          f"own bandwidth and referred to its gate by its gain {noise['zcd_gain']:.1f}: {zcd['v_rms'] * 1e6:.1f} uV "
+          f"rms, over the ramp's 1/A: {zcd['t_rms_s'] * 1e12:.2f} ps a trip; in and lo independent; the pulse "
+          f"falls {noise['zcd_late_ns']:.1f} ns after the ramp passes this static trip, so the ZCD integrates "
+          f"its noise over that time and this stationary figure may understate it; budget {BUDGET_ZCD_LSB}")
+    print(f"noise_zcd_lsb = {zcd['lsb']:.4f}")
+    print(f"# noise_jitter_lsb: .noise of one tidora_dline stage's two inverters, each on an ideal input at its "
+          f"trip (noise_line.sp), output density from {F_LOW_HZ / 1e3:.1f} kHz over the edge's slope at vdd/2, "
+          f"at vctrl = vrst {noise['line_dv'] * 1e3:+.1f} mV where a stage takes {noise['line_delay'] * 1e12:.1f} "
+          f"ps against T_A/64 = {t_lsb_ns * 1e3:.1f} ps (noise_line_lock.sp); a stage "
+          f"{line['stage_total_s'] * 1e12:.3f} ps rms, its own devices {line['stage_local_s'] * 1e12:.3f} ps "
+          f"(independent: a random walk over 64 stages), through vn and vp {line['stage_shared_s'] * 1e12:.3f} ps "
+          f"less what the loop follows (common to the stages: 64 times a stage's); at tap 64 "
+          f"{line['jit64_s'] * 1e12:.2f} ps; a stationary figure at the trip, which counts the slow noise "
+          f"through the inverter's gain; budget {BUDGET_JITTER_LSB}")
+    print(f"noise_jitter_lsb = {line['lsb']:.4f}")
+
+
 TESTBENCH = """`timescale 1ns / 1ps
 module tb;
     localparam real PERIOD = {period};
@@ -404,23 +923,28 @@ def print_fit(fit):
     print(f"trio_lo_spread_lsb = {fit['lo_spread_lsb']:.4f}")
 
 
-def model_params(fit, corner, temp_k, line_error_lsb=PHASE_ERR_LSB, noise=True, flash_offset_v=FLASH_OFFSET_V):
-    """The model's parameters: the trio's from its fit, the rest the labelled estimates above.
+def model_params(fit, corner, temp_k, line_error_lsb=PHASE_ERR_LSB, noise=False, flash_offset_v=FLASH_OFFSET_V):
+    """The model's parameters: the trio's from its fit, the noise terms from noise_runs, the rest the labelled
+    estimates above.
 
-    line_error_lsb is the line against the window at lock (the model's PHASE_ERR_LSB); noise=False sets every
-    noise term to zero, and flash_offset_v=0 puts the flash at its nominal thresholds, for comparing with
-    transistor runs, which are noiseless and have no mismatch.
+    line_error_lsb is the line against the window at lock (the model's PHASE_ERR_LSB); noise is the dict of
+    noise_runs at this corner, or False for every noise term at zero; flash_offset_v=0 puts the flash at its
+    nominal thresholds, for comparing with transistor runs, which are noiseless and have no mismatch.
     """
     ta = fit["ta"]
     t_lsb = ta / 64
     a, b, s1, s2, vtrip = fit["a"], fit["b"], fit["s1"], fit["s2"], fit["vtrip"]
     tau0, tau1 = TAU.get(corner, TAU_WORST)
-    ktc_v = math.sqrt(BOLTZMANN * temp_k / C_TOTAL_F)
-    # code variance (64/T_A)^2 rate (t_in + t_lo), t_in at mid-window t_lo + T_A/2; in and lo independent
-    sink_rate = (BUDGET_SINK_LSB * t_lsb) ** 2 / (2 * fit["t_lo_mean"] + ta / 2)
-    zcd_ns = BUDGET_ZCD_LSB * t_lsb / math.sqrt(2)
-    # a random walk along the line: its mean square over the taps is half that at tap 64
-    jit64_ns = BUDGET_JITTER_LSB * t_lsb * math.sqrt(2)
+    if noise is False:
+        ktc_v = sink_rate = sink_gain = zcd_ns = jit64_ns = 0.0
+    elif isinstance(noise, dict):
+        ktc_v = noise["ktc_v"]
+        sink_rate = noise["sink"]["rate_s"] * 1e9      # s^2 a second of pulse, as ns^2 a ns
+        sink_gain = noise["sink"]["gain"]
+        zcd_ns = noise["zcd"]["t_rms_s"] * 1e9
+        jit64_ns = noise["line"]["jit64_s"] * 1e9
+    else:
+        raise RuntimeError("model_params: noise is the dict of noise_runs or False")
     params = {
         "A_IN": a, "A_LO": a, "A_MID": a, "B_IN": b, "B_LO": b, "B_MID": b,
         "VTRIP_IN": vtrip["in"], "VTRIP_LO": vtrip["lo"], "VTRIP_MID": vtrip["mid"], "T_OFF_IN": fit["t_off"],
@@ -429,8 +953,7 @@ def model_params(fit, corner, temp_k, line_error_lsb=PHASE_ERR_LSB, noise=True, 
         "S1_IN": s1, "S2_IN": s2, "S1_MID": s1, "S2_MID": s2, "TAU0": tau0, "TAU1": tau1,
         "FLASH_OFF_LO": flash_offset_v, "FLASH_OFF_HI": flash_offset_v, "T_STROBE": T_STROBE_NS,
         "PHASE_ERR_LSB": line_error_lsb, "TAP_SPREAD_LSB": TAP_SPREAD_LSB, "APERTURE_NS": APERTURE_LSB * t_lsb,
-        "KTC_V": ktc_v if noise else 0.0, "SINK_RATE": sink_rate if noise else 0.0,
-        "ZCD_NS": zcd_ns if noise else 0.0, "JIT64_NS": jit64_ns if noise else 0.0,
+        "KTC_V": ktc_v, "SINK_RATE": sink_rate, "SINK_GAIN": sink_gain, "ZCD_NS": zcd_ns, "JIT64_NS": jit64_ns,
     }
     for name, value in params.items():
         if not math.isfinite(value):
@@ -516,21 +1039,11 @@ def main():
     fit, cpu_trio = finish_trio(start_trio(header, netlist, vdd, workdir), workdir, vdd)
     print_fit(fit)
 
-    # 2. estimates, converted to the model's units with this corner's window
-    params = model_params(fit, corner, temp_k)
+    # 2. noise from .noise runs at this corner, then the estimates, in the model's units with this window
+    noise = noise_runs(fit, header, netlist, vdd, temp_k, workdir)
+    print_noise(noise, temp_k)
+    params = model_params(fit, corner, temp_k, noise=noise)
     tau0, tau1 = params["TAU0"], params["TAU1"]
-    ktc_lsb = params["KTC_V"] * math.sqrt(2) / LSB_V
-    print("# noise_ktc_lsb: estimate, kT/(C + Cp) on the in and lo converters, C + Cp = 2.43 pF from the unit "
-          "sizes and vpc_track's Cp; not from .noise")
-    print(f"noise_ktc_lsb = {ktc_lsb:.4f}")
-    print("# noise_sink_lsb: estimate, the architecture's SNDR budget (0.15 LSB rms), integrated over each "
-          "ramp; no .noise run")
-    print(f"noise_sink_lsb = {BUDGET_SINK_LSB:.4f}")
-    print("# noise_zcd_lsb: estimate, the architecture's SNDR budget (0.08 LSB rms); no .noise run")
-    print(f"noise_zcd_lsb = {BUDGET_ZCD_LSB:.4f}")
-    print("# noise_jitter_lsb: estimate, the architecture's SNDR budget (0.08 LSB rms over the taps); the line "
-          "was not simulated")
-    print(f"noise_jitter_lsb = {BUDGET_JITTER_LSB:.4f}")
     print(f"# flash: not simulated; offset {FLASH_OFFSET_V * 1e3:.1f} mV on both thresholds plus the slope "
           f"through a {T_STROBE_NS} ns strobe (estimate) fill the flash_offset row's 50 mV")
     print(f"# line: not simulated; ideal taps at lock, stage spread {TAP_SPREAD_LSB} LSB rms (phase_dnl's "
@@ -561,6 +1074,7 @@ def main():
     print(f"dnl_lsb = {dnl_worst:.4f}")
     print(f"missing_codes = {int(np.sum(dnl <= -1.0 + 1e-12))}")
     print(f"cpu_trio_s = {cpu_trio:.1f}")
+    print(f"cpu_noise_s = {noise['cpu_s']:.1f}")
     print(f"cpu_model_s = {cpu_model:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
 

@@ -18,7 +18,10 @@
 //     k = 2, in samples vin with k from the flash. The in converter's shift moves the lo and mid pulses
 //     through the shared references and sink reference: T_OFF_LO and T_OFF_MID are given for each k of in.
 //   Noise of a pulse: sink current noise integrated over the ramp, variance SINK_RATE (ns^2 per ns) times
-//     the pulse's length, and the ZCD's, ZCD_NS rms at the trip.
+//     the pulse's length, and the ZCD's, ZCD_NS rms at the trip. The sinks' shared reference adds a current
+//     error g (SINK_GAIN rms, drawn once a conversion) common to the three: t_in and t_lo become (1 - g) of
+//     theirs, and the line keeps the span it had without g, since the loop follows g only below its
+//     bandwidth (the bench leaves that part out of SINK_GAIN).
 //   Line at lock: tap i at t_lo + (i + d_i) T_L / 64 + j_i, T_L = (t_mid - t_lo)(1 + PHASE_ERR_LSB / 64).
 //     d_i is the line's static spacing error (stage errors of TAP_SPREAD_LSB rms drawn once, summed along
 //     the line, with lock taking their sum out at tap 64); j_i is jitter accumulated along the line, a
@@ -66,6 +69,7 @@ module tidora_model #(
     // noise
     parameter real KTC_V        = 0.0,      // rms on each sampled value, V
     parameter real SINK_RATE    = 0.0,      // ns^2 of pulse variance per ns of ramp
+    parameter real SINK_GAIN    = 0.0,      // rms of the three sinks' common relative current error
     parameter real ZCD_NS       = 0.0,      // rms at each trip, ns
     parameter real JIT64_NS     = 0.0,      // rms at tap 64 against t_lo, ns
     parameter integer SEED      = 1,
@@ -152,7 +156,7 @@ module tidora_model #(
         kreg = '0;
     end
 
-    real    t_s, v_s, v_lo, v_mid, v_f, t_in, t_lo, t_mid, t_line, tap, jit, t_off_lo, t_off_mid;
+    real    t_s, v_s, v_lo, v_mid, v_f, t_in, t_lo, t_mid, t_line, tap, jit, t_off_lo, t_off_mid, g;
     integer k;
     logic   klo, khi;
     logic [64:1] th_n;
@@ -181,8 +185,12 @@ module tidora_model #(
         t_mid = noisy(pulse(v_mid, A_MID, B_MID, VTRIP_MID, t_off_mid, S1_MID, S2_MID, 2));
         if (t_mid <= t_lo)
             $fatal(1, "tidora_model: mid pulse (%0.3f ns) not after lo (%0.3f ns)", t_mid, t_lo);
-        // line at lock and the samplers
+        // line at lock, its span without the common sink error; then that error on in and lo
         t_line = (t_mid - t_lo) * (1.0 + PHASE_ERR_LSB / 64.0);
+        g = SINK_GAIN * gauss();
+        t_in = t_in * (1.0 - g);
+        t_lo = t_lo * (1.0 - g);
+        // the samplers
         jit = 0.0;
         for (int i = 1; i <= 64; i++) begin
             jit = jit + JIT64_NS / 8.0 * gauss();

@@ -34,7 +34,7 @@ Xdnx dnx dn dnd vdd vss sg13g2_nand2_1
 
 * PUMP CURRENTS
 XMnicp icp icp vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; diode for the 2 uA icp; W/L 2 for a low Vds,sat in its copies
-XMndn ndn icp vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; down current Icp = icp = 2 uA: sets G with C_lf (1 uA gave G about 0.22 at tt, dll_loop)
+XMndn ndn icp vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; down current Icp = icp = 2 uA: sets G with C_lf (1 uA gave G about 0.22 at tt with C_lf 96 fF, in a line-and-loop bench since dropped)
 XMnpr pref icp vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; feeds the up reference, Icp
 XMppr pref pref vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; up reference diode; two 8 um fingers: the kit model gives a single PMOS finger past about 16 um less current a micron
 XMpup pup pref vdd vdd sg13_lv_pmos w=14u l=2u ng=2 ad=2.38p as=4.76p pd=14.68u ps=29.36u  ; up current Icp; W/L 7 for headroom above the trim's range (vctrl up to vrst + 0.15 V). 14u, not 16u: XMnpr and this source sit at larger Vds than their diodes, and at 16u Iup was 11 % (tt) to 18 % (ff_cold) above Idn (pump alone, DC at vctrl 0.5-0.8 V), a static phase error of -87 to -126 ps; 14u leaves -2 % to +2 % (tt, ss_cold, ff_cold) and -4 % at ss_hot
@@ -58,7 +58,7 @@ XCd dump vss cap_cmim w=5u l=5u  ; 38 fF: the follower's dominant pole
 Xrstb rstb rst_n vdd vss sg13g2_inv_1
 XMrp vctrl rst_n vrst vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; rst_n low: vctrl to vrst
 XMrn vctrl rstb vrst vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; rst_n low: vctrl to vrst
-XClf vctrl vss cap_cmim w=8u l=8u  ; C_lf 96 fF of about 115 fF on vctrl: G = Icp Kdl / C_lf
+XClf vctrl vss cap_cmim w=11.3u l=11.3u  ; C_lf 192 fF of about 210 fF on vctrl: G = Icp Kdl / C_lf. 96 fF gave G 0.64-0.94 at tt and 0.76-1.48 at ss_cold (lock runs), past zero by 0.64 LSB at ss_cold; 192 fF gave 0.41-0.73 there
 * WIRE LOADS
 Xwv vctrl vss cparasitic c=3f
 Xwu pup vss cparasitic c=1f

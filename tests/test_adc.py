@@ -178,6 +178,18 @@ def test_only_a_deck_with_the_backend_runs_d_cosim_past_the_last_edge():
     assert "d_cosim" not in lock and "be_code" not in lock
 
 
+def test_preset_holds_the_loop_filter_through_the_held_conversions():
+    """The bench switch lets vctrl go 20 ns before the first counted edge: the first edge without a held
+    conversion, the second with one (an off-by-one period or a release after the edge would show)."""
+    def release(text):
+        return float(re.search(r"^Vhold hold 0 pwl\(0 1 (\S+)n 1 ", text, re.M).group(1))
+    plain = adc.deck("levels1", VDD, [0.7, 0.9], 2, "h", "n", preset_vctrl=0.55)
+    held = adc.deck("levels1", VDD, [0.8, 0.7, 0.9], 3, "h", "n", preset_vctrl=0.55, held=1)
+    assert release(plain) == adc.FIRST_EDGE_NS - 20.0
+    assert release(held) == adc.FIRST_EDGE_NS + adc.PERIOD_NS - 20.0
+    assert "Vhold" not in adc.deck("lock", VDD, [0.7, 0.9], 2, "h", "n")
+
+
 def test_adapter_ports_fit_ivlng_and_the_deck_order():
     """ivlng carries a port in one 32-bit word: every port at most 32 bits, declared in the deck's order."""
     text = (ROOT / "tb" / "tidora_backend_cosim.sv").read_text()

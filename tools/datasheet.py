@@ -592,10 +592,12 @@ NOISE_TERMS = [("noise_ktc_lsb", "kT/C on the in and lo converters"), ("noise_si
 def noise_block(model, run):
     if model is None:
         return "Model not yet run: no noise estimate in these runs."
-    lines = [f"Estimate only, from the adc_model bench in {run}: these are the model's noise terms, not the "
-             "results of a noise analysis. kT/C follows from the trio's capacitance; the sink, detector and "
-             "jitter terms are the architecture's budget. Code-referred rms, in LSB; the total takes the terms "
-             "as independent and adds them in power with 1/sqrt(12) LSB of quantisation.", "",
+    lines = [f"Estimates from the adc_model bench in {run}: the sink, detector and delay-line terms come from "
+             "its own .noise runs at each corner (stationary analyses at the sink's mid-ramp bias, the detector's "
+             "static trip and a line stage's trip; ngspice has no periodic noise analysis), kT/C is a formula on "
+             "the trio's fitted capacitance, and the sink's shared part assumes the loop follows half of a "
+             "common error (a loop gain of 0.5). Code-referred rms, in LSB; the total takes the terms as "
+             "independent and adds them in power with 1/sqrt(12) LSB of quantisation.", "",
              "| Corner | " + " | ".join(label for _, label in NOISE_TERMS) + " | total | SNDR (dB) | ENOB |",
              "|---" * (len(NOISE_TERMS) + 4) + "|"]
     for corner, rec in model.items():

@@ -263,6 +263,8 @@ launch.
 
 ## dll_loop timed out
 
+(The bench was dropped later: the adc lock runs measure the loop at every corner.)
+
 The 14-conversion loop bench hit signoff's 30-minute limit at tt. It now runs 12 conversions after a 700 ns
 settle with lumped sampler clock loads and a 90-minute limit, about 28 CPU-minutes at tt.
 
@@ -389,20 +391,97 @@ compiles the back-end first and stops on a failed compile. Levels runs now stop 
 registers their last code. d_cosim cost about 1 % CPU in a two-conversion run at tt (476 s against 471 s,
 one run each on a shared machine).
 
-## Levels runs: the first conversions read off while the bias leaves its resting state (open)
+## Levels runs: the first conversions read off after reset
 
 In the session adc runs (circuit of commit f0c037f) the lock runs settled within 0.03 LSB at tt, but each
 levels run's first conversion read -0.97 to -1.20 LSB at tt (-0.25 to -0.42 at ss_cold) and its second +0.68
 to +0.97, so dll_residual read 0.88-1.21 LSB at the four corners and several levels read one code high. The
-levels runs start their supplies and bias from rest, with the loop filter preset to the lock run's final
-control voltage, which belongs to the bias's converting state: T_A in the levels runs was 0.30-1.81 % off the
-lock run's final value (preset_drift_pct), and over the lock run it moved 0.19-1.49 % after the first edge
-(lock_drift_pct). The trio bench of adc_model shows the same: t_lo moved from 14.28 to 16.16 ns over the
-first seven conversions at tt. With a 1 nF capacitor added on each bias line in turn (the trio bench at tt,
-23 conversions), ncas and nbias changed nothing, while on pbias t_lo stayed within 16.16-16.22 ns from the
-first conversion. pbias feeds both the ZCD loads, whose drains swing rail to rail once a conversion, and
-the sink reference's current source (XMlp in tidora_vpc3), so the ZCDs' kicks move the sinks' current.
-Whether pbias's converting state differs from its resting one at DC (charge injected each period against
-the bias's output resistance) or only while it settles was not yet shown. The fix under consideration is a
-separate pbias line for the sink reference, from its own diode in the bias, so that the ZCDs' kicks no
-longer reach the sink current.
+levels runs start their supplies and bias from rest with the sampling gates held by reset and the loop filter
+preset to the lock run's final control voltage; T_A in their first conversion was 0.30-1.81 % off the lock
+run's final value (preset_drift_pct), as in the lock runs' own first conversions (11.734 ns against a final
+11.666 ns at tt).
+
+What was tried (levels1 of the CI run of 55900f1 rerun by hand at tt with the same preset, 4 conversions,
+and a trio-alone bench held tracking for 1 us before converting):
+- A four-times pbias diode (8 uA, 2.4/0.2 um) left the levels run's T_A sequence the same in shape,
+  scaled by 0.9715 (11.406, 11.394, 11.279, 11.359 ns against 11.741, 11.727, 11.612, 11.692): in the whole
+  circuit pbias is not the lever. The trio bench's earlier 1 nF result on pbias came from a start with the
+  top plates at 0.31 V, which the converter never sees.
+- In the trio bench, 1 nF on ncas and on the local sink reference together cut the first conversion's
+  excess from 2.6 % to 1.2 % of T_A; the rest comes with the first sample after a long track (the lo top
+  plate sampled 1.6 mV higher, t_lo 0.1 ns longer), and a four-times ncas generator (14 uA on 17.8 kOhm)
+  changed nothing.
+- The T_A of the levels differs by up to 0.6 % with the level itself, following the in converter's k
+  (pw_inl shows the same: 14.52-14.65 ns at ss_hot); that part is no drift and stays.
+
+Fix (bench): each levels run now opens with one conversion at the lock run's input while the bench switch
+still holds the loop filter at its preset, and that conversion is not counted: its error (-1.13 LSB) no
+longer reaches the loop, and the four levels of levels1 read -0.22, +0.32, -0.21 and -0.18 LSB (codes 60, 4,
+124, 36, all on target) against -1.10, +0.93, -0.01 and -0.17 (code 61 for 60). The lock run still starts
+from reset and shows the first conversion's long window; the back-end holds valid low for 128 conversions
+after reset, which covers it. It costs one conversion a levels run (1038 s against 867 s of CPU for
+levels1). The bias's own drift after the first edge stays in signoff/pending (bias_drift).
+
+## Converter: the shifted converter's first nanoseconds (pw_inl, open)
+
+pw_inl at ss_hot (1.16 LSB in the CI run of 55900f1) is worst where the in converter starts near 0.6 V
+after shifting: 0.86 LSB at 0.70 V with k = 1 and 1.16 LSB at 0.80 V with k = 2, falling to about 0.2 and
+-0.1 LSB once the shifted start is 0.1 V higher; k = 0 alone reads at most 0.77 LSB, a gain error of about
+1.8 % from the mid converter's two-unit shift. A rerun of the same deck with the shifting plates, the bias
+lines and the top plates saved showed: the sampled top plates equal for every k, nsink, ncas and pbias
+within 0.3 mV through the run, the shifted plate 0.9 mV under vrefn while it carries its ramp current, and
+top_in - top_lo just after a two-unit shift at 0.80 V of -4.8 mV (a shift of 102.2 mV a unit, against
+100), which then drifts by +2 mV over the next 11 ns (1.1 mV for one unit at 0.70 V, 0.5 mV at 0.85 V): the
+shifted converter ramps slower for about 10 ns after its step, and a top that starts near 0.6 V trips
+within that time. Attempt 2 (all at ss_hot, pw_inl): the ZCD load cascodes' gate on vss instead of nlx,
+1.21 LSB; a four-times pbias diode, 1.83; a four-times ncas generator, 1.13; both, 1.80. None was kept. The
+next attempt is a shift that settles before the sink starts, or a shifted unit's ramp current that matches
+the fixed units' during the step; the spread of the unit's shift over corners (98.2-102.2 mV) remains.
+
+## Model: noise terms from .noise
+
+adc_model now takes the sink, ZCD and line noise from its own .noise runs at each corner (kT/C is a formula
+on the fitted capacitance). The sink's output current noise at 1 kHz read 1.2e-9 A/rtHz at tt against
+1.0e-11 A/rtHz for its own devices: about 88 % of that power comes through pbias, from the small diode XMPpb
+(0.6/0.2 um) in tidora_bias mirrored by XMlp, and the rest from the local reference. It is common to the
+three converters, so the model carries it as a gain error a conversion (SINK_GAIN) less the part the loop
+follows (a loop gain of 0.5 assumed). Longer devices there, or an RC filter on nsink, would cut it; not done.
+
+## DLL: loop gain above 1 near lock at the cold corners
+
+In the CI run of 55900f1 the lock runs' loop gain a conversion, read from their error sequences, rose as the
+error fell: 0.64-0.94 at tt, 0.78-0.94 at ff_cold and 0.76-1.48 at ss_cold, where the error went -5.56,
+-1.34, +0.64, +0.42, +0.14 LSB and dll_stability read 0.644 LSB. Near lock the line's gain is steeper than
+at reset, and C_lf (96 fF of about 115 fF on vctrl) was sized for the large-error gain. Fix: C_lf 192 fF
+(11.3 um square). The ss_cold lock run by hand (the CI run's deck with only C_lf changed) went -5.59, -3.30,
+-1.44, -0.39, +0.04 and then +0.16-0.17 LSB, its static error: loop gain 0.41, 0.56, 0.73, locked at the
+fourth conversion, and nothing past zero beyond the static error (overshoot_lsb 0.174).
+
+## Layout: the extracted trio never tripped (first cut)
+
+The first cut of layout/tidora_vpc3.py (DRC clean, LVS matched against the schematic less its wire-load
+lines) put the ZCD inputs in one device row and their loads and latches in the other, so each z crossed the
+whole routing channel: 88-101 fF extracted against the schematic's 2 fF. z is driven by the ZCD load's
+unit current (about 2.25 uA), so a 0.6 V swing took about 24 ns: pw_inl on the extracted trio at tt read
+40.1 LSB, its first t_lo 26 ns against 13.75 ns, and later conversions never tripped. Fix: each converter's
+ZCD load, load cascode, XMzk and the NOR gate that z drives sit over its ZCD input (z 9 fF), alike in the
+three. An intermediate cut ran the pin track beside pbias (36 fF of coupling): each pulse kicked pbias and
+T_A moved from 9.1 to 11.7 ns with the input level (pw_inl 3.79 LSB); the bias lines now run between the vss
+and vdd tracks.
+
+## Layout: the extracted trio misses pw_inl_drawn (open)
+
+The second cut (79,930 um2; DRC clean in `signoff run signoff/tidora_vpc3.toml`; LVS matched, 231 devices
+and 16 ports, in a working configuration whose schematic copies have no wire-load lines) extracts with top
+45-56 fF, gboot 32-41 fF, bp 30-59 fF, sx 38-51 fF and nsink 148 fF, against the schematic's estimates of 10,
+3, 5, 3 and 20 fF. pw_inl on the extracted trio read 1.23 LSB at tt, 2.90 at ss_hot, 4.14 at ss_cold and 1.47
+at ff_cold (`signoff run signoff/tidora_vpc3.toml`), against 0.33, 1.16, 0.81 and 1.03 on the schematic. At tt
+the k = 2 levels read 0.7-0.9 LSB high: the extra top-plate wiring shrinks each shift step (about 0.026
+LSB a fF), and 20-29 fF of it is top plate to vss on the Metal4 lanes from the lower capacitor pairs. Not yet
+fixed: shorter top-plate lanes, then C_s against the extracted Cp. A third cut (81,520 um2) joins each
+converter's lower capacitor pair to its upper pair inside the array and keeps one Metal4 lane a converter:
+top 45.4, 44.5 and 51.8 fF (in, lo, mid), mostly from less top-to-top coupling (in to mid 4.6 to 1.8 fF), and
+pw_inl 1.14 LSB at tt, 2.89 at ss_hot, 4.18 at ss_cold and 1.29 at ff_cold. At the ss corners the error is in
+every coarse level, k = 0 included (a mean of 2.4 LSB at k = 0 at ss_cold), so it is not the shift, and the
+top-plate wiring does not reach it; its cause is not yet found. The whole-circuit benches keep simulating
+the schematic with its wire-load estimates until the drawn trio meets its row.

@@ -15,10 +15,10 @@ and runs named "pre-CI" are the `signoff sim` runs of commit 93751da listed in t
 | R6 | Reference loading: ladder, sinks and a sink left on past its trip | medium | Ladder about 123 kOhm, 20 pF cap_cmim on each reference, the fixed units' bottom plates on vss, each sink steered off its top plate by its own ZCD | adc prints ref_droop_mv |
 | R7 | The adc bench as first planned could not hold lock, residual and levels, and CI was too long | medium | Lock run from reset, then levels preset from its final vctrl in four groups side by side; the lock run is 6 conversions for CI time (signoff/pending) | adc; CI time in the README |
 | R8 | TSPC outputs leak during a clock stop; kreg changes near the capturing edge; valid during lock | medium | Samplers carry keepers; kreg is latched while tracking and held through the conversion | bank_hold at ss_hot (first circuit's bank, unchanged): no output changed over a 10 us clock stop; valid is owed with the back-end |
-| R9 | SNDR budget left out sink noise over the ramp | medium | Sink halves of 11/9.6 um; the bias's own sink unit reads gm/I 3.4 (ss_hot) to 7.4 (ss_cold) /V (bias_start) | adc_model prints each noise term; they are the budget's estimates, not .noise results (signoff/pending) |
+| R9 | SNDR budget left out sink noise over the ramp | medium | Sink halves of 11/9.6 um; the bias's own sink unit reads gm/I 3.4 (ss_hot) to 7.4 (ss_cold) /V (bias_start) | adc_model prints each noise term from its own .noise runs at each corner (sink, ZCD, a line stage; kT/C a formula), with the budget beside: 0.048, 0.043 and 0.017 LSB rms at tt against the budget's 0.15, 0.08 and 0.08 (pre-CI adc_model runs of this session); most of the sink's noise comes through pbias, common to the three converters |
 | F1 | The trio is not matched: 3.5-9.1 LSB of error under 8 mismatch samples at tt | high | Area: ZCD input 16 um2, ZCD load 23.5 um2, sink 211 um2, C about 2.2 pF and I about 45 uA, T_A about 11.7 ns at tt | trio_match, 16 fixed-seed samples at tt (row trio_mismatch): 15 samples within 1.60 LSB, sample 5 at 3.52 LSB (signoff/pending) |
 | F2 | The line cannot reach T_A at every corner, and reset sits where the trim is flat | high | Trim is a source-coupled pair steering 8 x istarve on top of a fixed 1 x istarve; reset ties vctrl to a replica level vrst inside the pair's range | dll_trim at tt: fast end 0.795 and slow end 1.68 of T_A; the fast end misses 0.85 at ss_hot and ss_cold with -10 % MIM and at ff, 125 C, 1.08 V (signoff/pending); dll_lock and dll_residual at every corner |
-| F3 | Loop dynamics: G from 0.2 at reset to above 1 near lock cold, a slow vp pole, pump sources out of saturation, a follower that needs vctrl >= 0.70 V, floating pump tails | high | C_lf 96 fF of MIM, Icp 2 uA, make-before-break steering, wide pump sources, a dump follower that copies the trim pair; vp settles to 1 % in 42 ns (dll_trim, tt) | dll_loop at tt (Icp 1 uA): G 0.21-0.23, no overshoot; dll_stability and dll_lock at every corner in adc; pump match and follower stability are not shown (signoff/pending) |
+| F3 | Loop dynamics: G from 0.2 at reset to above 1 near lock cold, a slow vp pole, pump sources out of saturation, a follower that needs vctrl >= 0.70 V, floating pump tails | high | C_lf 192 fF of MIM (96 fF gave G up to 1.48 and a 0.64 LSB overshoot at ss_cold), Icp 2 uA, make-before-break steering, wide pump sources, a dump follower that copies the trim pair; vp settles to 1 % in 42 ns (dll_trim, tt) | the adc lock runs at every corner: loop gain a conversion (loop_gain_min, loop_gain_max), dll_stability and dll_lock; pump match and follower stability are not shown (signoff/pending) |
 | F4 | The loop and the sampling path measure different intervals | high | The detector's reference path is pmid, inv_1, and2_1 and a starved copy of the launch stage, as plo reaches t0; the samplers' d path is not yet matched | adc prints line_gain_lsb; the d path stays open (signoff/pending) |
 | F5 | bias_start reads 0 ns by construction and would pass with the start-up removed | high | Also starts from the forced zero-current state at full supply; start_ns is the worst of three starts | bias_startup at every corner; tests/faults/bias_kick_missing.patch fails it at every corner |
 | F6 | Lock figures that read well for a loop that doesn't lock | medium | Lock needs four conversions in a row under 0.5 LSB to the end of the run; residual and overshoot print the failure value unless locked; a missing or out-of-order edge fails its conversion; the phase error is taken at the detector's inputs | tests/test_timing.py (a diverging sequence, a single dip, a missing edge) and tests/test_adc.py |
