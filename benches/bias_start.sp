@@ -155,6 +155,13 @@ let istarve_ua = ist[length(ist)-1]*1e6
 let icp_ua = icp[length(icp)-1]*1e6
 let idd = -i(Vdd2)
 let idd_bias_ua = idd[length(idd)-1]*1e6
+* the settled voltage outputs, as the trio, line and pump are tuned to them
+let vnb = v(nbias2)
+let vnc = v(ncas2)
+let vpb = v(pbias2)
+let nbias_v = vnb[length(vnb)-1]
+let ncas_v = vnc[length(vnc)-1]
+let pbias_v = vpb[length(vpb)-1]
 echo "start_ns = $&start_ns"
 echo "ramp_ns = $&ramp_ns"
 echo "powerup_ns = $&powerup_ns"
@@ -168,6 +175,9 @@ echo "settle_icp_ns = $&settle_icp_ns"
 echo "istarve_ua = $&istarve_ua"
 echo "icp_ua = $&icp_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
+echo "nbias_v = $&nbias_v"
+echo "ncas_v = $&ncas_v"
+echo "pbias_v = $&pbias_v"
 
 * TEMPERATURE
 * the bias's own sink reference unit over -40..125 C at this corner's process and supply:
