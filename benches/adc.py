@@ -22,23 +22,20 @@ import adc_model  # noqa: E402
 
 PERIOD_NS = 62.5
 # The circuit powers up from zero (no operating point is solved), so the first edge waits until the bias
-# has settled to 0.1 % at every corner (bias_start settle_ns: 1055 ns at ss_hot).
+# has settled to 0.1 % at every corner (bias_start settle_ns: 446 ns at ss_hot).
 RAMP_NS = 10.0
 STEP_NS = 0.2
-FIRST_EDGE_NS = 1150.0
-RESET_RELEASE_NS = 1120.0
-# The levels run in four groups side by side, so the lock run is the critical path. A conversion costs
-# about 3 CPU-minutes, so the lock run is 10 conversions, against the plan's 12, to keep CI near its time;
-# lock (four conversions in a row under 0.5 LSB) then shows by the sixth conversion or not at all.
-LOCK_CONVERSIONS = 10
+FIRST_EDGE_NS = 600.0
+RESET_RELEASE_NS = 570.0
+# The lock run is the longest chain of runs: the levels wait for its final control voltage, then run in two
+# groups side by side, so that four corners keep eight simulations going at once.
+LOCK_CONVERSIONS = 12
 SETTLED_CONVERSIONS = 4
-LEVEL_GROUPS = 4
+LEVEL_GROUPS = 2
 LOCK_CODE = 64          # input of the lock run, mid-span
 # Each levels run opens with one conversion at the lock run's input while the bench switch still holds the
-# loop filter at its preset; it is not counted. Reset holds the sampling gates, and the trio's first
-# conversion after it reads T_A about 0.6 % long (lock runs: 11.734 ns, settling to 11.666 ns at tt); the
-# loop then answered that error and put the first two levels -1.1 and +0.9 LSB off. With the conversion
-# held out, the same levels read -0.22 and +0.32 LSB (levels1 at tt, docs/design-notes.md).
+# loop filter at its preset; it is not counted. The trio's first conversion after reset reads T_A long
+# (0.6 % at tt with the bias of commit 8a63273), and the loop would answer that error (docs/design-notes.md).
 WARMUP_CONVERSIONS = 1
 # scrambled order of the code centres 4 + 8 i
 LEVEL_ORDER = [60, 4, 124, 36, 92, 12, 108, 68, 28, 84, 44, 116, 20, 100, 52, 76]
@@ -59,7 +56,7 @@ CHECK_CONVERSIONS = 3
 PORTS = ("vdd 0 vin vrefp vrefn clk rst_n "
          + " ".join(f"th{j}" for j in range(1, 65)) + " kreg0 kreg1 vmid vctrl")
 EDGE_NODES = ["clk", "xdut.trk", "xdut.din", "xdut.xline.t0", "xdut.t64", "xdut.ref", "xdut.plo",
-              "xdut.pmid", "vctrl",
+              "xdut.pmid", "xdut.pin", "xdut.xbank.pin_a1", "vctrl",
               "vrefp", "vrefn", "vdd", "vrp_src", "vrn_src"]
 EDGE_CURRENTS = ["vdd#branch", "vrp#branch", "vrn#branch"]
 CODE_NODES = [f"th{j}" for j in range(1, 65)] + ["kreg0", "kreg1"]
@@ -230,6 +227,8 @@ def conversions(edges, count, vdd):
         "lo": timing.crossings(t, column(edges, "xdut.plo"), half, "fall"),
         "mid": timing.crossings(t, column(edges, "xdut.pmid"), half, "fall"),
         "end": timing.crossings(t, column(edges, "xdut.trk"), half, "rise"),
+        "pin": timing.crossings(t, column(edges, "xdut.pin"), half, "fall"),
+        "d": timing.crossings(t, column(edges, "xdut.xbank.pin_a1"), half, "fall"),
     }
     result = []
     for n in range(count):
@@ -237,7 +236,7 @@ def conversions(edges, count, vdd):
         stop = start + PERIOD_NS * 1e-9
         found = {key: timing.first_in(cross[key], start, stop) for key in cross}
         row = timing.conversion_edges(found) or {}
-        row.update(start=start, stop=stop, end=found["end"])
+        row.update(start=start, stop=stop, end=found["end"], pin=found["pin"], d=found["d"])
         result.append(row)
     return result
 
@@ -251,6 +250,14 @@ def phase_errors(rows):
 def line_gains(rows):
     """The line against the window, 64 tau - T_A in LSB, of each conversion; nan for a failed one."""
     return [timing.line_gain_lsb(row["t0"], row["t64"], row["lo"], row["mid"]) if "t0" in row
+            else float("nan") for row in rows]
+
+
+def d_path_skews(rows):
+    """The samplers' d path against the launch path (pin to a sampler's d, against plo to t0), in LSB, of
+    each conversion; nan for a failed one or one whose input pulse was not seen at both ends."""
+    return [timing.path_skew_lsb(row["pin"], row["d"], row["lo"], row["t0"], row["lo"], row["mid"])
+            if "t0" in row and row["pin"] is not None and row["d"] is not None and row["d"] > row["pin"]
             else float("nan") for row in rows]
 
 
@@ -447,6 +454,7 @@ def main():
         running.append((name, targets, start(name, text, workdir)))
 
     measured, expected, level_errors, level_gains, level_windows, backend_measured = [], [], [], [], [], []
+    level_skews = []
     done, power, droop_mv = [], [], []
     for name, targets, process in running:
         edges, samples, _ = finish(name, process, workdir)
@@ -460,6 +468,7 @@ def main():
         level_errors += phase_errors(rows)
         level_gains += line_gains(rows)
         level_windows += windows_ns(rows)
+        level_skews += d_path_skews(rows)
         measured += sampled_codes(samples, count, vdd)[WARMUP_CONVERSIONS:]
         backend_measured += backend_codes(samples, count, vdd)[WARMUP_CONVERSIONS:]
         expected += targets
@@ -479,6 +488,7 @@ def main():
     code_err = codes.worst_code_error(measured, expected)
     cycles, residual, overshoot = timing.lock_figures(lock_errors, level_errors, SETTLED_CONVERSIONS)
     gains = timing.loop_gains(lock_errors)
+    static_error = timing.static_error_lsb(lock_errors, SETTLED_CONVERSIONS)
     lock_gains = line_gains(lock_rows)
 
     # T_A drift: over the lock run, and from the lock run's end to the levels (the preset's own state)
@@ -498,6 +508,8 @@ def main():
     print("levels run phase errors (LSB): " + " ".join(f"{e:.2f}" for e in level_errors))
     print("lock run T_A (ns): " + " ".join(f"{w:.3f}" for w in lock_windows))
     print("lock run loop gain a conversion: " + " ".join(f"{g:.2f}" for g in gains))
+    print(f"lock run static error (LSB, mean of the last {SETTLED_CONVERSIONS}): "
+          + ("failed" if static_error is None else f"{static_error:+.3f}"))
     print(f"code_err_lsb = {code_err:.3f}")
     print(f"model_err_lsb = {model_err:.3f}")
     print(f"power_mw = {np.mean(power) * 1e3:.4f}")
@@ -508,6 +520,9 @@ def main():
     print(f"loop_gain_min = {min(gains) if gains else 0:.3f}")
     print(f"loop_gain_max = {max(gains) if gains else 1000:.3f}")
     print(f"line_gain_lsb = {line_gain:.3f}")
+    print(f"static_error_lsb = {abs(static_error) if static_error is not None else 1000:.3f}")
+    print("levels d path against launch path (LSB): " + " ".join(f"{x:.2f}" for x in level_skews))
+    print(f"d_path_lsb = {largest_finite(level_skews):.3f}")
     print(f"lock_drift_pct = {lock_drift if np.isfinite(lock_drift) else 1000:.3f}")
     print(f"preset_drift_pct = {level_drift if np.isfinite(level_drift) else 1000:.3f}")
     print(f"done_ns = {max(done) if done else 1000:.3f}")

@@ -55,6 +55,35 @@ def line_gain_lsb(t_first, t_last, t_lo, t_mid, taps=64):
     return ((t_last - t_first) - window) / (window / taps)
 
 
+def path_skew_lsb(t_pulse, t_d, t_launch, t_first, t_lo, t_mid, taps=64):
+    """The samplers' d path against the line's launch path, in LSB of (t_mid - t_lo)/64.
+
+    t_pulse is the input pulse's fall at the converter, t_d the same fall at a sampler's d input; t_launch is
+    the lo pulse's fall and t_first the launch stage's output (t0). The fine count reads this much high when
+    the figure is positive: the d input falls late against the taps.
+    """
+    window = t_mid - t_lo
+    if not window > 0:
+        raise ValueError("the mid pulse must fall after the lo pulse")
+    if not (t_d > t_pulse and t_first > t_launch):
+        raise ValueError("an edge arrives before its cause")
+    return ((t_d - t_pulse) - (t_first - t_launch)) / (window / taps)
+
+
+def static_error_lsb(errors, settled=4):
+    """Static phase error at the end of a lock run: the mean of its last `settled` errors, in LSB.
+
+    None when any of them is missing (nan).
+    """
+    e = np.asarray(errors, dtype=float)
+    if e.size < settled:
+        raise ValueError(f"the lock run needs at least {settled} conversions")
+    tail = e[-settled:]
+    if not np.all(np.isfinite(tail)):
+        return None
+    return float(np.mean(tail))
+
+
 def conversion_edges(edges):
     """Checks the edges of one conversion; returns them, or None for a failed conversion.
 

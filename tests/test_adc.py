@@ -44,6 +44,9 @@ EDGES = {
     "xdut.ref": (19.5 + 0.3 + 0.3, 41.0),
     "xdut.t64": (19.5 + 0.3 + 0.3 + 2 * 0.175, 41.0),
     "xdut.trk": (30.0, 61.0),
+    # the input pulse falls at 13 ns and reaches the samplers' d 2 LSB later than lo reaches t0 (0.9 ns)
+    "xdut.pin": (3.0, 13.0),
+    "xdut.xbank.pin_a1": (3.2, 13.0 + 0.9 + 2 * 0.175),
 }
 
 
@@ -54,12 +57,16 @@ def test_phase_error_at_the_detector_inputs():
     assert adc.windows_ns(rows) == pytest.approx([11.2, 11.2], abs=0.001)
     # line from t0: t64 - t0 = 20.45 - 8.9 = 11.55 ns against 11.2: +2 LSB
     assert adc.line_gains(rows) == pytest.approx([2.0, 2.0], abs=0.01)
+    assert adc.d_path_skews(rows) == pytest.approx([2.0, 2.0], abs=0.01)
 
 
 def test_missing_or_swapped_edge_fails_the_conversion():
     record = pulse_record(dict(EDGES, **{"xdut.t64": (None, None)}), 2)
     errors = adc.phase_errors(adc.conversions(record, 2, VDD))
     assert all(np.isnan(errors))
+    # no input pulse at the samplers: no d path figure
+    record = pulse_record(dict(EDGES, **{"xdut.xbank.pin_a1": (None, None)}), 2)
+    assert all(np.isnan(adc.d_path_skews(adc.conversions(record, 2, VDD))))
     swapped = dict(EDGES, **{"xdut.plo": (3.0, 19.2), "xdut.pmid": (3.0, 8.0)})
     errors = adc.phase_errors(adc.conversions(pulse_record(swapped, 1), 1, VDD))
     assert np.isnan(errors[0])

@@ -101,3 +101,23 @@ def test_mean_power_sign_and_value():
         timing.mean_power(t, vdd, idd, 5.0, 20.0)
     with pytest.raises(ValueError):
         timing.mean_power(t, vdd[:-1], idd, 1.0, 2.0)
+
+
+def test_path_skew_sign_and_scale():
+    # window 12.8 ns, LSB 0.2 ns; d path 0.30 ns against a launch path of 0.20 ns: +0.5 LSB
+    assert timing.path_skew_lsb(20.0, 20.3, 5.0, 5.2, 5.0, 17.8) == pytest.approx(0.5)
+    # the two paths swapped: -0.5 LSB
+    assert timing.path_skew_lsb(20.0, 20.2, 5.0, 5.3, 5.0, 17.8) == pytest.approx(-0.5)
+    with pytest.raises(ValueError):
+        timing.path_skew_lsb(20.0, 19.9, 5.0, 5.2, 5.0, 17.8)
+    with pytest.raises(ValueError):
+        timing.path_skew_lsb(20.0, 20.3, 5.0, 5.2, 17.8, 5.0)
+
+
+def test_static_error_takes_the_last_conversions():
+    assert timing.static_error_lsb([-8.0, -2.0, -0.5, 0.1, 0.3, 0.2, 0.2]) == pytest.approx(0.2)
+    assert timing.static_error_lsb([-8.0, -0.4, -0.4, -0.2, -0.2], settled=2) == pytest.approx(-0.2)
+    assert timing.static_error_lsb([float("nan"), 0.1, 0.1, 0.1, 0.1]) == pytest.approx(0.1)
+    assert timing.static_error_lsb([0.1, 0.1, float("nan"), 0.1]) is None
+    with pytest.raises(ValueError):
+        timing.static_error_lsb([0.1, 0.1])

@@ -180,16 +180,30 @@ transistors, then released); the worst start, with every output within 1 %, is s
 must end at the running current. With the kick left out the 10 ns power-up still starts at tt, ss_hot and
 ff_cold, by coupling and leakage; the dead-state start fails at every corner (tests/faults/bias_kick_missing.patch).
 
-## Bias settles to 0.1 % only after 0.6-1.06 us
+## Bias settles to 0.1 % only after 0.6-1.34 us
 
-bias_start's settle_ns reads 786 ns at tt and 1055 ns at ss_hot, so at ss_hot the bias was still settling at
-the adc bench's first edge (1000 ns). ncas settles last, and nbias with it: its 1 pF sits behind about
-90 kOhm (the 71 kOhm replica resistor and 1/gm, an estimate). Smaller decoupling (ncas and pbias at
-0.25 pF: 281-525 ns) made pw_inl at tt worse (1.06 to 1.96 LSB), since the trio's cascode gates kick ncas at
-each edge; switched fast-charge copies of the three branches (35 devices) reached 391-919 ns but left ncas
-1.8 % low at ss_hot and kicked ncore as they switched off; a kick device four times wider changed nothing.
-The 1 pF stays, and the adc bench's first edge now comes at 1150 ns, after the bias has settled at every
-corner. A lower-impedance ncas (the replica at several times the current, or a follower) is the fix still owed.
+bias_start's settle_ns read 1021 ns at tt, 1345 ns at ss_hot, 1210 ns at ss_cold and 778 ns at ff_cold after a
+10 ns power-up, so each whole-circuit run waited 1.15 us for its first edge. ncas settled last: its 1 pF sat
+behind about 100 kOhm (95 kOhm at tt, 109 kOhm at ss_hot: the 71 kOhm replica resistor and the replica's
+1/gm). While ncas came up, the nbias branch's cascode starved, nbias swung up to 0.98 V and coupled back into
+pcore through MPnb's gate-drain capacitance, so istarve and icp settled only by 426-589 ns as well. Smaller
+decoupling (0.25 pF) made pw_inl at tt worse (1.06 to 1.96 LSB), since the trio's cascode gates kick ncas at
+each edge, and switched fast-charge copies of the branches left ncas 1.8 % low at ss_hot.
+
+Fix: the ncas replica runs at three times the current on a third of the resistor (three fingers at the old
+current density, so ncas and sx keep their values within 0.05 %), which puts 32-36 kOhm behind the same 1 pF;
+the start-up pull-up is 0.15/5 um instead of 0.15/20 um, so the kick holds on until ncore nears its running
+value and the core lands close to it instead of creeping in over about 450 ns at ss_hot. bias_start then read
+settle_ns 363 ns at tt, 446 ns at ss_hot, 296 ns at ss_cold and 324 ns at ff_cold, and start_ns at most 666 ns
+(ss_cold, the release from the forced dead state); the block draws 24.7-35.3 uA. Tried on the way:
+- The replica at four times the current nearly doubled pcore's capacitance (487 to 878 fF of gate), and the
+  beta multiplier's slow pole then left pbias settling at 615 ns at ss_hot. A second mirror (ncore to an NMOS
+  copy to a PMOS diode) kept pcore light but left ncas 3-8 % off, the NMOS copy at another Vds than MNref.
+- One 28 um PMOS finger gave 6.2 uA instead of 14 uA (the kit's model past about 10 um a finger), so wide
+  devices are split into fingers.
+- A coupling capacitor from vdd to the start-up node reached 462 ns, and a four-times kick device 604 ns.
+- rppd at a third of the length reads 0.6 % high from its end effects, so its length (45.5 um) was trimmed to
+  hold sx within 0.1 % at every corner.
 
 ## Converter: matching by area
 
