@@ -494,11 +494,11 @@ def line_decks(header, netlist, vdd, dv_list, tran_only):
     at vdd/2 from the same timing chain.
     """
     text = Path(netlist).read_text()
-    names1 = ["XMps1", "XMp1", "XMn1", "XMns1"]
+    names1 = ["XMps1", "XMp1", "XMn1", "XMnc", "XMns1", "XMpc"]
     names2 = ["XMps2", "XMp2", "XMn2", "XMns2"]
     inv1 = cell_lines(text, "tidora_dline_stage", names1)
     inv2 = cell_lines(text, "tidora_dline_stage", names2)
-    dummies = "\n".join(f"Xd{i} vdd 0 vn vp 0 yd{i} tidora_dline_stage" for i in range(66))
+    dummies = "\n".join(f"Xd{i} vdd 0 vn vp vdd 0 yd{i} tidora_dline_stage" for i in range(66))
     half = vdd / 2
     if tran_only:
         runs = []
@@ -558,7 +558,7 @@ echo "value slope_y $&sy\""""
     return f"""* adc_model noise: one delay-line stage at its starving bias (devices of tidora_dline)
 .include {header}
 .include {netlist}
-.subckt noise_inv1 vdd vss vn vp a x
+.subckt noise_inv1 vdd vss vn vp clrb a x
 {inv1}
 .ends noise_inv1
 .subckt noise_inv2 vdd vss vn vp x y
@@ -573,32 +573,32 @@ Vdv dv 0 dc {dv_list[0]:.5f}
 {dummies}
 * timing chain: a 50 ps edge through two stages into the measured one, which drives a tap's load
 Vp pa 0 pulse(0 {vdd} 1n 50p 50p 5n 20n)
-Xc1 vdd 0 vn vp pa c1 tidora_dline_stage
-Xc2 vdd 0 vn vp c1 c2 tidora_dline_stage
-Xci1 vdd 0 vn vp c2 cx noise_inv1
+Xc1 vdd 0 vn vp vdd pa c1 tidora_dline_stage
+Xc2 vdd 0 vn vp vdd c1 c2 tidora_dline_stage
+Xci1 vdd 0 vn vp vdd c2 cx noise_inv1
 Xci2 vdd 0 vn vp cx cy noise_inv2
-Xcn vdd 0 vn vp cy cz tidora_dline_stage
+Xcn vdd 0 vn vp vdd cy cz tidora_dline_stage
 Xct vdd 0 vdd cy cq tidora_tspc
 Xcw cy 0 cparasitic c=2f
 * first inverter on an ideal input, loaded by the second
 Va1 a1 0 dc 0.6 ac 1
-Xm1 vdd 0 vn vp a1 x1 noise_inv1
+Xm1 vdd 0 vn vp vdd a1 x1 noise_inv1
 Xl1 vdd 0 vn vp x1 y1 noise_inv2
 * second inverter on an ideal input, loaded like a tap
 Va2 a2 0 dc 0.6 ac 1
 Xm2 vdd 0 vn vp a2 y2 noise_inv2
-Xl2n vdd 0 vn vp y2 z2 tidora_dline_stage
+Xl2n vdd 0 vn vp vdd y2 z2 tidora_dline_stage
 Xl2t vdd 0 vdd y2 q2 tidora_tspc
 Xl2w y2 0 cparasitic c=2f
 * the same two on noiseless starver gates
 Vnl vnl 0 dc 0.7
 Vpl vpl 0 dc 0.4
 Va1l a1l 0 dc 0.6 ac 1
-Xm1l vdd 0 vnl vpl a1l x1l noise_inv1
+Xm1l vdd 0 vnl vpl vdd a1l x1l noise_inv1
 Xl1l vdd 0 vnl vpl x1l y1l noise_inv2
 Va2l a2l 0 dc 0.6 ac 1
 Xm2l vdd 0 vnl vpl a2l y2l noise_inv2
-Xl2nl vdd 0 vnl vpl y2l z2l tidora_dline_stage
+Xl2nl vdd 0 vnl vpl vdd y2l z2l tidora_dline_stage
 Xl2tl vdd 0 vdd y2l q2l tidora_tspc
 Xl2wl y2l 0 cparasitic c=2f
 .control

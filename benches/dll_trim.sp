@@ -30,11 +30,17 @@ Vdin din_src 0 pulse(0 {vdd} 1000n 100p 100p 30n 100n)
 Rdin din_src din_in 50
 Xdrv din din_in vdd vss sg13g2_buf_1
 
+* clr: low while each wave runs, high from just before din falls to the next sampling instant, as the
+* sequencer's clr gate drives the line
+Vclr clr_src 0 pulse({vdd} 0 999n 100p 100p 30.5n 100n)
+Rclr clr_src clr_in 50
+Xclrd clr clr_in vdd vss sg13g2_buf_1
+
 * the sampled pulse, high for the first half of the window
 Vpin pin_src 0 pulse(0 {vdd} 999.5n 100p 100p 6n 100n)
 Rpin pin_src pin 50
 
-Xdl vddl vss istarve vctrl vrst din vss ref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
+Xdl vddl vss istarve vctrl vrst din clr vss ref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
 + tidora_dline
 
 * the detector's input inverter on t64 and on ref

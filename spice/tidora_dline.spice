@@ -1,17 +1,21 @@
 * tidora_dline: 64 current-starved stages between a dummy launch stage and a dummy tail stage. din
-* rising sends a wave down the taps, din falling sends the reset wave that takes them low again.
+* rising sends a wave down the taps; clr high clears every stage at once (x high, tap low), not by a wave.
 * t_j = t_din + d0 + j tau,  tau = tau_0 + C_stage V_sw / I_s,  I_s = 10 istarve (1 + 8 s),
 * s = the trim pair's share, 0 (slow end) to 1 (fast end), 0.5 at vctrl = vrst; 64 tau = T_A at lock.
 * refd to ref is a copy of the launch stage for the detector's reference path.
 
 * ONE STAGE
 * two inverters, each starved on both sides, so both waves scale with the bias current
-.subckt tidora_dline_stage vdd vss vn vp a y
+.subckt tidora_dline_stage vdd vss vn vp clrb a y
 * first inverter: falls on the wave
 XMps1 sp1 vp vdd vdd sg13_lv_pmos w=6u l=0.19u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; starver: 10x the vp diode; L 0.19u for a small gate load on vp
 XMp1 x a sp1 vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u  ; switch: 2x the nmos switch, equal edges
-XMn1 x a sn1 vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u  ; switch: sets the fast end with the starver fully on
+XMn1 x a n1 vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u  ; switch: sets the fast end with the starver fully on
+XMnc n1 clrb sn1 vss sg13_lv_nmos w=6.6u l=0.13u ng=2 ad=1.122p as=2.244p pd=7.28u ps=14.56u  ; cut: two 3.3 um fingers, 4x the switch above it, so the fast end keeps its margin (dll_trim fast ratio 0.82)
 XMns1 sn1 vn vss vss sg13_lv_nmos w=3u l=0.19u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; starver: 10x the vn diode
+* clear: clrb low cuts x's pull-down and lifts x, so y falls through its own starved pull-down; nothing
+* fights, whatever the stage's input
+XMpc x clrb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; lift: takes x high within about 0.3 ns of clrb; under 1 fF on x
 * second inverter: rises on the wave; drives the tap
 XMps2 sp2 vp vdd vdd sg13_lv_pmos w=6u l=0.19u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; starver: as XMps1
 XMp2 y x sp2 vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u  ; switch: as XMp1
@@ -50,98 +54,106 @@ Xwcs cs vss cparasitic c=2f
 Xwvr vrst vss cparasitic c=2f
 .ends tidora_dline_bias
 
-.subckt tidora_dline vdd vss istarve vctrl vrst din refd ref
+.subckt tidora_dline vdd vss istarve vctrl vrst din clr refd ref
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
 + t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
 
 * STARVING BIAS AND TRIM
 Xb vdd vss istarve vctrl vrst vn vp tidora_dline_bias
 
+* CLEAR
+* clr is high whenever no conversion runs; clrb drives the 66 clear gates along the line
+Xclrb clrb clr vdd vss sg13g2_inv_8  ; x8: 66 clear gates and the wire, about 0.8 pF, switched in about 0.4 ns
+Xwclr clrb vss cparasitic c=20f  ; the clear net runs the line's length
+
 * REFERENCE STAGE
 * the detector's reference path ends in a copy of the launch stage, loaded like t64 (next stage, sampler,
 * wiring, the detector's input), so the loop sets t64 - t0 = t_mid - t_lo
-Xsr vdd vss vn vp refd ref tidora_dline_stage
-Xsr1 vdd vss vn vp ref refx tidora_dline_stage
+* Its clear is held off (clrb at vdd, the same gate load): refd stays high from the mid pulse's fall
+* until the next conversion starts, so a cleared ref would rise again as clr falls; the two stages
+* reset by their own short wave when refd falls.
+Xsr vdd vss vn vp vdd refd ref tidora_dline_stage
+Xsr1 vdd vss vn vp vdd ref refx tidora_dline_stage
 Xer vdd vss vdd ref er tidora_tspc
 Xwr ref vss cparasitic c=2f
 Xwrx refx vss cparasitic c=1f
 
 * LAUNCH
 * a dummy first stage, so stage 1 sees the same input edge as every other stage
-Xs0 vdd vss vn vp din t0 tidora_dline_stage
+Xs0 vdd vss vn vp clrb din t0 tidora_dline_stage
 * t0 carries a tap's load: a dummy sampler and wiring
 Xe0 vdd vss vdd t0 e0 tidora_tspc  ; d high, as the early taps see it
 Xw0 t0 vss cparasitic c=2f
 
 * 64 STAGES
-Xs1 vdd vss vn vp t0 t1 tidora_dline_stage
-Xs2 vdd vss vn vp t1 t2 tidora_dline_stage
-Xs3 vdd vss vn vp t2 t3 tidora_dline_stage
-Xs4 vdd vss vn vp t3 t4 tidora_dline_stage
-Xs5 vdd vss vn vp t4 t5 tidora_dline_stage
-Xs6 vdd vss vn vp t5 t6 tidora_dline_stage
-Xs7 vdd vss vn vp t6 t7 tidora_dline_stage
-Xs8 vdd vss vn vp t7 t8 tidora_dline_stage
-Xs9 vdd vss vn vp t8 t9 tidora_dline_stage
-Xs10 vdd vss vn vp t9 t10 tidora_dline_stage
-Xs11 vdd vss vn vp t10 t11 tidora_dline_stage
-Xs12 vdd vss vn vp t11 t12 tidora_dline_stage
-Xs13 vdd vss vn vp t12 t13 tidora_dline_stage
-Xs14 vdd vss vn vp t13 t14 tidora_dline_stage
-Xs15 vdd vss vn vp t14 t15 tidora_dline_stage
-Xs16 vdd vss vn vp t15 t16 tidora_dline_stage
-Xs17 vdd vss vn vp t16 t17 tidora_dline_stage
-Xs18 vdd vss vn vp t17 t18 tidora_dline_stage
-Xs19 vdd vss vn vp t18 t19 tidora_dline_stage
-Xs20 vdd vss vn vp t19 t20 tidora_dline_stage
-Xs21 vdd vss vn vp t20 t21 tidora_dline_stage
-Xs22 vdd vss vn vp t21 t22 tidora_dline_stage
-Xs23 vdd vss vn vp t22 t23 tidora_dline_stage
-Xs24 vdd vss vn vp t23 t24 tidora_dline_stage
-Xs25 vdd vss vn vp t24 t25 tidora_dline_stage
-Xs26 vdd vss vn vp t25 t26 tidora_dline_stage
-Xs27 vdd vss vn vp t26 t27 tidora_dline_stage
-Xs28 vdd vss vn vp t27 t28 tidora_dline_stage
-Xs29 vdd vss vn vp t28 t29 tidora_dline_stage
-Xs30 vdd vss vn vp t29 t30 tidora_dline_stage
-Xs31 vdd vss vn vp t30 t31 tidora_dline_stage
-Xs32 vdd vss vn vp t31 t32 tidora_dline_stage
-Xs33 vdd vss vn vp t32 t33 tidora_dline_stage
-Xs34 vdd vss vn vp t33 t34 tidora_dline_stage
-Xs35 vdd vss vn vp t34 t35 tidora_dline_stage
-Xs36 vdd vss vn vp t35 t36 tidora_dline_stage
-Xs37 vdd vss vn vp t36 t37 tidora_dline_stage
-Xs38 vdd vss vn vp t37 t38 tidora_dline_stage
-Xs39 vdd vss vn vp t38 t39 tidora_dline_stage
-Xs40 vdd vss vn vp t39 t40 tidora_dline_stage
-Xs41 vdd vss vn vp t40 t41 tidora_dline_stage
-Xs42 vdd vss vn vp t41 t42 tidora_dline_stage
-Xs43 vdd vss vn vp t42 t43 tidora_dline_stage
-Xs44 vdd vss vn vp t43 t44 tidora_dline_stage
-Xs45 vdd vss vn vp t44 t45 tidora_dline_stage
-Xs46 vdd vss vn vp t45 t46 tidora_dline_stage
-Xs47 vdd vss vn vp t46 t47 tidora_dline_stage
-Xs48 vdd vss vn vp t47 t48 tidora_dline_stage
-Xs49 vdd vss vn vp t48 t49 tidora_dline_stage
-Xs50 vdd vss vn vp t49 t50 tidora_dline_stage
-Xs51 vdd vss vn vp t50 t51 tidora_dline_stage
-Xs52 vdd vss vn vp t51 t52 tidora_dline_stage
-Xs53 vdd vss vn vp t52 t53 tidora_dline_stage
-Xs54 vdd vss vn vp t53 t54 tidora_dline_stage
-Xs55 vdd vss vn vp t54 t55 tidora_dline_stage
-Xs56 vdd vss vn vp t55 t56 tidora_dline_stage
-Xs57 vdd vss vn vp t56 t57 tidora_dline_stage
-Xs58 vdd vss vn vp t57 t58 tidora_dline_stage
-Xs59 vdd vss vn vp t58 t59 tidora_dline_stage
-Xs60 vdd vss vn vp t59 t60 tidora_dline_stage
-Xs61 vdd vss vn vp t60 t61 tidora_dline_stage
-Xs62 vdd vss vn vp t61 t62 tidora_dline_stage
-Xs63 vdd vss vn vp t62 t63 tidora_dline_stage
-Xs64 vdd vss vn vp t63 t64 tidora_dline_stage
+Xs1 vdd vss vn vp clrb t0 t1 tidora_dline_stage
+Xs2 vdd vss vn vp clrb t1 t2 tidora_dline_stage
+Xs3 vdd vss vn vp clrb t2 t3 tidora_dline_stage
+Xs4 vdd vss vn vp clrb t3 t4 tidora_dline_stage
+Xs5 vdd vss vn vp clrb t4 t5 tidora_dline_stage
+Xs6 vdd vss vn vp clrb t5 t6 tidora_dline_stage
+Xs7 vdd vss vn vp clrb t6 t7 tidora_dline_stage
+Xs8 vdd vss vn vp clrb t7 t8 tidora_dline_stage
+Xs9 vdd vss vn vp clrb t8 t9 tidora_dline_stage
+Xs10 vdd vss vn vp clrb t9 t10 tidora_dline_stage
+Xs11 vdd vss vn vp clrb t10 t11 tidora_dline_stage
+Xs12 vdd vss vn vp clrb t11 t12 tidora_dline_stage
+Xs13 vdd vss vn vp clrb t12 t13 tidora_dline_stage
+Xs14 vdd vss vn vp clrb t13 t14 tidora_dline_stage
+Xs15 vdd vss vn vp clrb t14 t15 tidora_dline_stage
+Xs16 vdd vss vn vp clrb t15 t16 tidora_dline_stage
+Xs17 vdd vss vn vp clrb t16 t17 tidora_dline_stage
+Xs18 vdd vss vn vp clrb t17 t18 tidora_dline_stage
+Xs19 vdd vss vn vp clrb t18 t19 tidora_dline_stage
+Xs20 vdd vss vn vp clrb t19 t20 tidora_dline_stage
+Xs21 vdd vss vn vp clrb t20 t21 tidora_dline_stage
+Xs22 vdd vss vn vp clrb t21 t22 tidora_dline_stage
+Xs23 vdd vss vn vp clrb t22 t23 tidora_dline_stage
+Xs24 vdd vss vn vp clrb t23 t24 tidora_dline_stage
+Xs25 vdd vss vn vp clrb t24 t25 tidora_dline_stage
+Xs26 vdd vss vn vp clrb t25 t26 tidora_dline_stage
+Xs27 vdd vss vn vp clrb t26 t27 tidora_dline_stage
+Xs28 vdd vss vn vp clrb t27 t28 tidora_dline_stage
+Xs29 vdd vss vn vp clrb t28 t29 tidora_dline_stage
+Xs30 vdd vss vn vp clrb t29 t30 tidora_dline_stage
+Xs31 vdd vss vn vp clrb t30 t31 tidora_dline_stage
+Xs32 vdd vss vn vp clrb t31 t32 tidora_dline_stage
+Xs33 vdd vss vn vp clrb t32 t33 tidora_dline_stage
+Xs34 vdd vss vn vp clrb t33 t34 tidora_dline_stage
+Xs35 vdd vss vn vp clrb t34 t35 tidora_dline_stage
+Xs36 vdd vss vn vp clrb t35 t36 tidora_dline_stage
+Xs37 vdd vss vn vp clrb t36 t37 tidora_dline_stage
+Xs38 vdd vss vn vp clrb t37 t38 tidora_dline_stage
+Xs39 vdd vss vn vp clrb t38 t39 tidora_dline_stage
+Xs40 vdd vss vn vp clrb t39 t40 tidora_dline_stage
+Xs41 vdd vss vn vp clrb t40 t41 tidora_dline_stage
+Xs42 vdd vss vn vp clrb t41 t42 tidora_dline_stage
+Xs43 vdd vss vn vp clrb t42 t43 tidora_dline_stage
+Xs44 vdd vss vn vp clrb t43 t44 tidora_dline_stage
+Xs45 vdd vss vn vp clrb t44 t45 tidora_dline_stage
+Xs46 vdd vss vn vp clrb t45 t46 tidora_dline_stage
+Xs47 vdd vss vn vp clrb t46 t47 tidora_dline_stage
+Xs48 vdd vss vn vp clrb t47 t48 tidora_dline_stage
+Xs49 vdd vss vn vp clrb t48 t49 tidora_dline_stage
+Xs50 vdd vss vn vp clrb t49 t50 tidora_dline_stage
+Xs51 vdd vss vn vp clrb t50 t51 tidora_dline_stage
+Xs52 vdd vss vn vp clrb t51 t52 tidora_dline_stage
+Xs53 vdd vss vn vp clrb t52 t53 tidora_dline_stage
+Xs54 vdd vss vn vp clrb t53 t54 tidora_dline_stage
+Xs55 vdd vss vn vp clrb t54 t55 tidora_dline_stage
+Xs56 vdd vss vn vp clrb t55 t56 tidora_dline_stage
+Xs57 vdd vss vn vp clrb t56 t57 tidora_dline_stage
+Xs58 vdd vss vn vp clrb t57 t58 tidora_dline_stage
+Xs59 vdd vss vn vp clrb t58 t59 tidora_dline_stage
+Xs60 vdd vss vn vp clrb t59 t60 tidora_dline_stage
+Xs61 vdd vss vn vp clrb t60 t61 tidora_dline_stage
+Xs62 vdd vss vn vp clrb t61 t62 tidora_dline_stage
+Xs63 vdd vss vn vp clrb t62 t63 tidora_dline_stage
+Xs64 vdd vss vn vp clrb t63 t64 tidora_dline_stage
 
 * TAIL
 * a dummy 65th stage gives t64 the next-stage input that every other tap drives; its output a tap's load
-Xs65 vdd vss vn vp t64 t65 tidora_dline_stage
+Xs65 vdd vss vn vp clrb t64 t65 tidora_dline_stage
 Xe65 vdd vss vss t65 e65 tidora_tspc
 Xw65 t65 vss cparasitic c=2f
 
