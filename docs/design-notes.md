@@ -499,3 +499,24 @@ pw_inl 1.14 LSB at tt, 2.89 at ss_hot, 4.18 at ss_cold and 1.29 at ff_cold. At t
 every coarse level, k = 0 included (a mean of 2.4 LSB at k = 0 at ss_cold), so it is not the shift, and the
 top-plate wiring does not reach it; its cause is not yet found. The whole-circuit benches keep simulating
 the schematic with its wire-load estimates until the drawn trio meets its row.
+
+## Delay line: the reset wave cost a third of every conversion
+
+In the lock run at tt a conversion took about 2,650 timepoints, about 1,050 of them in the 11-12 ns in which
+din's fall sent a reset wave down the 64 stages (scratch 3-conversion lock run from reset at tt, KLU and the
+trapezoidal method as in adc.py). Every stage now clears at once while clr is high: a series NMOS (6.6 um)
+cuts the first inverter's pull-down and a 0.6 um PMOS lifts its output, so each tap falls through its own
+starved pull-down and nothing fights. The same run then took about 1,830 timepoints a conversion, 150 of them
+while the line cleared (0.85 ns), and 434 s of CPU against 604 s for the 1.15 us settle and three
+conversions. Met on the way:
+- One NMOS on each tap with its gate on clr fought the starved pull-up for about 0.4 ns in every stage: a
+  16 mA peak and about 4.3 pC a conversion, which would have added about 0.07 mW.
+- Clearing the reference stages too broke every conversion: refd stays high from the mid pulse's fall to
+  the next conversion, so a cleared ref rose again when clr fell and gave the detector a false edge. The
+  reference stages carry the same devices with the clear held off, and reset by their own two-stage wave.
+- The series switch narrows the trim: its resistance slows the fast end and its junctions speed the slow
+  end (dll_trim at tt, fast and slow ends over T_A: 0.847 and 1.607 at 3.3 um, 0.821 and 1.531 at 6.6 um,
+  0.811 and 1.480 at 9.9 um, against 0.794 and 1.674 before). 6.6 um keeps the fast end, the tighter one,
+  inside the plan's 0.85.
+- At power-up, before clr and the bias settle, the taps rise and are cleared only about 46 ns later. This
+  happens long before the first edge, with the detector held by reset.
