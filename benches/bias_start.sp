@@ -30,7 +30,8 @@ Xbt vddt 0 nbiast ncast pbiast istt icpt tidora_bias
 * LOADS
 * istarve into the line's diode and its copy, icp into the pump's diode and its three copies (the
 * copies' drains on a supply of their own); the trio's gates on ncas (sink cascodes, 0.4 pF) and pbias
-* (ZCD loads and the trio's sink reference, 0.8 pF) as estimated capacitance; the trio leaves nbias unused
+* (three ZCD loads at 0.17-0.18 pF and the sink reference's 7 fF: 0.55 pF, the gates' cgg at tt) as
+* capacitance; the trio leaves nbias unused
 .subckt bias_load vcopy nbias ncas pbias ist_d icp_d
 XMdl ist_d ist_d 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMdlc vcopy ist_d 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -39,7 +40,7 @@ XMcp1 vcopy icp_d 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XMcp2 vcopy icp_d 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMcp3 vcopy icp_d 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xgnc ncas 0 cparasitic c=400f
-Xgpb pbias 0 cparasitic c=800f
+Xgpb pbias 0 cparasitic c=550f
 Xwnb nbias 0 cparasitic c=20f
 Xwnc ncas 0 cparasitic c=20f
 Xwpb pbias 0 cparasitic c=20f

@@ -35,14 +35,16 @@ XMPnc ncas pcore vdd vdd sg13_lv_pmos w=21u l=2u ng=3 ad=4.76p as=4.76p pd=8.36u
 XMNnc ncas ncas ncx vss sg13_lv_nmos w=3u l=0.5u ng=3 ad=0.68p as=0.68p pd=2.36u ps=2.36u       ; three 1 um fingers: each the cascode unit at its current density, source at ncx like sx
 XRnc ncx vss vss rppd w=0.5u l=45.5u  ; 23.7 kOhm, a third of 71 kOhm (length for sx within 0.1 % of the single unit): sx 0.24 V at tt, 0.20-0.28 V at every corner
 
-* ZCD load reference
-XMNpb pbias ncore vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    ; 2 uA, half of MNref
-XMPpb pbias pbias vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u     ; equal to each ZCD load
+* ZCD load and sink reference gate: four units, each the ZCD load's W/L at 2 uA, so pbias is the same and
+* its 1/gm behind the 1 pF and the trio's gates is a quarter: pbias from vdd to its value in about 100 ns,
+* 0.1 % by 240 ns (a single unit took 690 ns at ss_hot and held the trio's sink reference back)
+XMNpb pbias ncore vss vss sg13_lv_nmos w=2u l=2u ng=4 ad=0.34p as=0.51p pd=1.36u ps=3.04u     ; 8 uA: four 0.5 um fingers, each half of MNref
+XMPpb pbias pbias vdd vdd sg13_lv_pmos w=2.4u l=0.2u ng=4 ad=0.41p as=0.61p pd=1.36u ps=3.24u   ; four 0.6 um fingers, each equal to a ZCD load's W/L
 
 * decoupling against the trio's switching
-* ncas's 1 pF behind the replica's 32-36 kOhm settles with the core: every output within 0.1 % by 450 ns
-* after power-up at every corner (bias_start). Half of it let the in converter's shift move the lo-mid
-* window by 0.3 ns more (pw_inl, tt).
+* ncas's 1 pF behind the replica's 32-36 kOhm and pbias's 1 pF behind its four units settle with the core:
+* every output within 0.1 % by 440 ns after power-up at every corner (bias_start). Half of ncas's let
+* the in converter's shift move the lo-mid window by 0.3 ns more (pw_inl, tt).
 XCnb nbias vss cap_cmim w=18u l=18u      ; 0.49 pF
 XCnc ncas vss cap_cmim w=26u l=26u       ; 1.0 pF: the trio's cascode gates draw charge at each edge
 XCpb vdd pbias cap_cmim w=26u l=26u      ; 1.0 pF

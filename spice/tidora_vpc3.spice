@@ -7,11 +7,13 @@ Xlo vdd vss vrefn vrefp vrefn trk trkb ramp vss vss nsink nlx ncas pbias plo tid
 Xmid vdd vss vrefp vrefp vrefn trk trkb ramp ramp ramp nsink nlx ncas pbias pmid tidora_vpc
 
 * LOCAL SINK REFERENCE
-* The three sinks' gates (about 5 pF) hang on a local diode at 13.5 uA, not on the bias's 3.5 uA nbias
-* diode, so the bias still settles as fast; nbias is left unused. The reference's ratio errors are common to
-* the three and cancel in T_A.
-XMlp nsink pbias vdd vdd sg13_lv_pmos w=3.6u l=0.2u ng=1 ad=1.22p as=1.22p pd=8.08u ps=8.08u   ; six pbias units: 13.5 uA
-XMlc nsink ncas nlx vss sg13_lv_nmos w=3.4u l=0.5u ng=1 ad=1.16p as=1.16p pd=7.48u ps=7.48u     ; cascode at the sinks' density: nlx sits at sx, and is the ZCD load cascodes' gate level
-XMld nlx nsink vss vss sg13_lv_nmos w=7.5u l=9.6u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u    ; diode: each 11 um sink half carries about 1.6 times its current
+* The three sinks' gates (about 7 pF) hang on a local diode at 27 uA, not on the bias's 3.5 uA nbias diode,
+* so the bias still settles as fast; nbias is left unused. Two units of the reference, each finger the
+* geometry the sinks are ratioed to: the same nsink, twice the gm and slew into the gates, nsink within
+* 0.1 % by 550 ns after power-up at ss_hot, where the diode and sinks sit in triode (gm/I 2.5).
+* The reference's ratio errors are common to the three and cancel in T_A.
+XMlp nsink pbias vdd vdd sg13_lv_pmos w=7.2u l=0.2u ng=2 ad=1.22p as=2.45p pd=0.68u ps=8.56u   ; two fingers of six pbias units: 27 uA
+XMlc nsink ncas nlx vss sg13_lv_nmos w=6.8u l=0.5u ng=2 ad=1.16p as=2.31p pd=0.68u ps=8.16u    ; two 3.4 um fingers at the sinks' density: nlx sits at sx, and is the ZCD load cascodes' gate level
+XMld nlx nsink vss vss sg13_lv_nmos w=15u l=9.6u ng=2 ad=2.55p as=5.1p pd=0.68u ps=16.36u      ; diode, two 7.5 um fingers: each 11 um sink half carries about 1.6 times a finger's current
 Xwns nsink vss cparasitic c=20f
 .ends tidora_vpc3
