@@ -48,9 +48,9 @@ ZCD = (2.2, 7.3)            # ZCD input (w, l): 16 um2, sigma Vt 0.97 mV
 ZLOAD = (8.4, 2.8)          # ZCD load (w, l) on pbias: 23.5 um2
 W_ZC = 2.0                  # ZCD load cascode on nlow
 W_ZK = 0.5                  # latch pull-down of z
-REF_P = (3.6, 0.2)          # local reference PMOS (w, l): six pbias units, 13.5 uA
-REF_C = (3.4, 0.5)          # local reference cascode (w, l)
-REF_D = (7.5, 9.6)          # local reference diode (w, l): each 11 um sink half carries 1.6 times its current
+REF_P = (3.6, 0.2)          # local reference PMOS finger (w, l), two of them: six pbias units each, 27 uA
+REF_C = (3.4, 0.5)          # local reference cascode finger (w, l), two of them
+REF_D = (7.5, 9.6)          # local reference diode finger (w, l), two of them: each 11 um sink half carries 1.6 times a finger's current
 
 # ---- drawing rules used (um) ----
 GAP = 0.3                   # between slots in a row
@@ -420,7 +420,7 @@ for c in ORDER:
     A.mos("pmos", W_SP, LMIN, namer(c)("vin"), "trkb", "%s.top" % c)
 A.end_well()
 matched(A, "nmos", CASC[0], CASC[1], [("%s.top" % c, "ncas", "%s.st" % c) for c in ORDER] +
-        [("nsink", "ncas", "nlx", REF_C[0], REF_C[1])] +
+        [("nsink", "ncas", "nlx", REF_C[0], REF_C[1])] * 2 +
         [("%s.top" % c, "ncas", "%s.st" % c) for c in reversed(ORDER)], False)
 zx = matched(A, "nmos", ZCD[0], ZCD[1], [("%s.z" % c, "%s.top" % c, "vss") for c in ZORDER])
 matched(A, "nmos", W_STEER, LMIN, [d for c in ORDER for d in [("%s.st" % c, CONV[c]["pout"], "%s.sx" % c),
@@ -431,7 +431,7 @@ for c in ORDER:
     A.mos("nmos", DUMP[0], DUMP[1], "vdd", "ncas", "%s.sdump" % c)
 A.x += 1.0
 matched(A, "nmos", SINK[0], SINK[1], [("%s.sx" % c, "nsink", "vss") for c in ORDER] +
-        [("nlx", "nsink", "vss", REF_D[0], REF_D[1])] + [("%s.sx" % c, "nsink", "vss") for c in reversed(ORDER)])
+        [("nlx", "nsink", "vss", REF_D[0], REF_D[1])] * 2 + [("%s.sx" % c, "nsink", "vss") for c in reversed(ORDER)])
 
 # ---- main channel, then row B ----
 y = MAIN.lay(A.top + 0.6)
@@ -472,6 +472,7 @@ for c in ZORDER:
 B.tap("vss", True)
 B.x += 1.0
 B.begin_well("vdd")                                               # local reference PMOS
+B.mos("pmos", REF_P[0], REF_P[1], "nsink", "pbias", "vdd")
 B.mos("pmos", REF_P[0], REF_P[1], "nsink", "pbias", "vdd")
 B.end_well()
 
