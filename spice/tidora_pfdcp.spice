@@ -3,6 +3,55 @@
 * fb before ref steers Icp out of vctrl. Per conversion dV = Icp (t_fb - t_ref) / C_lf, so the phase
 * error shrinks by G = Icp Kdl / C_lf each conversion (Kdl = d(64 tau)/d vctrl, magnitude).
 * clr high or rst_n low holds the detector reset; rst_n low also ties vctrl to vrst, the trim's centre.
+* Iup = Idn: every mirror is a self-biased wide-swing cascode, so each copy's lower device works at its
+* diode's Vds whatever vctrl is, and the dump follower holds the idle tails at vctrl.
+
+* PUMP: the mirrors, the steering switches and the tails
+* nb: the lower NMOS gate, also biases the follower's tail
+.subckt tidora_pfdcp_pump vdd vss icp upv upx dnv dnx vctrl dump nb
+* NMOS REFERENCE: icp (2 uA from the bias) into the cascode gate icp, through Rn to the lower gate nb
+XRn icp nb vss rppd w=0.5u l=192u  ; 100 kOhm: 0.2 V at 2 uA, the cascode's gate over the lower gate, so the lower devices sit at Vds about 0.2 V, above their Vds,sat of 0.1 V
+XMncr nb icp nxr vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; reference cascode: W/L 8, low Vds,sat, so the copies need only about 0.3 V
+XMnbr nxr nb vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; reference lower device: W/L 2, 8 um2 for matching
+XMncd ndn icp nxd vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; down cascode, as XMncr
+XMnbd nxd nb vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; down current Icp = icp = 2 uA: sets G with C_lf
+XMncp pcg icp nxp vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; up reference's cascode, as XMncr
+XMnbp nxp nb vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; draws Icp from the PMOS reference
+* PMOS REFERENCE: Icp from vdd through the lower device and its cascode into pb, through Rp to pcg
+XMpbr pxr pb vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; reference lower device: W/L 8 for a low Vsd,sat; two 8 um fingers: the kit model gives a single PMOS finger past about 16 um less current a micron
+XMpcr pb pcg pxr vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; reference cascode: W/L 16
+XRp pb pcg vss rppd w=0.5u l=144u  ; 75 kOhm: 0.15 V at 2 uA, so the lower PMOS sit at Vsd about 0.15 V and the up copy holds its current to vctrl = vdd - 0.22 V
+XMpbu pxu pb vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; up current Icp, as XMpbr
+XMpcu pup pcg pxu vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; up cascode, as XMpcr
+* STEERING
+* each current always flows: into vctrl while its pulse is high, else into the dump node
+XMsu vctrl upv pup vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; small: its channel charge lands on vctrl
+XMsud dump upx pup vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; matches XMsu
+XMsd vctrl dnv ndn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; small: its channel charge lands on vctrl
+XMsdd dump dnx ndn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; matches XMsd
+* WIRE LOADS
+Xwu pup vss cparasitic c=1f
+Xwn ndn vss cparasitic c=1f
+Xwd dump vss cparasitic c=1f
+.ends tidora_pfdcp_pump
+
+* DUMP FOLLOWER: a two-stage OTA in unity feedback (vfb joined to out in tidora_pfdcp, opened in the
+* amp_stability bench); holds dump at vctrl so the tails do not jump when the pump steers. The second
+* stage's PMOS is 3.5 load devices at 3.5 times their current, so o1 sits at om when balanced (no
+* systematic offset whatever vctrl is).
+.subckt tidora_pfdcp_follower vdd vss nb vin vfb out
+XMot ot nb vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 2 uA tail, a copy of the pump's lower device
+XMoa om vfb ot vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; input pair: W/L 5 keeps Vgs low, so the tail stays saturated at vctrl = vrst - 0.15 V
+XMob o1 vin ot vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; input pair, as XMoa
+XMola om om vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; mirror load: W/L 8 for a low Vsg, so the second stage stays saturated up to vctrl = vdd - 0.22 V; L 0.5 um keeps o1's gate load small
+XMolb o1 om vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; mirror load, as XMola
+XMo2 out o1 vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.38p as=4.76p pd=14.68u ps=29.36u  ; second stage: 3.5 loads at 3.5 uA, so its Vsg equals the loads'; two 7 um fingers
+XMos out nb vss vss sg13_lv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u  ; 3.5 uA sink: sinks the down current (2.3 uA at ff_cold) with margin
+XRc out cz vss rppd w=0.5u l=35u  ; 18 kOhm, about 1/gm of XMo2: moves the Miller zero out of the right half plane
+XCc cz o1 cap_cmim w=8u l=8u  ; 96 fF Miller capacitor: unity gain near 25-65 MHz, phase margin above 45 deg at every corner
+XCd out vss cap_cmim w=5u l=5u  ; 38 fF: holds dump during the pump's pulses
+.ends tidora_pfdcp_follower
+
 .subckt tidora_pfdcp vdd vss ref fb clr rst_n icp vrst vctrl
 
 * INPUT BUFFERS
@@ -32,35 +81,15 @@ Xdnd dnd dn vdd vss sg13g2_buf_1
 Xdnv dnv dn dnd vdd vss sg13g2_or2_1
 Xdnx dnx dn dnd vdd vss sg13g2_nand2_1
 
-* PUMP CURRENTS
-XMnicp icp icp vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; diode for the 2 uA icp; W/L 2 for a low Vds,sat in its copies
-XMndn ndn icp vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; down current Icp = icp = 2 uA: sets G with C_lf (1 uA gave G about 0.22 at tt with C_lf 96 fF, in a line-and-loop bench since dropped)
-XMnpr pref icp vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; feeds the up reference, Icp
-XMppr pref pref vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; up reference diode; two 8 um fingers: the kit model gives a single PMOS finger past about 16 um less current a micron
-XMpup pup pref vdd vdd sg13_lv_pmos w=14u l=2u ng=2 ad=2.38p as=4.76p pd=14.68u ps=29.36u  ; up current Icp; W/L 7 for headroom above the trim's range (vctrl up to vrst + 0.15 V). 14u, not 16u: XMnpr and this source sit at larger Vds than their diodes, and at 16u Iup was 11 % (tt) to 18 % (ff_cold) above Idn (pump alone, DC at vctrl 0.5-0.8 V), a static phase error of -87 to -126 ps; 14u leaves -2 % to +2 % (tt, ss_cold, ff_cold) and -4 % at ss_hot
-* STEERING
-* each current always flows: into vctrl while its pulse is high, else into the dump node
-XMsu vctrl upv pup vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; small: its channel charge lands on vctrl
-XMsud dump upx pup vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; matches XMsu
-XMsd vctrl dnv ndn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; small: its channel charge lands on vctrl
-XMsdd dump dnx ndn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; matches XMsd
-* DUMP FOLLOWER
-* holds dump at vctrl so the tail nodes do not jump when the pump steers. Its input devices are the
-* line's trim pair at half its current density, over a tail with a low Vds,sat, so it follows vctrl
-* about 0.2 V below the trim's reset point vrst (0.25 V over the trim pair's gate-source voltage).
-XMot ot icp vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 4 uA tail: absorbs either pump current
-XMoa om vctrl ot vss sg13_lv_nmos w=2.5u l=0.25u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  ; input pair
-XMob dump dump ot vss sg13_lv_nmos w=2.5u l=0.25u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  ; input pair, unity feedback
-XMola om om vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; mirror load
-XMolb dump om vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; mirror load
-XCd dump vss cap_cmim w=5u l=5u  ; 38 fF: the follower's dominant pole
+* PUMP AND DUMP FOLLOWER
+Xpump vdd vss icp upv upx dnv dnx vctrl dump nb tidora_pfdcp_pump
+Xfol vdd vss nb vctrl dump dump tidora_pfdcp_follower
+
 * RESET AND LOOP FILTER
 Xrstb rstb rst_n vdd vss sg13g2_inv_1
 XMrp vctrl rst_n vrst vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; rst_n low: vctrl to vrst
 XMrn vctrl rstb vrst vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; rst_n low: vctrl to vrst
-XClf vctrl vss cap_cmim w=11.3u l=11.3u  ; C_lf 192 fF of about 210 fF on vctrl: G = Icp Kdl / C_lf. 96 fF gave G 0.64-0.94 at tt and 0.76-1.48 at ss_cold (lock runs), past zero by 0.64 LSB at ss_cold; 192 fF gave 0.41-0.73 there
+XClf vctrl vss cap_cmim w=11.3u l=11.3u  ; C_lf 192 fF of about 210 fF on vctrl: G = Icp Kdl / C_lf
 * WIRE LOADS
 Xwv vctrl vss cparasitic c=3f
-Xwu pup vss cparasitic c=1f
-Xwn ndn vss cparasitic c=1f
 .ends tidora_pfdcp
