@@ -520,3 +520,29 @@ conversions. Met on the way:
   inside the plan's 0.85.
 - At power-up, before clr and the bias settle, the taps rise and are cleared only about 46 ns later. This
   happens long before the first edge, with the detector held by reset.
+
+## Charge pump: static phase error from the dump follower
+
+With the pump alone (pump_match: ref and fb pulsed each 62.5 ns with clr as in a conversion, vctrl at vrst
+and 0.1 V either side) the old pump balanced with fb up to 196 ps off ref (ss_hot, vrst + 0.1 V), about
+1 LSB, and its up and down currents differed by 4.3-5.7 % over vrst +- 0.15 V: the up and down copies and the
+up reference's copy worked at 0.5-0.9 V of Vds against their diodes' 0.4 V. Cascoded mirrors alone brought
+the currents within 1.4 % but left the balance at -150 to -180 ps at vrst + 0.1 V at the ss corners. That
+error tracked the dump follower's offset (-23 to -34 mV at the top of the range): the one-stage follower had
+about 22 dB of loop gain and unequal drain voltages, so its offset grew about 50 mV a volt of vctrl, and
+longer devices barely changed it.
+
+Fix: every mirror is a self-biased wide-swing cascode (a resistor in each reference branch sets the
+cascode's gate, 100 kOhm on the NMOS side and 75 kOhm on the PMOS side, so each lower device sits at its
+diode's Vds with no extra branch), and the follower is a two-stage amplifier whose second stage is sized so
+that the first sits balanced, Miller-compensated with 96 fF and 18 kOhm. pump_match then read 1.30-1.44 %
+of mismatch, a balance within 30 ps (0.21 LSB at ff_cold, 0.03-0.11 elsewhere) and a follower offset under
+1.4 mV; amp_stability read 59-70 degrees. Met on the way:
+- The first two-stage follower (a 32 um second stage, 54 fF) had 20-24 degrees of margin, its wide second
+  stage loading the first stage's output; a 14 um stage with 0.5 um loads and 96 fF gave 59-70.
+- pump_match with the whole idle delay line had no operating point at ss_cold, so the pump benches carry a
+  copy of the line's vrst replica instead of the line.
+- A 0.3 V step of vctrl just before a DC point read the follower as 36-49 mV off: it slews about 20 mV/ns.
+  Each sweep now starts where the previous one ended.
+- With 1 H and 1 F the follower's loop was not open at 1 kHz (0.4 dB of loop gain); amp_stability breaks it
+  with 1 GH and 1 kF and sweeps from 1 Hz.
