@@ -546,3 +546,28 @@ of mismatch, a balance within 30 ps (0.21 LSB at ff_cold, 0.03-0.11 elsewhere) a
   Each sweep now starts where the previous one ended.
 - With 1 H and 1 F the follower's loop was not open at 1 kHz (0.4 dB of loop gain); amp_stability breaks it
   with 1 GH and 1 kF and sweeps from 1 Hz.
+
+## Whole circuit: pbias and the trio's sink reference settled after the bias
+
+With the bias settled by 450 ns (bias_start), the first edge moved to 600 ns, and the first three windows of
+a scratch lock run at ss_hot read 17.77, 16.47 and 15.73 ns against 14.58 settled (12.01, 11.85, 11.71 against
+11.65 at tt). A probe of the same deck showed the cause: in the whole circuit pbias starts at vdd, since its
+1 pF goes to vdd, and its 2 uA diode pulled it down across about 1.6 pF (the 1 pF, the three ZCD loads and the
+trio's reference PMOS), 0.1 % only at 690 ns at ss_hot. The trio's local sink reference followed pbias, and
+nsink (about 6.9 pF of sink gates) then settled on its diode's gm; at ss_hot the diode and the sinks sit in
+triode (gm/I 2.5), a time constant of about 145 ns. bias_start did not show it, since it had no trio.
+
+Fix: the pbias branch is four load units (8 uA at the same density, a quarter of the 1/gm behind the same
+1 pF), and the trio's local sink reference runs at twice the current with two fingers of each device (the same
+nsink, twice the gm and slew), 20 uA more at tt. pbias then settles by 240 ns and nsink by 550 ns at every
+corner, their DC values within 0.02 %, and the same probe read 14.713, 14.627 and 14.596 ns at ss_hot and
+11.695, 11.659 and 11.653 ns at tt. The local reference at three units settled by 406 ns but cost 34 uA;
+five thinner fingers moved the sinks' current by 11 %. What stays (signoff/pending, bias_drift): after reset's
+release the trio's switching shifts ncas by 3.5-5 mV and nsink by 1-3 mV over about 150 ns, so the first
+window still reads 0.38 % (tt) to 0.95 % (ss_hot) long, and the levels runs keep their held-out conversion.
+
+## adc bench: step settings checked on the cleared line
+
+adc_convergence (the first three conversions from reset at tt, circuit of commit 5881ca8) ran to its end: the
+trapezoidal method with KLU at reltol 1e-4 and trtol 1 stayed within 0.040 LSB of gear at reltol 1e-5 (the
+bound is 0.05 LSB), in 367 s of CPU against 889 s. The setting stays as it was.
