@@ -22,7 +22,8 @@ import adc_model  # noqa: E402
 
 PERIOD_NS = 62.5
 # The circuit powers up from zero (no operating point is solved), so the first edge waits until the bias
-# has settled to 0.1 % at every corner (bias_start settle_ns: 446 ns at ss_hot).
+# has settled to 0.1 % at every corner (bias_start settle_ns: 433 ns at ss_hot; the trio's sink reference
+# by 550 ns, docs/design-notes.md).
 RAMP_NS = 10.0
 STEP_NS = 0.2
 FIRST_EDGE_NS = 600.0
@@ -35,7 +36,7 @@ LEVEL_GROUPS = 2
 LOCK_CODE = 64          # input of the lock run, mid-span
 # Each levels run opens with one conversion at the lock run's input while the bench switch still holds the
 # loop filter at its preset; it is not counted. The trio's first conversion after reset reads T_A long
-# (0.6 % at tt with the bias of commit 8a63273), and the loop would answer that error (docs/design-notes.md).
+# (0.38 % at tt, 0.95 % at ss_hot), and the loop would answer that error (docs/design-notes.md).
 WARMUP_CONVERSIONS = 1
 # scrambled order of the code centres 4 + 8 i
 LEVEL_ORDER = [60, 4, 124, 36, 92, 12, 108, 68, 28, 84, 44, 116, 20, 100, 52, 76]
