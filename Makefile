@@ -22,10 +22,16 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the whole converter (kind models), then the drawn trio (kind analog)
+# the whole converter (kind models) and the drawn trio (kind analog), side by side: the drawn trio's few
+# runs share the cores with the converter's instead of waiting for its longest bench. The trio's report is
+# printed after the converter's; either run's failure fails the target.
 signoff: lock layout
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/tidora_vpc3.toml
+	@mkdir -p build
+	@$(SIGNOFF) run signoff/tidora_vpc3.toml > build/signoff_vpc3.log 2>&1 & trio=$$!; \
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	wait $$trio || status=$$?; \
+	echo "$(SIGNOFF) run signoff/tidora_vpc3.toml"; cat build/signoff_vpc3.log; \
+	exit $$status
 
 lock:
 	$(SIGNOFF) lock
