@@ -152,6 +152,9 @@ if span[0] gt span[1]
 end
 * gain at the reset point (central difference) and at lock (the interval that holds T_A), ns/V
 let kdl_reset = (span[2] - span[4])/0.1*1e9
+* gain over the trim the loop uses: every lock point lies 0.01-0.05 V below vrst
+let kdl_below = (span[2] - span[3])/0.05*1e9
+let kdl_below2 = (span[1] - span[2])/0.05*1e9
 let dvlock = 9
 let kdl_lock = 0
 let k = 0
@@ -187,6 +190,8 @@ echo "trim_slow_ratio = $&slow_ratio"
 echo "dv_lock_v = $&dvlock"
 echo "kdl_reset_ns_v = $&kdl_reset"
 echo "kdl_lock_ns_v = $&kdl_lock"
+echo "kdl_below_ns_v = $&kdl_below"
+echo "kdl_below2_ns_v = $&kdl_below2"
 echo "vp_settle_ns = $&vp_settle_ns"
 echo "dline_ua = $&dline_ua"
 .endc

@@ -64,8 +64,10 @@ XMrfn refn ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 Xrefc refc refn vdd vss sg13g2_inv_1
 
 * DETECTOR
-Xup up refc vdd rb vdd vss sg13g2_dfrbpq_1
-Xdn dn fbc vdd rb vdd vss sg13g2_dfrbpq_1
+* both flops alike (dfrbp): up steers from Q, dn from Q_N, so each switch pair's drive has the same
+* number of stages from the flop's latch node
+Xup up upb refc vdd rb vdd vss sg13g2_dfrbp_1
+Xdn dn dnb fbc vdd rb vdd vss sg13g2_dfrbp_1
 * reset when both are up, or while clr is high or rst_n low
 Xclrb clrb clr vdd vss sg13g2_inv_1
 Xhold hold clrb rst_n vdd vss sg13g2_nand2_1
@@ -73,13 +75,16 @@ Xrst rb up dn hold vdd vss sg13g2_a21oi_1
 
 * SWITCH DRIVES
 * make-before-break: a switch to vctrl closes at once and opens a buffer delay late, its dump switch
-* the other way round, so both steer together for a moment and the tails never float
+* the other way round, so both steer together for a moment and the tails never float.
+* Up and down are dual gate for gate (nor2/nand2 to vctrl, and2/or2 to dump, from Q and from Q_N), so
+* the four hand-overs of each pump happen at the same times: a tail's kick into the dump node is met by
+* the other tail's, and the balance holds over corners
 Xupd upd up vdd vss sg13g2_buf_1
 Xupv upv up upd vdd vss sg13g2_nor2_1
 Xupx upx up upd vdd vss sg13g2_and2_1
-Xdnd dnd dn vdd vss sg13g2_buf_1
-Xdnv dnv dn dnd vdd vss sg13g2_or2_1
-Xdnx dnx dn dnd vdd vss sg13g2_nand2_1
+Xdnd dndb dnb vdd vss sg13g2_buf_1
+Xdnv dnv dnb dndb vdd vss sg13g2_nand2_1
+Xdnx dnx dnb dndb vdd vss sg13g2_or2_1
 
 * PUMP AND DUMP FOLLOWER
 Xpump vdd vss icp upv upx dnv dnx vctrl dump nb tidora_pfdcp_pump
@@ -89,7 +94,7 @@ Xfol vdd vss nb vctrl dump dump tidora_pfdcp_follower
 Xrstb rstb rst_n vdd vss sg13g2_inv_1
 XMrp vctrl rst_n vrst vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; rst_n low: vctrl to vrst
 XMrn vctrl rstb vrst vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; rst_n low: vctrl to vrst
-XClf vctrl vss cap_cmim w=11.3u l=11.3u  ; C_lf 192 fF of about 210 fF on vctrl: G = Icp Kdl / C_lf
+XClf vctrl vss cap_cmim w=9.4u l=9.4u  ; C_lf 133 fF of about 150 fF on vctrl: G = Icp Kdl / C_lf 0.31-0.69 over the corners' lock runs
 * WIRE LOADS
 Xwv vctrl vss cparasitic c=3f
 .ends tidora_pfdcp
