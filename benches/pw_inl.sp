@@ -101,6 +101,9 @@ compose shifts values 0 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 2 1 2 
 let lsb = 3.125e-3
 let vh = vdd/2
 let inl = 0
+let ta_min = 1
+let ta_max = 0
+let ta_sum = 0
 let n = 0
 while n < length(levels)
   let tfrom = 30n + 62.5n*n
@@ -122,9 +125,18 @@ while n < length(levels)
   if abs(dev) > inl
     let inl = abs(dev)
   end
+  if n > 0
+    let ta_min = min(ta_min, t_mid - t_lo)
+    let ta_max = max(ta_max, t_mid - t_lo)
+    let ta_sum = ta_sum + t_mid - t_lo
+  end
   let n = n + 1
 end
 echo "inl_lsb = $&inl"
+* T_A's spread over the levels (max - min over the mean): the trio's sink current moving with k and trips.
+* From the second conversion: the first follows the operating point's start of the floating plates
+let ta_spread_pct = 100*(ta_max - ta_min)/(ta_sum/(n - 1))
+echo "ta_spread_pct = $&ta_spread_pct"
 * sag of the input converter's shifted plate below vrefn while it carries its ramp current: last conversion
 * (1.0 V, k = 2), 12.5 ns into its ramp, when the plate has settled from the shift and the top still ramps
 meas tran sagn find v(vrefn) at=3168n

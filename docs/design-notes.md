@@ -571,3 +571,24 @@ window still reads 0.38 % (tt) to 0.95 % (ss_hot) long, and the levels runs keep
 adc_convergence (the first three conversions from reset at tt, circuit of commit 5881ca8) ran to its end: the
 trapezoidal method with KLU at reltol 1e-4 and trtol 1 stayed within 0.040 LSB of gear at reltol 1e-5 (the
 bound is 0.05 LSB), in 367 s of CPU against 889 s. The setting stays as it was.
+
+## Charge pump: static error from steering drives that were not mirror images
+
+With the cascoded mirrors the pump alone still balanced 30.3 ps off at ff_cold and 18.8 ps at tt (pump_match,
+commit de56066), 0.21 LSB at ff_cold, where the whole loop ended its lock run 0.27 LSB off. Scratch decks
+that held vctrl at vrst and integrated the charge through each switch showed that up/down mismatch (1.3 %
+times a reset pulse of 250-595 ps) explains only 3-8 ps; the rest followed the gate delay across corners
+(about 43 - 27 tau ps, tau the gate delay relative to tt). Cause: up steered through nor2 and and2 from its
+flop's Q, down through or2 and nand2 behind an extra inverter, so each of down's four hand-overs ran one
+gate early or late against up's and the two tails kicked the shared dump node at different times. Fix: down
+steers from its flop's Q_N, the logic mirror of up's drive. pump_match then read balance_ps 1.1 tt, 14.8
+ff_cold, -7.8 ss_hot, -16.1 ss_cold at the worst of vrst - 0.1, vrst and vrst + 0.1 V (about 0.00, +0.06,
+-0.015 and -0.045 LSB at the lock points). Tried: switches four times wider (74 ps at tt, 154 at ff_cold);
+half-width moved every corner by about -20 ps and left the spread; down's main gate through inv + nand2 alone
+widened the spread to 39 ps.
+
+At the same time C_lf went from 192 to 133 fF: the lock runs of de56066 read a loop gain of 0.22-0.26 a
+conversion at ss_hot, under the plan's 0.3-0.7, and the ss_hot lock run was still converging after its 12
+conversions (static error 0.247 LSB). Scaling by the total capacitance on vctrl (about 210 fF to 151 fF)
+predicts 0.31-0.36 at ss_hot and 0.49-0.68 at ss_cold; Icp stayed at 2 uA, since the block is at its
+current budget.
