@@ -34,7 +34,10 @@ Xplod plod plo vdd vss sg13g2_inv_1  ; plo's load equal to pmid's (the sequencer
 Xloop vdd vss ref t64 clr rst_n icp vrst vctrl tidora_pfdcp
 
 * SAMPLING BANK
-Xbank vdd vss pin
+* the input pulse reaches the samplers as plo reaches t0: three kit gate stages and a starved transition on
+* the line's current law (tidora_bank_drive, then the bank's tree), so the two paths keep step (F4)
+Xbdrv vdd vss istarve vctrl vrst pin pind tidora_bank_drive
+Xbank vdd vss pind
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 
 + t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 
 + t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 

@@ -1,0 +1,36 @@
+* tidora_bank_drive: the input pulse's drive into the sampling bank, the first part of the samplers' d path
+* (tidora_bank's inverter tree is the rest). The d path copies the kind of delay in the launch path
+* (plo to t0: the sequencer's inverter and din gate, then the line's starved launch stage), so the two
+* keep step over the corners (F4):
+*   pin falls -> a rises through a kit inverter
+*   -> pind falls through an NMOS-starved inverter whose current follows the line's I_q = istarve (1 + 8 s)
+*   -> the bank's two kit inverter levels.
+* Three kit gate stages and one starved transition against the launch path's three gate stages and one
+* starved stage. At tt (d_path bench) pin to a 66 ps, a to pind 74, the tree 172, against plo's inverter
+* 42, the din gate 103, the launch stage 155.
+* The starver's gate reference is a quarter-scale copy of the line's starving bias (tidora_dline_bias): a
+* fixed share and a tail from istarve, a pair on vctrl against vrst into a PMOS diode at the line's vq
+* density, mirrored at twice that into an NMOS diode at the line's vn density. About 16 uA at tt.
+.subckt tidora_bank_drive vdd vss istarve vctrl vrst pin pind
+
+* STARVING REFERENCE, a quarter of the line's
+XMbf vq istarve vss vss sg13_lv_nmos w=0.25u l=1u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; fixed share istarve/4
+XMbt cs istarve vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; tail 2 istarve, a quarter of the line's 8u/1u
+XMba vq vctrl cs vss sg13_lv_nmos w=1.25u l=0.25u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u  ; pair: a quarter of the line's 5u, the same share s at the same vctrl
+XMbx vdd vrst cs vss sg13_lv_nmos w=1.25u l=0.25u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u  ; pair, dump side
+XMbq vq vq vdd vdd sg13_lv_pmos w=4u l=0.19u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; vq diode: a quarter of the line's 16u, so the pair's drain sits where the line's does
+XMbm vn vq vdd vdd sg13_lv_pmos w=8u l=0.19u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; twice the vq diode: I_q/2 into the vn diode
+XMbn vn vn vss vss sg13_lv_nmos w=0.15u l=0.19u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; vn diode: half the line's 0.3u/0.19u at half its current, so vn sits at the line's
+XCn vn vss cap_cmim w=16u l=16u  ; 384 fF: the starver's gate stays within a few mV when its drain jumps
+Xwvn vn vss cparasitic c=2f
+Xwvq vq vss cparasitic c=2f
+
+* INPUT INVERTER
+Xa a pin vdd vss sg13g2_inv_1  ; as the sequencer's plo inverter: pin's load about plo's, a kit edge into the starved stage
+
+* STARVED INVERTER
+XMns sn vn vss vss sg13_lv_nmos w=7u l=0.19u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u  ; starver: the line's geometry at vn; its width sets the starved share of the path (d_path bench, four corners)
+XMnw pind a sn vss sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u  ; switch: half the starver, as in the line's stage
+XMpw pind a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; unstarved pull-up (the pulse's rise, not timed); its gate is part of a's load, which sets the kit-gate share of the path
+Xwa a vss cparasitic c=1f
+.ends tidora_bank_drive
