@@ -592,3 +592,36 @@ conversion at ss_hot, under the plan's 0.3-0.7, and the ss_hot lock run was stil
 conversions (static error 0.247 LSB). Scaling by the total capacitance on vctrl (about 210 fF to 151 fF)
 predicts 0.31-0.36 at ss_hot and 0.49-0.68 at ss_cold; Icp stayed at 2 uA, since the block is at its
 current budget.
+
+## Converter trio: the sink reference on a branch of its own did not steady T_A (G4)
+
+T_A (t_mid - t_lo) spreads over pw_inl's levels by 1.02 % at ss_hot, 0.83 % ff_cold, 0.86 % tt and 0.45 %
+ss_cold (pw_inl's ta_spread_pct from its fifth conversion, schematic, commit 1e53e72 with the figure added),
+against the plan's 0.05 %. The plan took the cause to be the ZCD loads kicking pbias, which the sinks' local
+reference shared. A trial copy of the circuit built it (not kept):
+the local reference's PMOS on a diode of its own from the core (four load units at 8 uA) through 20 kOhm to
+1 pF, the ZCD loads left on pbias. pw_inl's T_A per level moved by at most 0.002 ns at ss_hot and ff_cold,
+the first windows after reset in the whole circuit were unchanged (tt 11.694, 11.658, 11.652, 11.651 ns;
+ss_hot 14.718, 14.628, 14.597, 14.584), and the bias drew 5-6 uA more. A probe of pw_inl at ss_hot showed
+why: T_A follows the in converter's trip time (it falls 0.6 % as the in converter trips from 0.3 to 14.6 ns
+into the window, for every k) while pbias stays flat within 0.05 mV; nsink falls 2.6 mV, ncas rises 2.2 mV.
+4 pF more on ncas cut its swing to 0.7 mV and the spread only from 1.47 to 1.33 %. The sinks' bottom
+devices sit in triode at ss_hot (gm/I about 2.5), so a tripping converter's sx, which moves as its current
+steers from the top cascode to the dump cascode, couples through half the channel's capacitance into nsink
+and the other two sinks. The own branch was left out (it costs current and moves nothing); the sinks'
+operating point is the next attempt.
+
+## Samplers' d path against the launch path (F4)
+
+pin reached the samplers through six stages of fixed-strength kit buffers, while plo reaches t0 through
+three kit gates and a starved stage whose current the loop sets; kit gates slow more than tau toward ss and
+speed up more toward ff_cold, so the paths parted with the corner: d_path_lsb -0.23 tt, -0.10 ss_hot,
+-0.15 ss_cold, -0.31 ff_cold (adc levels runs, CI run of de56066), and the new d_path bench read -0.19,
+-0.07, -0.11 and -0.26 on the same circuit. Fix: the d path is built from the same kinds of delay as the
+launch path: pin through a kit inv_1, then an NMOS-starved inverter whose current follows the line's
+(a quarter-scale copy of the line's starving bias on vctrl and vrst, tidora_bank_drive), then two levels of
+kit inverters to the 64 d inputs. d_path read +0.07 tt, +0.05 ss_hot, +0.03 ss_cold, +0.13 ff_cold; the
+bank and its drive have 32 devices fewer. Tried: a PMOS-starved inverter driven straight from pin (its
+delay set by pin's slow edge, not the starved current: +0.41/+0.66 LSB); an NMOS starver at L 0.38 (its
+diode 80 mV off the line's vn); the diode at the line's density with too large a starved share (ff -0.05
+against ss -0.30); the final split of starved and kit-gate delay brought every corner within +-0.13 LSB.
