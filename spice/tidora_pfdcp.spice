@@ -36,19 +36,19 @@ Xwd dump vss cparasitic c=1f
 .ends tidora_pfdcp_pump
 
 * DUMP FOLLOWER: a two-stage OTA in unity feedback (vfb joined to out in tidora_pfdcp, opened in the
-* amp_stability bench); holds dump at vctrl so the tails do not jump when the pump steers. The second
-* stage's PMOS is 3.5 load devices at 3.5 times their current, so o1 sits at om when balanced (no
-* systematic offset whatever vctrl is).
+* amp_stability bench); holds dump at vctrl so the tails do not jump when the pump steers. Its hardest state
+* is the down pulse, when the second stage sinks Iup and keeps only its sink's excess: that excess sets the
+* second pole. 1.3-1.9 uA of tail and 3.2-4.1 uA of second stage over the corners (idle, vctrl at vrst).
 .subckt tidora_pfdcp_follower vdd vss nb vin vfb out
-XMot ot nb vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 2 uA tail, a copy of the pump's lower device
+XMot ot nb vss vss sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; tail 1.3-1.9 uA, a 0.75 copy of the pump's lower device: with Cc 72 fF, a slew of 18-26 mV/ns and a unity gain above 23 MHz
 XMoa om vfb ot vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; input pair: W/L 5 keeps Vgs low, so the tail stays saturated at vctrl = vrst - 0.15 V
 XMob o1 vin ot vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; input pair, as XMoa
-XMola om om vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; mirror load: W/L 8 for a low Vsg, so the second stage stays saturated up to vctrl = vdd - 0.22 V; L 0.5 um keeps o1's gate load small
-XMolb o1 om vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; mirror load, as XMola
-XMo2 out o1 vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.38p as=4.76p pd=14.68u ps=29.36u  ; second stage: 3.5 loads at 3.5 uA, so its Vsg equals the loads'; two 7 um fingers
-XMos out nb vss vss sg13_lv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u  ; 3.5 uA sink: sinks the down current (2.3 uA at ff_cold) with margin
-XRc out cz vss rppd w=0.5u l=35u  ; 18 kOhm, about 1/gm of XMo2: moves the Miller zero out of the right half plane
-XCc cz o1 cap_cmim w=8u l=8u  ; 96 fF Miller capacitor: unity gain near 25-65 MHz, phase margin above 45 deg at every corner
+XMola om om vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; mirror load: W/L 6, the tail's current at the density of XMo2, so o1 sits within 15 mV of om; 1.5 um2 for matching
+XMolb o1 om vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; mirror load, as XMola
+XMo2 out o1 vdd vdd sg13_lv_pmos w=10u l=0.35u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u  ; second stage: W/L 29 carries the sink's current near the loads' Vsg; L 0.35 um keeps o1's gate load small (the second pole) with 45-60 dB of loop gain; two 5 um fingers
+XMos out nb vss vss sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; sink 1.6-1.9 Icp (its Vds is vctrl): sinks Iup in the down pulse and leaves 1.3-1.8 uA in XMo2 for its second pole
+XRc out cz vss rppd w=0.5u l=85u  ; 44 kOhm, above 1/gm of XMo2 in every state: its left-half-plane zero lifts the down pulse's margin to 52 deg and more
+XCc cz o1 cap_cmim w=6u l=8u  ; 72 fF Miller capacitor: unity gain 23-118 MHz, phase margin 52-72 deg over the states and corners
 XCd out vss cap_cmim w=5u l=5u  ; 38 fF: holds dump during the pump's pulses
 .ends tidora_pfdcp_follower
 
