@@ -625,3 +625,18 @@ bank and its drive have 32 devices fewer. Tried: a PMOS-starved inverter driven 
 delay set by pin's slow edge, not the starved current: +0.41/+0.66 LSB); an NMOS starver at L 0.38 (its
 diode 80 mV off the line's vn); the diode at the line's density with too large a starved share (ff -0.05
 against ss -0.30); the final split of starved and kit-gate delay brought every corner within +-0.13 LSB.
+
+## Charge pump: the dump follower over the block's 20 uA budget
+
+The block drew 21.0 uA at ff_cold (pump_match supply_ua 19.0 plus the 2 uA icp, commit 29be57b) against 20.
+The follower's tail and sink copy the pump's lower device without a cascode, at a Vds of 0.3-0.85 V against
+the reference's 0.2 V, so near weak inversion they carried far more than their width ratio: the 7 um sink
+ran at 2.4-3.2 Icp, and the follower alone took 8.2 uA at tt and 9.2 at ff_cold. Fix: tail 3/2 um with loads
+3/0.5 um and Cc 72 fF (unity gain 23-118 MHz, slew 18-26 mV/ns, near the old follower's), sink 5/2 um
+(1.6-1.9 Icp), the second stage 10/0.35 um in two fingers (less gate load on o1, the second pole), Rc 44 kOhm
+above 1/gm2 in every state. pump_match and amp_stability at the four corners: the block at most 17.9 uA with
+icp, phase margin 52-72 deg, mismatch at most 1.63 %, balance_ps 3.2 tt, 16.1 ff_cold, -5.6 ss_hot, -16.0
+ss_cold (1.1, 14.8, -7.8, -16.1 before). Tried: the second stage alone at a lower ratio left 0.3-0.8 Icp in
+it and the margin went negative in the down state (-25 deg ff_cold); the tail halved with 96 fF dropped the
+unity gain to 12 MHz at ss_hot and the follower no longer settled in pump_match's windows (-26 ps at tt);
+Rc 24 and 33 kOhm gave 42-55 deg; L 0.5 um in the second stage lost DC gain (41.6 dB).
