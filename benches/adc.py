@@ -28,11 +28,13 @@ RAMP_NS = 10.0
 STEP_NS = 0.2
 FIRST_EDGE_NS = 600.0
 RESET_RELEASE_NS = 570.0
-# The lock run is the longest chain of runs: the levels wait for its final control voltage, then run in two
-# groups side by side, so that four corners keep eight simulations going at once.
+# The lock run is the longest chain of runs: the levels wait for its final control voltage, then run in
+# three groups side by side (6, 5 and 5 levels, in LEVEL_ORDER). The corners' lock runs end minutes apart,
+# so the first corners' levels start while the last lock runs finish; with two groups of eight the slowest
+# corner's levels set the bench's time alone (CI run of de56066: 46 minutes at ss_cold).
 LOCK_CONVERSIONS = 12
 SETTLED_CONVERSIONS = 4
-LEVEL_GROUPS = 2
+LEVEL_GROUPS = 3
 LOCK_CODE = 64          # input of the lock run, mid-span
 # Each levels run opens with one conversion at the lock run's input while the bench switch still holds the
 # loop filter at its preset; it is not counted. The trio's first conversion after reset reads T_A long
@@ -444,11 +446,10 @@ def main():
     final_vctrl = float(column(lock_edges, "vctrl")[-1])
 
     # levels run preset from the lock run's final control voltage, in groups that run side by side
-    size = len(LEVEL_ORDER) // LEVEL_GROUPS
     running = []
-    for index in range(LEVEL_GROUPS):
+    for index, group in enumerate(np.array_split(np.array(LEVEL_ORDER), LEVEL_GROUPS)):
         name = f"levels{index + 1}"
-        targets = LEVEL_ORDER[index * size:(index + 1) * size]
+        targets = [int(n) for n in group]
         levels_v = [mid_v] * WARMUP_CONVERSIONS + [codes.level_voltage(n) for n in targets]
         text = deck(name, vdd, levels_v, len(levels_v), header, netlist,
                     preset_vctrl=final_vctrl, backend=backend, held=WARMUP_CONVERSIONS)
