@@ -640,3 +640,30 @@ ss_cold (1.1, 14.8, -7.8, -16.1 before). Tried: the second stage alone at a lowe
 it and the margin went negative in the down state (-25 deg ff_cold); the tail halved with 96 fF dropped the
 unity gain to 12 MHz at ss_hot and the follower no longer settled in pump_match's windows (-26 ps at tt);
 Rc 24 and 33 kOhm gave 42-55 deg; L 0.5 um in the second stage lost DC gain (41.6 dB).
+
+## Converter trio: T_A moves with the input's trip, and the sinks' operating point (open)
+
+After the own-branch trial (above), a scratch run of pw_inl's deck at k = 2 with the sink nodes saved (ss_hot)
+found the path. The tops overrun the ZCD's static trip (0.45-0.49 V) and reach 0.32-0.39 V before the sink
+stops (0.32 tt, 0.34 ss_hot, 0.39 ss_cold). With sx at 0.22-0.28 V the top cascode goes into triode over
+that last 0.1 V, so each converter's sx falls 12-32 mV before its trip and steps back up by 34-42 mV when
+its current moves to the dump cascode (whose drain at vdd needs less Vgs). The sink halves sit in triode
+(Vdsat 0.29-0.38 V at tt and ss_hot, about 0.25 pF of Cgd a half at ss_hot), so every move of sx reaches
+nsink through Cgd and ncas through the cascodes' Cgs, and with them the other two converters' currents.
+With ideal copies of nsink and ncas feeding only the in converter (a diagnostic deck), the T_A difference
+between an early (0.3 ns) and a late (14.3 ns) trip of the in converter went from 0.105 ns to 0.078 (ncas
+ideal), 0.071 (nsink ideal) and about 0.02 (both); the 50 Ohm reference loading adds 0.02-0.03 ns at k = 2.
+
+Trials (schematic, pw_inl, trio_match and zcd_trip; none kept):
+- the dump cascode 7 um instead of 11.4: ta_spread_pct 0.81 % at ss_hot and 0.74 ff_cold (from 1.02 and
+  0.83), pw_inl at ss_hot 1.32 LSB (1.15 before);
+- sx lowered to 0.14-0.20 V (the ncas replica's resistor 14.6 kOhm) with a 6.8 um dump: the trip trend
+  roughly halved (ta_spread_pct from the fifth conversion 0.49 tt, 0.42 ss_hot, 0.36 ss_cold, 0.58 ff_cold),
+  T_A within 2 % of before, zcd_trip 0.451-0.491 V; but the sinks sit deeper in triode, nsink takes about
+  8 conversions to settle after the first, and trio_match's worst sample read 4.37 LSB (3.46 before);
+- saturated sinks at the same area (22/4.8 and 33/3.2 um a half): Vdsat 0.24 and 0.20 V at ss_hot, but gm/I
+  10.5 and 13.9 at tt, sigma I 0.28-0.37 % against F1's 0.25 %, and the current moved 9-15 %;
+- cascode halves twice as wide, or at L 1 um: sx's dip barely changed (20 to 15 mV at ss_hot).
+The cause that stays is the ZCD's overrun, 0.15 V at ss_hot: a ZCD that stops the sink near its static trip
+(the auto-zeroed, faster ZCD of the plan) lets sx stay in place. Until then the spread keeps the loop's phase
+error over the levels at up to 0.6 % of T_A.
