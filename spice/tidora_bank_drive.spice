@@ -8,18 +8,18 @@
 * Three kit gate stages and one starved transition against the launch path's three gate stages and one
 * starved stage. At tt (d_path bench) pin to a 66 ps, a to pind 74, the tree 172, against plo's inverter
 * 42, the din gate 103, the launch stage 155.
-* The starver's gate reference is a quarter-scale copy of the line's starving bias (tidora_dline_bias): a
+* The starver's gate reference is an eighth-scale copy of the line's starving bias (tidora_dline_bias): a
 * fixed share and a tail from istarve, a pair on vctrl against vrst into a PMOS diode at the line's vq
-* density, mirrored at twice that into an NMOS diode at the line's vn density. About 16 uA at tt.
+* density, mirrored at four times that into an NMOS diode at the line's vn density (its least width).
 .subckt tidora_bank_drive vdd vss istarve vctrl vrst pin pind
 
-* STARVING REFERENCE, a quarter of the line's
-XMbf vq istarve vss vss sg13_lv_nmos w=0.25u l=1u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; fixed share istarve/4
-XMbt cs istarve vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; tail 2 istarve, a quarter of the line's 8u/1u
-XMba vq vctrl cs vss sg13_lv_nmos w=1.25u l=0.25u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u  ; pair: a quarter of the line's 5u, the same share s at the same vctrl
-XMbx vdd vrst cs vss sg13_lv_nmos w=1.25u l=0.25u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u  ; pair, dump side
-XMbq vq vq vdd vdd sg13_lv_pmos w=4u l=0.19u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; vq diode: a quarter of the line's 16u, so the pair's drain sits where the line's does
-XMbm vn vq vdd vdd sg13_lv_pmos w=8u l=0.19u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; twice the vq diode: I_q/2 into the vn diode
+* STARVING REFERENCE, an eighth of the line's
+XMbf vq istarve vss vss sg13_lv_nmos w=0.25u l=2u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; fixed share about istarve/8 (the least width, twice the length)
+XMbt cs istarve vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; tail istarve, an eighth of the line's 8u/1u
+XMba vq vctrl cs vss sg13_lv_nmos w=0.625u l=0.25u ng=1 ad=0.2125p as=0.2125p pd=1.93u ps=1.93u  ; pair: an eighth of the line's 5u, the same share s at the same vctrl
+XMbx vdd vrst cs vss sg13_lv_nmos w=0.625u l=0.25u ng=1 ad=0.2125p as=0.2125p pd=1.93u ps=1.93u  ; pair, dump side
+XMbq vq vq vdd vdd sg13_lv_pmos w=2u l=0.19u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; vq diode: an eighth of the line's 16u, so the pair's drain sits where the line's does
+XMbm vn vq vdd vdd sg13_lv_pmos w=8u l=0.19u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; four times the vq diode: I_q/2 into the vn diode
 XMbn vn vn vss vss sg13_lv_nmos w=0.15u l=0.19u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; vn diode: half the line's 0.3u/0.19u at half its current, so vn sits at the line's
 XCn vn vss cap_cmim w=16u l=16u  ; 384 fF: the starver's gate stays within a few mV when its drain jumps
 Xwvn vn vss cparasitic c=2f
