@@ -667,3 +667,15 @@ Trials (schematic, pw_inl, trio_match and zcd_trip; none kept):
 The cause that stays is the ZCD's overrun, 0.15 V at ss_hot: a ZCD that stops the sink near its static trip
 (the auto-zeroed, faster ZCD of the plan) lets sx stay in place. Until then the spread keeps the loop's phase
 error over the levels at up to 0.6 % of T_A.
+
+## adc bench: where the time goes, and the step settings tried
+
+In the CI run of de56066 the adc bench took 46.5 minutes: its slowest corner's lock run (ss_cold, 25.7
+CPU-minutes) and then its levels runs (two groups of nine, 20.6 CPU-minutes each) ran one after the other,
+and the other benches had finished by minute 23. ngspice spent 92 % of the lock run loading the matrix
+(device evaluation), over 33,600 timepoints of which 10,150 were rejected. Scratch 4-conversion runs at tt
+(commit 1e53e72): trtol 7 instead of 1 halved the CPU (332 s against 617 s) but moved the windows by
+0.06-0.1 % and the first phase error from -8.05 to -7.84 LSB, far outside the convergence case's 0.05 LSB;
+itl4 40 gave the same timepoints to the last one (the rejections are the truncation error's, not Newton's).
+The step settings stay. The levels now run in three groups (6, 5 and 5 levels) so that the first corners'
+levels start while the slowest lock runs finish, and the drawn trio's sign-off runs beside the converter's.

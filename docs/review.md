@@ -2,9 +2,9 @@
 
 Findings of the design reviews, each with the test or run that shows it handled, or what is still owed.
 R1-R9 come from the review of the architecture plan, F1-F9 from the review of the first whole circuit, and
-S1-S5 from a second reading of the plan, N1 from the whole-circuit runs since, and G5-G7 from the review of the
-drawn trio's landing (its G1-G4 and H1-H5 belong to the trio's next revision and are not yet handled here). Figures name their bench and corner; all are from the schematic,
-and runs named "pre-CI" are the `signoff sim` runs of commit 93751da listed in the README.
+S1-S5 from a second reading of the plan, N1 from the whole-circuit runs since, and G4-G7 from the review of the
+drawn trio's landing (G4 measured, not yet fixed; its G1-G3 and H1-H5 belong to the trio's next revision and are not yet handled here). Figures name their bench and corner; all are from the schematic,
+and runs named "pre-CI" are `signoff sim` runs named with their commit in each row.
 
 | id | failing case | severity | fix | test or run |
 |---|---|---|---|---|
@@ -19,8 +19,8 @@ and runs named "pre-CI" are the `signoff sim` runs of commit 93751da listed in t
 | R9 | SNDR budget left out sink noise over the ramp | medium | Sink halves of 11/9.6 um; the bias's own sink unit reads gm/I 3.4 (ss_hot) to 7.4 (ss_cold) /V (bias_start) | adc_model prints each noise term from its own .noise runs at each corner (sink, ZCD, a line stage; kT/C a formula), with the budget beside: 0.048, 0.043 and 0.017 LSB rms at tt against the budget's 0.15, 0.08 and 0.08 (pre-CI adc_model runs of this session); most of the sink's noise comes through pbias, common to the three converters |
 | F1 | The trio is not matched: 3.5-9.1 LSB of error under 8 mismatch samples at tt | high | Area: ZCD input 16 um2, ZCD load 23.5 um2, sink 211 um2, C about 2.2 pF and I about 45 uA, T_A about 11.7 ns at tt | trio_match, 16 fixed-seed samples at tt (row trio_mismatch): 15 samples within 1.60 LSB, sample 5 at 3.52 LSB (signoff/pending) |
 | F2 | The line cannot reach T_A at every corner, and reset sits where the trim is flat | high | Trim is a source-coupled pair steering 8 x istarve on top of a fixed 1 x istarve; reset ties vctrl to a replica level vrst inside the pair's range | dll_trim at tt: fast end 0.795 and slow end 1.68 of T_A; the fast end misses 0.85 at ss_hot and ss_cold with -10 % MIM and at ff, 125 C, 1.08 V (signoff/pending); dll_lock and dll_residual at every corner |
-| F3 | Loop dynamics: G from 0.2 at reset to above 1 near lock cold, a slow vp pole, pump sources out of saturation, a follower that needs vctrl >= 0.70 V, floating pump tails | high | C_lf 192 fF of MIM (96 fF gave G up to 1.48 and a 0.64 LSB overshoot at ss_cold), Icp 2 uA, make-before-break steering, wide pump sources, a dump follower that copies the trim pair; vp settles to 1 % in 42 ns (dll_trim, tt) | the adc lock runs at every corner: loop gain a conversion (loop_gain_min, loop_gain_max), dll_stability and dll_lock; pump match and follower stability in pump_match and amp_stability (G5); loop gain 0.22-0.49 in the pre-CI lock runs of df62441, under 0.3 at ss_hot (signoff/pending dll_loop_gain) |
-| F4 | The loop and the sampling path measure different intervals | high | The detector's reference path is pmid, inv_1, and2_1 and a starved copy of the launch stage, as plo reaches t0; the samplers' d path is not yet matched | adc prints line_gain_lsb and d_path_lsb (pin to a sampler's d against plo to t0): -0.23 LSB at tt and -0.31 at ff_cold against 0.2 (pre-CI adc runs of df62441, signoff/pending samplers_d_path) |
+| F3 | Loop dynamics: G from 0.2 at reset to above 1 near lock cold, a slow vp pole, pump sources out of saturation, a follower that needs vctrl >= 0.70 V, floating pump tails | high | C_lf 133 fF of MIM (96 fF gave G up to 1.48 and a 0.64 LSB overshoot at ss_cold; 192 fF left G at 0.22-0.26 at ss_hot), Icp 2 uA, make-before-break steering with up's and down's drives mirror images, wide pump sources, a dump follower that copies the trim pair; vp settles to 1 % in 42 ns (dll_trim, tt) | the adc lock runs at every corner: loop gain a conversion (loop_gain_min, loop_gain_max), dll_stability and dll_lock; pre-CI runs of 84eaf92: loop gain 0.32 ss_hot, 0.47-0.63 ss_cold, 0.42-0.57 ff_cold (0.36-0.56 tt on 84eaf92), no overshoot, lock in 4-6 conversions |
+| F4 | The loop and the sampling path measure different intervals | high | The detector's reference path is pmid, inv_1, and2_1 and a starved copy of the launch stage, as plo reaches t0; the samplers' d path is pin through a kit inverter, an NMOS-starved inverter whose current follows the line's (tidora_bank_drive) and two kit inverter levels, the same kinds of delay as the launch path | d_path bench (pin to a sampler's d against plo to t0): -0.19 tt, -0.07 ss_hot, -0.11 ss_cold, -0.26 ff_cold LSB before, +0.07, +0.05, +0.03, +0.13 after (4a47669); adc's d_path_lsb in the pre-CI runs of 84eaf92: +0.03 ss_hot, +0.01 ss_cold, +0.09 ff_cold, +0.04 tt (-0.10 to -0.31 in the CI run of de56066). With it matched, the transistor codes sit about one code above the model at ss_hot (signoff/pending model_agreement) |
 | F5 | bias_start reads 0 ns by construction and would pass with the start-up removed | high | Also starts from the forced zero-current state at full supply; start_ns is the worst of three starts | bias_startup at every corner; tests/faults/bias_kick_missing.patch fails it at every corner |
 | F6 | Lock figures that read well for a loop that doesn't lock | medium | Lock needs four conversions in a row under 0.5 LSB to the end of the run; residual and overshoot print the failure value unless locked; a missing or out-of-order edge fails its conversion; the phase error is taken at the detector's inputs | tests/test_timing.py (a diverging sequence, a single dip, a missing edge) and tests/test_adc.py |
 | F7 | A whole-circuit conversion costs about 4.1 CPU-minutes | medium | KLU and the trapezoidal method in the whole-circuit decks | adc prints cpu_min_per_conversion (about 5 CPU-minutes in the pre-CI runs); adc_convergence compares the phase errors with reltol 1e-5, not finished on this circuit; the device count is still 2,127 (signoff/pending) |
@@ -29,9 +29,10 @@ and runs named "pre-CI" are the `signoff sim` runs of commit 93751da listed in t
 | S1 | The switches that put the shifted units on vrefn are nearly off at ss_cold | high | Already handled: the vrefn NMOS of each shifted unit is bootstrapped (gate near vrefn + vdd) | vpc_track at ss_cold: shift_r_ohm 100 Ohm; pw_inl prints shift_sag_mv |
 | S2 | Trio mismatch breaks the code at coarse boundaries, and no row limits it | high | As F1 | trio_match (row trio_mismatch), with levels on both sides of each coarse boundary |
 | S3 | No bench covers flash offset and strobe skew | high | As F8; the model's flash thresholds carry the worst offset the row allows with the input's slope through a 1 ns strobe delay (40.6 mV, an estimate) | flash_threshold; adc_model |
-| S4 | The phase error includes the dummy stage, so the line locks 65 stages to T_A | high | The reference path now carries a copy of the dummy launch stage, and the phase error is taken at the detector's inputs (t64 against ref); the pin path is not yet matched | adc prints line_gain_lsb ((t64 - t0) against T_A); the d path stays open (signoff/pending) |
+| S4 | The phase error includes the dummy stage, so the line locks 65 stages to T_A | high | The reference path carries a copy of the dummy launch stage, and the phase error is taken at the detector's inputs (t64 against ref); the pin path is matched through tidora_bank_drive (F4) | adc prints line_gain_lsb ((t64 - t0) against T_A) and d_path_lsb (F4) |
 | S5 | The bias start-up bench can pass with a start-up circuit that does not work | high | As F5 | bias_startup and its fault |
 | N1 | The first conversion after power-up has a long window (20.35 against 16.81 ns at ss_cold), and the loop overshoots acting on it | high | The sequencer tracked while rst_n was low, so the sampling gates' bootstrap capacitors, which charge only in hold, never charged before the first sample; rst_n now holds the gates (trk low) and tracking starts at its release, 30 ns before the first edge. This departs from the plan, where rst_n forced tracking | adc lock runs: first window 16.84 ns at ss_cold against 16.81 settled (docs/design-notes.md) |
-| G5 | The pump's copies work at Vds unlike their diodes', and the one-stage dump follower sits 15-36 mV off vctrl: the pump alone balances up to 196 ps off (ss_hot, vrst + 0.1 V), and the lock sat -0.40 LSB off at ff_cold; the follower's stability was not shown | high | Self-biased wide-swing cascode mirrors; a two-stage, Miller-compensated follower whose first stage sits balanced | pump_match (own row, at most 2 %): 1.30-1.44 % against 4.3-5.7 % before, balance within 30 ps; amp_stability (row amplifier_stability): 59-70 degrees; adc lock runs: static error 0.05-0.27 LSB, dll_residual 0.35-0.44 LSB at tt, ss_hot and ss_cold and 0.63 at ff_cold (pre-CI runs of df62441; ff_cold stays in signoff/pending) |
+| G4 | The sink reference shares pbias with the three ZCD loads: T_A moves by up to 0.6 % with the input's k (14.52-14.65 ns at ss_hot in pw_inl) | high | Measured, not yet fixed: a trial with the sinks' local reference on a diode of its own, filtered, left T_A per level unchanged to 0.002 ns; the cause is the tops' overrun past the ZCD's trip, which moves the sinks' sx into nsink and ncas (docs/design-notes.md); the fix belongs to the auto-zeroed ZCD (G2) | pw_inl prints ta_spread_pct: 0.86 tt, 1.02 ss_hot, 0.45 ss_cold, 0.83 ff_cold % (from the fifth conversion, schematic, commit 1e53e72 with the figure), against 0.05 %; the trials' figures in docs/design-notes.md |
+| G5 | The pump's copies work at Vds unlike their diodes', and the one-stage dump follower sits 15-36 mV off vctrl: the pump alone balances up to 196 ps off (ss_hot, vrst + 0.1 V), and the lock sat -0.40 LSB off at ff_cold; the follower's stability was not shown | high | Self-biased wide-swing cascode mirrors; a two-stage, Miller-compensated follower whose first stage sits balanced; then down's steering drive made the mirror image of up's (the cause of most of the remaining balance), and the follower resized to the block's 20 uA | pump_match (own row, at most 2 %) at the four corners on b2b6aca: mismatch 0.71-1.63 %, balance_ps 3.2 tt, 16.1 ff_cold, -5.6 ss_hot, -16.0 ss_cold (30.3 ps at ff_cold before the drives were mirrored), the block at most 17.9 uA; amp_stability: 52.5-71.6 degrees; adc lock runs (pre-CI runs of 84eaf92): static error 0.063 tt, 0.116 ss_hot, 0.027 ss_cold, 0.093 ff_cold LSB (0.19-0.27 before); dll_residual 0.30-0.39 at tt, ss_hot and ss_cold and 0.553 at ff_cold, where the window's move with the input's trip stays (signoff/pending dll_residual, G4) |
 | G6 | ncas settles to 0.1 % only after 1,344 ns at ss_hot, so every adc run waits 1.15 us | medium | The ncas replica at three times the current; a stronger start-up pull-up; pbias from four load units and the trio's sink reference at twice the current | bias_start settle_ns 322-433 ns at the four corners (every output printed); the adc runs' first edge at 600 ns; lock_drift_pct 0.08-0.95 % against 0.1 % (signoff/pending bias_drift: the trio's switching moves ncas and nsink after reset's release) |
-| G7 | A conversion costs 3.45 CPU-minutes, the line's reset wave about 920 of its 2,600 timepoints, and CI about an hour | medium | Every line stage cleared at once by clr (a series switch and a pull-up a stage), the first edge at 600 ns, the levels in two groups | scratch 3-conversion runs at tt: 1,830 timepoints a conversion against 2,650, 150 of them while the line clears; adc's cpu_min_per_conversion 1.92-2.26 (2.11 at tt) with a 12-conversion lock run; adc_convergence 0.040 LSB against gear at reltol 1e-5; the CI time in the README |
+| G7 | A conversion costs 3.45 CPU-minutes, the line's reset wave about 920 of its 2,600 timepoints, and CI about an hour | medium | Every line stage cleared at once by clr (a series switch and a pull-up a stage), the first edge at 600 ns, the levels in three groups side by side, the drawn trio's sign-off beside the converter's | scratch 3-conversion runs at tt: 1,830 timepoints a conversion against 2,650, 150 of them while the line clears; adc_convergence 0.040 LSB against gear at reltol 1e-5; a 4-conversion scratch run at tt with trtol 7 halved the CPU but moved the windows by 0.06-0.1 % and the first phase error by 0.2 LSB, so trtol stays 1; itl4 40 changed nothing (the rejected timepoints are the truncation error's); adc's cpu_min_per_conversion and the CI time in the README |
