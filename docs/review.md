@@ -19,8 +19,8 @@ and runs named "pre-CI" are `signoff sim` runs named with their commit in each r
 | R9 | SNDR budget left out sink noise over the ramp | medium | Sink halves of 11/9.6 um; the bias's own sink unit reads gm/I 3.4 (ss_hot) to 7.4 (ss_cold) /V (bias_start) | adc_model prints each noise term from its own .noise runs at each corner (sink, ZCD, a line stage; kT/C a formula), with the budget beside: 0.048, 0.043 and 0.017 LSB rms at tt against the budget's 0.15, 0.08 and 0.08 (pre-CI adc_model runs of this session); most of the sink's noise comes through pbias, common to the three converters |
 | F1 | The trio is not matched: 3.5-9.1 LSB of error under 8 mismatch samples at tt | high | Area: ZCD input 16 um2, ZCD load 23.5 um2, sink 211 um2, C about 2.2 pF and I about 45 uA, T_A about 11.7 ns at tt | trio_match, 16 fixed-seed samples at tt (row trio_mismatch): 15 samples within 1.60 LSB, sample 5 at 3.52 LSB (signoff/pending) |
 | F2 | The line cannot reach T_A at every corner, and reset sits where the trim is flat | high | Trim is a source-coupled pair steering 8 x istarve on top of a fixed 1 x istarve; reset ties vctrl to a replica level vrst inside the pair's range | dll_trim at tt: fast end 0.795 and slow end 1.68 of T_A; the fast end misses 0.85 at ss_hot and ss_cold with -10 % MIM and at ff, 125 C, 1.08 V (signoff/pending); dll_lock and dll_residual at every corner |
-| F3 | Loop dynamics: G from 0.2 at reset to above 1 near lock cold, a slow vp pole, pump sources out of saturation, a follower that needs vctrl >= 0.70 V, floating pump tails | high | C_lf 133 fF of MIM (96 fF gave G up to 1.48 and a 0.64 LSB overshoot at ss_cold; 192 fF left G at 0.22-0.26 at ss_hot), Icp 2 uA, make-before-break steering with up's and down's drives mirror images, wide pump sources, a dump follower that copies the trim pair; vp settles to 1 % in 42 ns (dll_trim, tt) | the adc lock runs at every corner: loop gain a conversion (loop_gain_min, loop_gain_max), dll_stability and dll_lock; pre-CI runs of 84eaf92: loop gain 0.32 ss_hot, 0.47-0.63 ss_cold, 0.42-0.57 ff_cold (0.36-0.56 tt on 84eaf92), no overshoot, lock in 4-6 conversions |
-| F4 | The loop and the sampling path measure different intervals | high | The detector's reference path is pmid, inv_1, and2_1 and a starved copy of the launch stage, as plo reaches t0; the samplers' d path is pin through a kit inverter, an NMOS-starved inverter whose current follows the line's (tidora_bank_drive) and two kit inverter levels, the same kinds of delay as the launch path | d_path bench (pin to a sampler's d against plo to t0): -0.19 tt, -0.07 ss_hot, -0.11 ss_cold, -0.26 ff_cold LSB before, +0.07, +0.05, +0.03, +0.13 after (4a47669); adc's d_path_lsb in the pre-CI runs of 84eaf92: +0.03 ss_hot, +0.01 ss_cold, +0.09 ff_cold, +0.04 tt (-0.10 to -0.31 in the CI run of de56066). With it matched, the transistor codes sit about one code above the model at ss_hot (signoff/pending model_agreement) |
+| F3 | Loop dynamics: G from 0.2 at reset to above 1 near lock cold, a slow vp pole, pump sources out of saturation, a follower that needs vctrl >= 0.70 V, floating pump tails | high | C_lf 133 fF of MIM (96 fF gave G up to 1.48 and a 0.64 LSB overshoot at ss_cold; 192 fF left G at 0.22-0.26 at ss_hot), Icp 2 uA, make-before-break steering with up's and down's drives mirror images, wide pump sources, a dump follower that copies the trim pair; vp settles to 1 % in 42 ns (dll_trim, tt) | the adc lock runs at every corner: loop gain a conversion (loop_gain_min, loop_gain_max), dll_stability and dll_lock; pre-CI runs of 84eaf92: loop gain 0.32 ss_hot, 0.47-0.63 ss_cold, 0.42-0.57 ff_cold (0.36-0.56 tt on f81ed5e), no overshoot, lock in 4-6 conversions |
+| F4 | The loop and the sampling path measure different intervals | high | The detector's reference path is pmid, inv_1, and2_1 and a starved copy of the launch stage, as plo reaches t0; the samplers' d path is pin through a kit inverter, an NMOS-starved inverter whose current follows the line's (tidora_bank_drive) and two kit inverter levels, the same kinds of delay as the launch path | d_path bench (pin to a sampler's d against plo to t0): -0.19 tt, -0.07 ss_hot, -0.11 ss_cold, -0.26 ff_cold LSB before, +0.07, +0.05, +0.03, +0.13 after (4a47669); adc's d_path_lsb in the pre-CI runs of 84eaf92: +0.03 ss_hot, +0.01 ss_cold, +0.09 ff_cold, and +0.02 tt on f81ed5e (-0.10 to -0.31 in the CI run of de56066). With it matched, the transistor codes sit about one code above the model at ss_hot (signoff/pending model_agreement) |
 | F5 | bias_start reads 0 ns by construction and would pass with the start-up removed | high | Also starts from the forced zero-current state at full supply; start_ns is the worst of three starts | bias_startup at every corner; tests/faults/bias_kick_missing.patch fails it at every corner |
 | F6 | Lock figures that read well for a loop that doesn't lock | medium | Lock needs four conversions in a row under 0.5 LSB to the end of the run; residual and overshoot print the failure value unless locked; a missing or out-of-order edge fails its conversion; the phase error is taken at the detector's inputs | tests/test_timing.py (a diverging sequence, a single dip, a missing edge) and tests/test_adc.py |
 | F7 | A whole-circuit conversion costs about 4.1 CPU-minutes | medium | KLU and the trapezoidal method in the whole-circuit decks | adc prints cpu_min_per_conversion (about 5 CPU-minutes in the pre-CI runs); adc_convergence compares the phase errors with reltol 1e-5, not finished on this circuit; the device count is still 2,127 (signoff/pending) |
