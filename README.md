@@ -12,12 +12,14 @@ starved stages divides into LSB steps. The line's starving current is a ratio of
 by a source-coupled pair, and the detector's reference edge passes through copies of the line's launch path,
 so that lock sets 64 stage delays equal to T_A. While no conversion runs, clr holds every stage of the line
 cleared at once. The charge pump's mirrors are cascoded so that its up and down currents match over the trim,
-and a two-stage follower holds its idle tails at the loop filter's voltage. A bank of 64 TSPC samplers, clocked by the taps, samples the input pulse and gives a
-thermometer word. A 1.5-bit flash shifts the input down by 0, 100 or 200 mV before the ramp, so the 200 mV
+its up and down steering drives are mirror images, and a two-stage follower holds its idle tails at the loop
+filter's voltage. A bank of 64 TSPC samplers, clocked by the taps, samples the input pulse and gives a
+thermometer word; the pulse reaches them through a starved inverter whose current follows the line's, so
+that its path keeps step with the launch path over the corners. A 1.5-bit flash shifts the input down by 0, 100 or 200 mV before the ramp, so the 200 mV
 fine window absorbs up to 50 mV of comparator offset. The code is min(127, fine + 32 k).
 
 ```
- vin ──┬──────────────────────────► vpc in ──pin──► buffer tree ──► 64 TSPC samplers ──► th1..th64
+ vin ──┬──────────────────────────► vpc in ──pin──► starved drive, inverter tree ──► 64 TSPC samplers ──► th1..th64
        │                              ▲ shift k (sh1, sh2)                ▲ taps t1..t64
        └─► flash (3/8, 5/8) ──────────┘ klo, khi ──► kreg (latched while tracking) ──► kreg0, kreg1
  vrefn ──────────────────────────► vpc lo ──plo fall──► din ──► 64-stage starved line ──► t1..t64
@@ -43,7 +45,7 @@ filter to the trim's centre; tracking starts when rst_n is released, which the a
 the first clock edge.
 
 The adc bench runs a lock run from reset (12 conversions, input mid-span, first edge at 600 ns), then the 16
-DC levels in two runs of eight conversions side by side. Each levels run holds the loop filter at the lock
+DC levels in three runs (6, 5 and 5 levels) side by side. Each levels run holds the loop filter at the lock
 run's final control voltage through a bench switch on the vctrl test pin; its supplies step up at once and
 reset is released 30 ns before the first edge. Its first conversion, at the lock run's input, is not counted
 and the switch still holds the loop filter through it: the trio's first conversion after reset reads its
@@ -52,38 +54,38 @@ switch lets go 20 ns before the edge of the first counted level, and the loop ru
 
 ## Results
 
-The table comes from the whole CI run of de56066 (`.ci/run` on a clean clone with an empty HOME, 50 minutes on 8
-cores, `SIGNOFF OPEN` on both configurations); the pre-CI `signoff sim` runs of the same circuit (df62441) gave
-the same figures. Every figure is from the schematic with estimated wire loads (the trio is drawn, but
-the whole-circuit benches do not use it yet), the SNDR and DNL rows from the model with the trio's parameters
-from its schematic run at each corner. Rows that are missed stand in signoff/pending with their cause.
-docs/datasheet.md and its plots still come from the runs of commit 8a63273 (signoff/pending, datasheet_plots).
+The table is signoff's own (build/signoff/tidora/spec/table.md) from the whole CI run of 64f39f6 (`.ci/run` on a
+clean clone with an empty HOME, about 60 minutes on 8 cores, `SIGNOFF OPEN` on both configurations). Every
+figure is from the schematic with estimated wire loads (the trio is drawn, but the whole-circuit benches do
+not use it yet), the SNDR and DNL rows from the model with the trio's parameters from its schematic run at
+each corner. Rows that are missed stand in signoff/pending with their cause. docs/datasheet.md and its plots
+still come from the runs of commit 8a63273 (signoff/pending, datasheet_plots).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Converts 16 DC levels within +-2 LSB at typical | at most 2 | 1 | LSB | tt | 1 | 1 | met |
-| Code error on 16 DC levels, loop filter preset near lock | at most 2 | 1 | LSB | every corner | 1 | 1 | met |
-| Supply and reference power while converting (at typical) | at most 0.5 | 0.491 | mW | tt | 0.491 | 0.491 | met |
-| DLL lock from reset: conversions until the phase error stays under 0.5 LSB | at most 120 | 8 | cycles | tt, ss_hot, ff_cold | 5 | 8 | met |
-| DLL residual phase error once locked | at most 0.5 | 0.630 | LSB | ff_cold | 0.354 | 0.630 | missed |
-| DLL loop stability: phase-error overshoot past zero during lock | at most 0.5 | 0 | LSB | every corner | 0 | 0 | met |
-| Worst phase margin of every feedback amplifier (the pump's dump follower) | at least 45 | 59.3 | deg | ff_cold | 59.3 | 69.8 | met |
-| Model against transistors on the same 16 DC levels | at most 1 | 1 | LSB | every corner | 1 | 1 | met |
-| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample | at most 0.4 | 0.0684 | LSB | tt sample 8 | 0.0336 | 0.0684 | met |
-| Pulse-width INL of the converter trio over the span | at most 0.5 | 1.152 | LSB | ss_hot | 0.324 | 1.152 | missed |
-| Code-time error of the converter trio under mismatch, every sample | at most 2 | 3.461 | LSB | tt sample 5 | 0.341 | 3.461 | missed |
-| Zero-crossing detector trip point, highest of the three converters | at most 0.6 | 0.490 | V | ss_cold | 0.451 | 0.490 | met |
-| Beta-multiplier start-up: worst of a 10 us ramp, a 10 ns power-up and the forced dead state | at most 1000 | 268 | ns | ss_hot | 233 | 268 | met |
-| Coarse flash threshold error against the sampled input under mismatch (own row) | at most 50 | 24.5 | mV | tt sample 16 | 6.5 | 24.5 | met |
-| Charge-pump up/down current mismatch over the trim (own row) | at most 2 | 1.44 | % | ss_cold | 1.30 | 1.44 | met |
-| SNDR near Nyquist at the worst corner (model) | at least 40 | 39.27 | dB | ff_cold | 39.27 | 41.36 | missed |
-| SNDR near Nyquist at typical, stretch (model) | at least 42 | 41.36 | dB | tt | 41.36 | 41.36 | missed (stretch) |
-| Code DNL from a long ramp, stretch (model) | at most 0.5 | 0.806 | LSB | ss_cold | 0.198 | 0.806 | missed (stretch) |
-| Back-end self-checking bench (RTL) | at most 0 | 0 | failures | | 0 | 0 | met |
-| Back-end outputs unknown after reset (RTL, Icarus) | at most 0 | 0 | outputs | | | | met |
-| Back-end router violations, stock flow | at most 0 | 0 | violations | | | | met |
-| Back-end worst setup slack, slow and fast corners, 5 % derate | at least 0 | 9.57 | ns | | | | met |
-| Back-end worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.128 | ns | | | | met |
+| Converts 16 DC levels within +-2 LSB at typical (transistors, schematic) | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Code error on 16 DC levels, loop filter preset near lock (transistors, schematic) | at most 2 | 2 | LSB | ss_hot | 1 | 2 | met on the schematic |
+| Supply and reference power while converting (transistors, schematic) | at most 0.5 | 0.4976 | mW | tt | 0.4976 | 0.4976 | met on the schematic |
+| DLL lock from reset: conversions until the phase error stays under 0.5 LSB (transistors, schematic) | at most 120 | 6 | cycles | tt | 4 | 6 | met on the schematic |
+| DLL residual phase error once locked (transistors, schematic) | at most 0.5 | 0.557 | LSB | ff_cold | 0.301 | 0.557 | missed on the schematic |
+| DLL loop stability: phase-error overshoot past zero during lock (transistors, schematic) | at most 0.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Worst phase margin of every feedback amplifier in the circuit (the charge pump's dump follower and any other), in its own feedback loop with its real load (transistors, schematic) | at least 45 | 52.502 | deg | ss_hot | 52.502 | 71.596 | met on the schematic |
+| Model against transistors on the same 16 DC levels (model and transistors) | at most 1 | 2 | LSB | ss_hot | 1 | 2 | missed on the schematic |
+| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample (transistors, schematic) | at most 0.4 | 0.068367 | LSB | tt sample 8 | 0.033647 | 0.068367 | met on the schematic |
+| Code-time error of the converter trio over the span under mismatch, every sample: offset, gain and coarse steps against the ideal line (transistors) | at most 2 | 3.461 | LSB | tt sample 5 | 0.34127 | 3.461 | missed on the schematic |
+| Pulse-width INL of the converter trio over the span (transistors, extracted layout once drawn) | at most 0.5 | 1.1515 | LSB | ss_hot | 0.32434 | 1.1515 | missed on the schematic |
+| Zero-crossing detector trip point, highest of the three converters (transistors, schematic) | at most 0.6 | 0.49035 | V | ss_cold | 0.45076 | 0.49035 | met on the schematic |
+| Beta-multiplier start-up: settling after the supply ramp (transistors, schematic) | at most 1000 | 267.51 | ns | ss_hot | 233.33 | 267.51 | met on the schematic |
+| SNDR for an input near Nyquist at the worst corner (model) | at least 40 | 39.274 | dB | ff_cold | 39.274 | 41.357 | missed on the schematic |
+| SNDR near Nyquist at typical, stretch (model) | at least 42 | 41.357 | dB | tt | 41.357 | 41.357 | missed on the schematic (stretch) |
+| Code DNL from a long ramp, stretch (model) | at most 0.5 | 0.8062 | LSB | ss_cold | 0.1979 | 0.8062 | missed on the schematic (stretch) |
+| Back-end self-checking bench around the model (RTL) | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Back-end outputs unknown after reset (RTL, Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Back-end routed by the stock OpenROAD flow: router violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Back-end worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.5667 | ns | tt | 9.5667 | 9.5667 | met |
+| Back-end worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.128 | ns | tt | 0.128 | 0.128 | met |
+| Coarse flash threshold error against the sampled input, slewing 9.5 mV/ns, under mismatch (transistors, schematic) | at most 50 | 24.541 | mV | tt sample 16 | 6.5339 | 24.541 | met on the schematic |
+| Charge pump up/down DC current mismatch, worst \|Iup/Idn - 1\| over vctrl = vrst +-0.15 V, the pump alone fed from the bias (transistors, schematic) | at most 2 | 1.6345 | % | tt | 0.70886 | 1.6345 | met on the schematic |
 
 The drawn trio (signoff/tidora_vpc3.toml): DRC passes; LVS fails on the schematic's wire-load instances, and
 matched in a working configuration without them on the layout of commit 1cc85b4, whose local sink reference
@@ -91,22 +93,20 @@ is drawn as two fingers of each device; pw_inl on its extracted netlist (row pw_
 reads 1.13 LSB at tt, 3.01 at ss_hot, 4.22 at ss_cold and 1.31 at ff_cold in the same CI run: missed
 (signoff/pending).
 
-The adc bench's own figures in the same run (schematic): the window T_A settled at 11.650 ns at tt, 14.575
-at ss_hot, 16.798 at ss_cold and 8.897 at ff_cold, with the trim at 0.661, 0.675, 0.694 and 0.670 V. The
-loop gain a conversion read 0.27-0.40 at tt, 0.22-0.26 at ss_hot, 0.35-0.49 at ss_cold and 0.31-0.40 at
-ff_cold; the phase errors at tt went -8.05, -5.87, -4.05, -2.67, -1.72, -1.06, -0.64, -0.40 and then within
-0.27 LSB, never past zero at any corner. The static error at the lock run's end (the mean of its last four)
-was 0.19 LSB at tt, 0.25 at ss_hot (still converging), 0.05 at ss_cold and 0.27 at ff_cold, 0.21 of which is
-the pump's own balance there (pump_match). The levels' phase errors read -0.35 to +0.19 LSB at tt, -0.44 to
-+0.16 at ss_hot, -0.36 to +0.26 at ss_cold and -0.63 to +0.13 at ff_cold: the residual misses only at ff_cold,
-where the static error adds to a window that moves by up to 0.6 % with the level's coarse shift. Every code
-was within one of its level's centre, and the back-end's codes through d_cosim agreed with the bench's own
-decode at every corner. The samplers' d path against the launch path (d_path_lsb) read -0.23 LSB at tt,
--0.10 at ss_hot, -0.15 at ss_cold and -0.31 at ff_cold. Power at the other corners: 0.395 mW (ss_hot), 0.351
-(ss_cold) and 0.638 (ff_cold, 1.32 V); the power row holds at typical, with 2 % to spare. A conversion ended
-(done_ns) within 31.4 ns at tt and 39.6 ns at ss_hot and ss_cold. T_A moved over the lock run by 0.38 % at
-tt, 0.95 % at ss_hot, 0.08 % at ss_cold and 0.14 % at ff_cold (lock_drift_pct, against the plan's 0.1 %).
-The model reads 41.36 dB at tt, 41.30 at ss_hot, 40.68 at ss_cold and 39.27 at ff_cold.
+The adc bench's own figures in the same run (schematic): the trim settled at 0.661 V at tt, 0.675 at ss_hot,
+0.694 at ss_cold and 0.669 at ff_cold. The loop gain a conversion read 0.36-0.56 at tt, 0.32-0.33 at ss_hot,
+0.47-0.64 at ss_cold and 0.42-0.58 at ff_cold (C_lf 133 fF), lock took 4-6 conversions and no phase error
+went past zero. The static error at the lock run's end (the mean of its last four) was 0.063 LSB at tt, 0.115
+at ss_hot, 0.027 at ss_cold and 0.094 at ff_cold (0.19-0.27 in the CI run of de56066, before the pump's
+steering drives were made mirror images). dll_residual misses only at ff_cold (0.557 LSB), where the window
+moves with the input's trip (pw_inl's ta_spread_pct 0.83 %, docs/design-notes.md). The samplers' d path
+against the launch path (d_path_lsb) read +0.019 LSB at tt, +0.027 at ss_hot, +0.015 at ss_cold and +0.051 at
+ff_cold (-0.10 to -0.31 before the bank drive); with it matched, the transistor codes sit about one code above
+the model's at ss_hot (model_agreement 2 there, signoff/pending). Power at the other corners: 0.402 mW
+(ss_hot), 0.354 (ss_cold) and 0.648 (ff_cold, 1.32 V); the power row holds at typical at 0.4976 mW. T_A moved
+over the lock run by 0.38 % at tt, 0.94 % at ss_hot, 0.08 % at ss_cold and 0.14 % at ff_cold (lock_drift_pct,
+against the plan's 0.1 %). The back-end's codes through d_cosim agreed with the bench's own decode at every
+corner. The model reads 41.36 dB at tt, 41.30 at ss_hot, 40.68 at ss_cold and 39.27 at ff_cold.
 
 ## Listed cases
 
@@ -114,8 +114,9 @@ These benches sit beside the rows, so `signoff run` leaves them out; `make cases
 `make crossings` runs each block's shortest bench at the crossed corners. The figures are from the
 schematic. vpc_track's come from `signoff sim` runs of the blocks of commit 93751da, dll_trim's from runs of
 the line cleared at once (commit e28ca19 at tt, 5881ca8 at the other corners) and adc_convergence's from a
-run of commit 5881ca8; flash_check and bank_hold were last run at these corners on the first circuit, whose
-flash and bank are unchanged; the rest were not run on this circuit.
+run of commit 5881ca8, d_path's from runs of the commits named in its row. flash_check was last run at these
+corners on the first circuit, whose flash is unchanged; bank_hold too, but the bank's inverter tree and drive
+have changed since, so its figure is not this circuit's; the rest were not run on this circuit.
 
 | case | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -127,9 +128,10 @@ flash and bank are unchanged; the rest were not run on this circuit.
 | line's slow end over T_A (of dll_trim's nominal window) | dll_trim, trim_slow_ratio | 1.53 | 1.74 | 7.93 | 1.42 |
 | flash decision time, 5 mV from a threshold (ns) | flash_check, t_decide_ns | 0.58 | 0.95 | 0.80 | 0.38 |
 | flash wrong decisions | flash_check, errors | 0 | 0 | 0 | 0 |
-| bank outputs changed over a 10 us clock stop (R8) | bank_hold, held_errors | not run | 0 | not run | not run |
+| bank outputs changed over a 10 us clock stop (R8) | bank_hold, held_errors (first circuit's bank) | not run | 0 | not run | not run |
 | loop filter preset at the slow end (R4) | adc_recovery | not run | not run | not run | not run |
 | step settings against reltol 1e-5, first 3 conversions (F7) | adc_convergence, step_error_lsb | 0.040 | not run | not run | not run |
+| samplers' d path against the launch path, LSB (F4) | d_path, d_path_lsb (4a47669; tt and ff_cold on f81ed5e) | +0.053 | +0.046 | +0.028 | +0.093 |
 
 The crossed corners (`make crossings`, run on the circuit of commit f0c037f): ss transistors at 1.32 V and
 -40 C with bcs passives; ff transistors at 1.08 V and 125 C with wcs passives; tt with bcs and with wcs
@@ -149,8 +151,8 @@ dll_trim scales its nominal window from 11 ns by the corner's capacitance and bi
 12.26 ns at ss_hot where the trio's window is 14.58 ns: the line's fast end there is about 14.69 ns, and the
 lock run locks at a trim of 0.675 V with under 1 % to spare (signoff/pending, dll_trim_crossings).
 
-Every block worked at the crossings on the circuit of f0c037f; they were not rerun on the present bias, line
-and pump. bias_start came within 8 ns of the row's 1000 ns at ff, 1.08 V, 125 C with wcs passives, and the
+Every block worked at the crossings on the circuit of f0c037f; they were not rerun on the present bias, line,
+bank and pump. bias_start came within 8 ns of the row's 1000 ns at ff, 1.08 V, 125 C with wcs passives, and the
 line's fast end at tt with bcs passives was 0.91 of T_A, 9 % to spare against the plan's 15 %.
 
 ## Commands
@@ -160,13 +162,13 @@ Two commands set up and run everything on a fresh machine that has the tools bel
 ```
 make sim     # the whole circuit at typical: lock run from reset, then the 16 DC levels (adc bench)
 make test    # measurement tests (pytest), then the whole sign-off: signoff run signoff/tidora.toml, and
-             # the drawn trio's (make layout, then signoff run signoff/tidora_vpc3.toml)
+             # beside it the drawn trio's (make layout, then signoff run signoff/tidora_vpc3.toml)
 ```
 
 `make sim` prints the adc bench's figures and the rows that read them (met, missed or not yet measured),
-and fails only when the simulation did not finish. At typical it takes about 50 minutes on a machine with
-three free cores: in the pre-CI run of df62441, beside three other corners and the other benches on 8 cores,
-the lock run took about 29 minutes at tt, then the two groups of levels ran side by side for about 25.
+and fails only when the simulation did not finish. At typical it takes about 45 minutes on a machine with
+four free cores: in the pre-CI run of f81ed5e, beside other corners' runs on 8 cores, the lock run took about
+26 minutes at tt, then the three groups of levels ran side by side for about 20.
 `make sim CORNER=ss_cold` runs another corner, `make cases` runs the listed cases beside the rows,
 `make crossings` the crossed corners, `make count` counts the transistors, and `make layout` builds the
 drawn trio (build/layout/tidora_vpc3.gds) and its picture. CI (`.ci/run`) installs the
@@ -186,23 +188,23 @@ Python packages, runs `make test` and prints `signoff/pending`.
 
 ## Simulation cost
 
-The whole circuit has 2,274 transistors (`make count`): the sampling bank 916, the delay line 735, the
-converter trio 210, the sequencer 204, the charge pump 137, the flash 46 and the bias 16 instance lines. That
-is over the plan's budget of 1,800, which stands in signoff/pending.
+The whole circuit has 2,246 transistors (`make count`): the sampling bank 872 and its drive 12, the delay
+line 735, the converter trio 210, the sequencer 204, the charge pump 141, the flash 46 and the bias 16 instance
+lines. That is over the plan's budget of 1,800, which stands in signoff/pending.
 
-The adc decks run the trapezoidal method with KLU at reltol = 1e-4 and a 0.5 ns step limit; adc_convergence
-puts the first three conversions within 0.040 LSB of gear at reltol 1e-5. Each run waits 600 ns for the bias
-before its first edge. Clearing the line at once took a conversion from about 2,650 timepoints to about
-1,830 (a 3-conversion lock run at tt, before and after). In the CI run of de56066 (four corners side by
-side beside the other benches on 8 cores) the 12-conversion lock run cost 1.91 CPU-minutes a conversion at tt
-(1.76 at ss_hot, 2.07 at ss_cold, 2.05 at ff_cold, cpu_min_per_conversion, the settle included), against the
-plan's 2 and 3.45 before; the pre-CI runs of df62441, on a more loaded machine, read 2.11 at tt. The 16 levels run in two groups of eight side by side after it, each with the same
-settle and one conversion held out, so that four corners keep eight simulations going; the adc bench's model
-comparison adds a trio run of about 2 CPU-minutes beside the lock run.
+The adc decks run the trapezoidal method with KLU at reltol = 1e-4, trtol 1 and a 0.5 ns step limit;
+adc_convergence puts the first three conversions within 0.040 LSB of gear at reltol 1e-5, and trtol 7 moved
+the first phase error by 0.2 LSB (docs/design-notes.md). Each run waits 600 ns for the bias before its first
+edge. A conversion takes about 1,830 accepted timepoints; 92 % of the CPU is device evaluation.
 
-The whole CI run of de56066 took 50 minutes 47 seconds on 8 cores (make test 3046 s), against the plan's 45
-minutes (signoff/pending, ci_time); the adc bench, with its four corners side by side, took 46.5 minutes of it
-(the lock runs about 25, the levels about 21), and the drawn trio's configuration about 4.
+In the CI run of 64f39f6 the 12-conversion lock run cost 2.35 CPU-minutes a conversion at tt (2.15 ss_hot,
+2.54 ss_cold, 2.48 ff_cold, cpu_min_per_conversion, the settle included) against the plan's 2; the CI run of
+de56066, with the same timepoints and iterations a conversion, read 1.91 at tt: the cost a conversion follows
+the machine's load, not the circuit. The levels ran in three groups a corner, twelve simulations on 8 cores,
+and each group's CPU time doubled (3.5-3.9 CPU-minutes a conversion against 1.75 with eight at once in the CI
+run of de56066), so the bench took about 58 minutes (the lock runs about 35, the levels about 23) and the
+whole CI run 59 min 48 s of make test (3588 s), against the plan's 45 minutes and 50 min 47 s with two groups
+(signoff/pending, ci_time). The drawn trio's sign-off ran beside the converter's.
 
 ## Repository
 

@@ -679,3 +679,13 @@ and the other benches had finished by minute 23. ngspice spent 92 % of the lock 
 itl4 40 gave the same timepoints to the last one (the rejections are the truncation error's, not Newton's).
 The step settings stay. The levels now run in three groups (6, 5 and 5 levels) so that the first corners'
 levels start while the slowest lock runs finish, and the drawn trio's sign-off runs beside the converter's.
+
+## CI: three levels groups doubled the levels' CPU time
+
+The CI run of 64f39f6 ran the adc levels in three groups a corner (12 simulations on the 8 cores once the lock
+runs ended) and took 59 min 48 s of make test against 50 min 47 s for de56066 with two groups. The levels'
+CPU time a conversion rose from about 1.75 to 3.5-3.9 minutes, and the lock runs, beside the other benches and
+the drawn trio's sign-off, took about 35 minutes against 25, with the same timepoints and Newton iterations
+a conversion (33,100 against 33,600 at tt). Cause: the CPU time of each simulation grows with the number
+running at once on this machine, so more simulations than cores cost more than they save. Fix, not yet made:
+two groups again (at most eight simulations), and the lock runs kept from sharing their cores.
