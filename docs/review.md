@@ -35,4 +35,4 @@ and runs named "pre-CI" are `signoff sim` runs named with their commit in each r
 | G4 | The sink reference shares pbias with the three ZCD loads: T_A moves by up to 0.6 % with the input's k (14.52-14.65 ns at ss_hot in pw_inl) | high | Measured, not yet fixed: a trial with the sinks' local reference on a diode of its own, filtered, left T_A per level unchanged to 0.002 ns; the cause is the tops' overrun past the ZCD's trip, which moves the sinks' sx into nsink and ncas (docs/design-notes.md); the fix belongs to the auto-zeroed ZCD (G2) | pw_inl prints ta_spread_pct: 0.86 tt, 1.02 ss_hot, 0.45 ss_cold, 0.83 ff_cold % (from the fifth conversion, schematic, commit 1e53e72 with the figure), against 0.05 %; the trials' figures in docs/design-notes.md |
 | G5 | The pump's copies work at Vds unlike their diodes', and the one-stage dump follower sits 15-36 mV off vctrl: the pump alone balances up to 196 ps off (ss_hot, vrst + 0.1 V), and the lock sat -0.40 LSB off at ff_cold; the follower's stability was not shown | high | Self-biased wide-swing cascode mirrors; a two-stage, Miller-compensated follower whose first stage sits balanced; then down's steering drive made the mirror image of up's (the cause of most of the remaining balance), and the follower resized to the block's 20 uA | pump_match (own row, at most 2 %) at the four corners on b2b6aca: mismatch 0.71-1.63 %, balance_ps 3.2 tt, 16.1 ff_cold, -5.6 ss_hot, -16.0 ss_cold (30.3 ps at ff_cold before the drives were mirrored), the block at most 17.9 uA; amp_stability: 52.5-71.6 degrees; adc lock runs (pre-CI runs of 84eaf92): static error 0.063 tt, 0.116 ss_hot, 0.027 ss_cold, 0.093 ff_cold LSB (0.19-0.27 before); dll_residual 0.30-0.39 at tt, ss_hot and ss_cold and 0.553 at ff_cold, where the window's move with the input's trip stays (signoff/pending dll_residual, G4) |
 | G6 | ncas settles to 0.1 % only after 1,344 ns at ss_hot, so every adc run waits 1.15 us | medium | The ncas replica at three times the current; a stronger start-up pull-up; pbias from four load units and the trio's sink reference at twice the current | bias_start settle_ns 322-433 ns at the four corners (every output printed); the adc runs' first edge at 600 ns; lock_drift_pct 0.08-0.95 % against 0.1 % (signoff/pending bias_drift: the trio's switching moves ncas and nsink after reset's release) |
-| G7 | A conversion costs 3.45 CPU-minutes, the line's reset wave about 920 of its 2,600 timepoints, and CI about an hour | medium | Every line stage cleared at once by clr (a series switch and a pull-up a stage), the first edge at 600 ns, the levels in three groups side by side, the drawn trio's sign-off beside the converter's | scratch 3-conversion runs at tt: 1,830 timepoints a conversion against 2,650, 150 of them while the line clears; adc_convergence 0.040 LSB against gear at reltol 1e-5; a 4-conversion scratch run at tt with trtol 7 halved the CPU but moved the windows by 0.06-0.1 % and the first phase error by 0.2 LSB, so trtol stays 1; itl4 40 changed nothing (the rejected timepoints are the truncation error's); adc's cpu_min_per_conversion and the CI time in the README |
+| G7 | A conversion costs 3.45 CPU-minutes, the line's reset wave about 920 of its 2,600 timepoints, and CI about an hour | medium | Every line stage cleared at once by clr (a series switch and a pull-up a stage), the first edge at 600 ns, the levels in three groups side by side, the drawn trio's sign-off beside the converter's | scratch 3-conversion runs at tt: 1,830 timepoints a conversion against 2,650, 150 of them while the line clears; adc_convergence 0.040 LSB against gear at reltol 1e-5; a 4-conversion scratch run at tt with trtol 7 halved the CPU but moved the windows by 0.06-0.1 % and the first phase error by 0.2 LSB, so trtol stays 1; itl4 40 changed nothing (the rejected timepoints are the truncation error's); CI run of 64f39f6: cpu_min_per_conversion 2.35 at tt (1.91 for de56066, same timepoints), and the three levels groups doubled the levels' CPU time, CI 59 min 48 s against 50 min 47 s: open (signoff/pending ci_time, conversion_cost) |
