@@ -29,9 +29,9 @@ STEP_NS = 0.2
 FIRST_EDGE_NS = 600.0
 RESET_RELEASE_NS = 570.0
 # The lock run is the longest chain of runs: the levels wait for its final control voltage, then run in
-# three groups side by side (6, 5 and 5 levels, in LEVEL_ORDER). The corners' lock runs end minutes apart,
-# so the first corners' levels start while the last lock runs finish; with two groups of eight the slowest
-# corner's levels set the bench's time alone (CI run of de56066: 46 minutes at ss_cold).
+# three groups side by side (6, 5 and 5 levels, in LEVEL_ORDER). Measured in the CI run of 64f39f6: twelve
+# simulations on 8 cores doubled each group's CPU time a conversion (3.5-3.9 minutes against 1.75 with two
+# groups in the CI run of de56066), and the bench took 58 minutes against 46.5 (docs/design-notes.md).
 LOCK_CONVERSIONS = 12
 SETTLED_CONVERSIONS = 4
 LEVEL_GROUPS = 3
