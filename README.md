@@ -58,7 +58,8 @@ The table is signoff's own (build/signoff/tidora/spec/table.md) from the whole C
 clean clone with an empty HOME, about 60 minutes on 8 cores, `SIGNOFF OPEN` on both configurations). Every
 figure is from the schematic with estimated wire loads (the trio is drawn, but the whole-circuit benches do
 not use it yet), the SNDR and DNL rows from the model with the trio's parameters from its schematic run at
-each corner. Rows that are missed stand in signoff/pending with their cause. docs/datasheet.md and its plots
+each corner. With the drawn trio's extracted netlist in its place, the whole circuit fails the power row at tt
+and the code-error and DLL-residual rows at ss_cold. Rows that are missed stand in signoff/pending with their cause. docs/datasheet.md and its plots
 still come from the runs of commit 8a63273 (signoff/pending, datasheet_plots).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

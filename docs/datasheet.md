@@ -7,7 +7,8 @@ The blocks between `<!-- ... begin -->` and `<!-- ... end -->` markers are writt
 Edit the text outside the markers only. The converter trio is drawn (layout/tidora_vpc3.py, under Layout
 below), but the whole-circuit benches do not use it yet: every transistor figure in the tables comes from the
 schematic (hand-written SPICE with estimated wire loads); only the Layout section's pw_inl_drawn figures come
-from the drawn trio's extracted netlist.
+from the drawn trio's extracted netlist. With the drawn trio's extracted netlist in its place, the whole circuit fails the
+power row at tt and the code-error and DLL-residual rows at ss_cold.
 
 ## Description
 
