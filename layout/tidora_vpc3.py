@@ -5,7 +5,7 @@
 #
 # Floorplan (x to the right, y up):
 #   row B      : each converter's bootstrap capacitor over its bootstrap; over the ZCD inputs, each converter's
-#                ZCD load, load cascode, latch pull-down XMzk and the NOR that z drives, then the other latch
+#                ZCD load, load cascode, latch pull-down XMzk, the z hold pair and the NOR that z drives, then the other latch
 #                gates; the local reference PMOS
 #   channel    : one Metal3 track a net; the top plates at the bottom, each between empty tracks; z at the top
 #   row A      : each converter's bootstrap, the three sampling gates, the matched rows (cascode halves with the
@@ -16,7 +16,7 @@
 #                its right the shift band (each converter's bottom-plate switches and their bootstraps, with a
 #                channel of its own that runs on under the array to the bottom-plate lanes)
 # The top plate of a converter, its sampling gate, its cascode halves and its ZCD gate lie within about 100 um;
-# z joins the ZCD input, the load cascode, XMzk and the NOR gate over about 15 um, alike in the three.
+# z joins the ZCD input, the load cascode, XMzk, the hold and the NOR gate over about 20 um, alike in the three.
 # Devices are the kit's PCells (SG13_dev) and standard cells; the wires are placed by this script.
 import os
 import pya
@@ -48,6 +48,7 @@ ZCD = (2.2, 7.3)            # ZCD input (w, l): 16 um2, sigma Vt 0.97 mV
 ZLOAD = (8.4, 2.8)          # ZCD load (w, l) on pbias: 23.5 um2
 W_ZC = 2.0                  # ZCD load cascode on nlow
 W_ZK = 0.5                  # latch pull-down of z
+W_ZH = 0.5                  # z hold from shm to the ramp, two in series (zh on shm, zr on rampb)
 REF_P = (3.6, 0.2)          # local reference PMOS finger (w, l), two of them: six pbias units each, 27 uA
 REF_C = (3.4, 0.5)          # local reference cascode finger (w, l), two of them
 REF_D = (7.5, 9.6)          # local reference diode finger (w, l), two of them: each 11 um sink half carries 1.6 times a finger's current
@@ -203,13 +204,13 @@ class Channel:
         return y
 
 
-GLOBAL = ["vdd", "vss", "vin", "vrefp", "vrefn", "trk", "trkb", "ramp", "sh1", "sh2", "nbias", "ncas", "pbias",
+GLOBAL = ["vdd", "vss", "vin", "vrefp", "vrefn", "trk", "trkb", "ramp", "sh1", "sh2", "shm", "nbias", "ncas", "pbias",
           "pin", "plo", "pmid", "nsink", "nlx"]
-PORTS = ["vdd", "vss", "vin", "vrefp", "vrefn", "trk", "trkb", "ramp", "sh1", "sh2", "nbias", "ncas", "pbias",
+PORTS = ["vdd", "vss", "vin", "vrefp", "vrefn", "trk", "trkb", "ramp", "sh1", "sh2", "shm", "nbias", "ncas", "pbias",
          "pin", "plo", "pmid"]
 CONV = {"in": dict(pout="pin"),                                         # port nets of each tidora_vpc
         "lo": dict(vin="vrefn", sh1="vss", sh2="vss", pout="plo"),
-        "mid": dict(vin="vrefp", sh1="ramp", sh2="ramp", pout="pmid")}
+        "mid": dict(vin="vrefp", sh1="shm", sh2="shm", pout="pmid")}
 ORDER = ["in", "lo", "mid"]
 ZORDER = ["mid", "in", "lo"]    # ZCD inputs: in and lo side by side (the trip offset is theirs)
 
@@ -234,11 +235,11 @@ def apart(*nets):
 MAIN = Channel(["~", "~"] + apart("in.top", "lo.top", "mid.top") + ["in.gboot", "lo.gboot", "mid.gboot"] +
                each("bb", "bvin", "holdd", "bx", "goff", "bt") + ["vin", "trk", "trkb", "vrefp", "vrefn"] +
                ["%s.%s" % (c, n) for n in ("st", "sx", "sdump") for c in ORDER] +
-               ["vss", "ncas", "nsink", "nlx", "nbias", "pbias", "vdd", "pin", "plo", "pmid", "ramp"] +
-               ["%s.%s" % (c, n) for n in ("poutb", "q", "qb", "rampb") for c in ORDER] +
+               ["vss", "ncas", "nsink", "nlx", "nbias", "pbias", "vdd", "pin", "plo", "pmid", "ramp", "shm"] +
+               ["%s.%s" % (c, n) for n in ("poutb", "q", "qb", "rampb", "zx") for c in ORDER] +
                each("zl", order=ZORDER) + ["~"] + each("z", order=ZORDER) + ["~"])
 # shift band's channel, bottom up; the bottom plates run on left under the array to its lanes
-SHIFT = Channel(["vss", "vrefn", "sh1", "sh2", "ramp"] +
+SHIFT = Channel(["vss", "vrefn", "sh1", "sh2", "shm"] +
                 each("sg1", "sg2", "bb1", "bb2", "bx1", "bx2", "go1", "go2", "bt1", "bt2", "sh1b", "sh2b") +
                 ["vrefp", "vdd", "~"] + ["%s.%s" % (c, n) for c in ORDER for n in ("bp1", "bp2")])
 
@@ -444,7 +445,7 @@ for c in ORDER:                                                   # bootstrap ca
 for i, c in enumerate(ZORDER):
     n = namer(c)
     xd = zx[i] + 0.55 + ZCD[1] + 0.68 + 0.40                     # the ZCD input's drain terminal
-    B.x = max(B.x, xd - (15.0, 9.0, 1.5)[i])
+    B.x = max(B.x, xd - (22.0, 10.5, 1.5)[i])
     if i < 2:
         B.begin_well("vdd")
         B.mos("pmos", ZLOAD[0], ZLOAD[1], n("zl"), "pbias", "vdd")
@@ -453,10 +454,14 @@ for i, c in enumerate(ZORDER):
         B.x -= 1.0
         B.tap("vss", True)
         B.mos("nmos", W_ZK, LMIN, n("z"), n("q"), "vss")
+        B.mos("nmos", W_ZH, LMIN, n("z"), "shm", n("zx"))
+        B.mos("nmos", W_ZH, LMIN, n("zx"), n("rampb"), "vss")
         B.cell("sg13g2_nor2_1", Y=n("qb"), A=n("z"), B=n("q"))
     else:
         B.cell("sg13g2_nor2_1", Y=n("qb"), A=n("z"), B=n("q"))
         B.tap("vss", True)
+        B.mos("nmos", W_ZH, LMIN, n("zx"), n("rampb"), "vss")
+        B.mos("nmos", W_ZH, LMIN, n("z"), "shm", n("zx"))
         B.mos("nmos", W_ZK, LMIN, n("z"), n("q"), "vss")
         B.x += 0.9
         B.begin_well("vdd")
@@ -515,7 +520,7 @@ for row in (A, B, AS, BS, ArrUp, ArrDown):
         segs[m].append((xd, lo, hi, net))
 
 # ---- globals in both channels: Metal2 straps at the right end ----
-BOTH = ["vss", "vdd", "vrefn", "vrefp", "ramp"]
+BOTH = ["vss", "vdd", "vrefn", "vrefp", "shm"]
 x_strap = max(x for v in segs.values() for x, _, _, _ in v) + 2.0
 strap = {}
 for net in BOTH:

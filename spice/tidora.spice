@@ -14,10 +14,10 @@ Xbias vdd vss nbias ncas pbias istarve icp tidora_bias
 Xflash vdd vss vin vrefp vrefn clkc klo khi vmid tidora_flash
 
 * CONVERTER TRIO
-Xtrio vdd vss vin vrefp vrefn trk trkb ramp sh1 sh2 nbias ncas pbias pin plo pmid tidora_vpc3
+Xtrio vdd vss vin vrefp vrefn trk trkb ramp sh1 sh2 shm nbias ncas pbias pin plo pmid tidora_vpc3
 
 * SEQUENCER
-Xseq vdd vss clk rst_n klo khi plo pmid t64 trk trkb ramp clkc sh1 sh2 kreg0 kreg1 din clr
+Xseq vdd vss clk rst_n klo khi plo pmid t64 trk trkb ramp clkc sh1 sh2 shm kreg0 kreg1 din clr
 + tidora_phasegen
 
 * DELAY-LOCKED LINE

@@ -6,11 +6,11 @@
 *   -> pind falls through an NMOS-starved inverter whose current follows the line's I_q = istarve (1 + 8 s)
 *   -> the bank's two kit inverter levels.
 * Three kit gate stages and one starved transition against the launch path's three gate stages and one
-* starved stage. At tt (d_path bench) pin to a 66 ps, a to pind 74, the tree 172, against plo's inverter
-* 42, the din gate 103, the launch stage 155.
+* starved stage. At tt (d_path bench) pin to the d inputs takes 266 ps against 265 ps from plo to t0.
 * The starver's gate reference is an eighth-scale copy of the line's starving bias (tidora_dline_bias): a
 * fixed share and a tail from istarve, a pair on vctrl against vrst into a PMOS diode at the line's vq
-* density, mirrored at four times that into an NMOS diode at the line's vn density (its least width).
+* density, mirrored at four times that into an NMOS diode of the least width. That diode carries I_q/2, the
+* line's vn diode 0.3 I_q through a source resistor, so the two gate levels differ; what is copied is I_q.
 .subckt tidora_bank_drive vdd vss istarve vctrl vrst pin pind
 
 * STARVING REFERENCE, an eighth of the line's
@@ -20,7 +20,7 @@ XMba vq vctrl cs vss sg13_lv_nmos w=0.625u l=0.25u ng=1 ad=0.2125p as=0.2125p pd
 XMbx vdd vrst cs vss sg13_lv_nmos w=0.625u l=0.25u ng=1 ad=0.2125p as=0.2125p pd=1.93u ps=1.93u  ; pair, dump side
 XMbq vq vq vdd vdd sg13_lv_pmos w=2u l=0.19u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; vq diode: an eighth of the line's 16u, so the pair's drain sits where the line's does
 XMbm vn vq vdd vdd sg13_lv_pmos w=8u l=0.19u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; four times the vq diode: I_q/2 into the vn diode
-XMbn vn vn vss vss sg13_lv_nmos w=0.15u l=0.19u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; vn diode: half the line's 0.3u/0.19u at half its current, so vn sits at the line's
+XMbn vn vn vss vss sg13_lv_nmos w=0.15u l=0.19u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; vn diode, the least width
 XCn vn vss cap_cmim w=16u l=16u  ; 384 fF: the starver's gate stays within a few mV when its drain jumps
 Xwvn vn vss cparasitic c=2f
 Xwvq vq vss cparasitic c=2f
@@ -29,8 +29,8 @@ Xwvq vq vss cparasitic c=2f
 Xa a pin vdd vss sg13g2_inv_1  ; as the sequencer's plo inverter: pin's load about plo's, a kit edge into the starved stage
 
 * STARVED INVERTER
-XMns sn vn vss vss sg13_lv_nmos w=7u l=0.19u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u  ; starver: the line's geometry at vn; its width sets the starved share of the path (d_path bench, four corners)
-XMnw pind a sn vss sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u  ; switch: half the starver, as in the line's stage
-XMpw pind a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; unstarved pull-up (the pulse's rise, not timed); its gate is part of a's load, which sets the kit-gate share of the path
+XMns sn vn vss vss sg13_lv_nmos w=14u l=0.19u ng=1 ad=4.76p as=4.76p pd=28.68u ps=28.68u  ; starver: the line's length; its width sets the starved share of the path (d_path bench, four corners: +0.01 to +0.14 LSB)
+XMnw pind a sn vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u  ; switch: a third of the starver
+XMpw pind a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; unstarved pull-up (the pulse's rise, not timed); small, since its gate is part of a's load, which sets the kit-gate share of the path
 Xwa a vss cparasitic c=1f
 .ends tidora_bank_drive

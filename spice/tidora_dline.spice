@@ -1,31 +1,36 @@
 * tidora_dline: 64 current-starved stages between a dummy launch stage and a dummy tail stage. din
 * rising sends a wave down the taps; clr high clears every stage at once (x high, tap low), not by a wave.
-* t_j = t_din + d0 + j tau,  tau = tau_0 + C_stage V_sw / I_s,  I_s = 10 istarve (1 + 8 s),
+* t_j = t_din + d0 + j tau,  tau = tau_0 + C_stage V_sw / I_s,  I_s = 10 I_n,  I_n = 0.3 istarve (1 + 8 s)
+* at the slow end and above that ratio toward the fast end (the starver diodes' source resistors),
 * s = the trim pair's share, 0 (slow end) to 1 (fast end), 0.5 at vctrl = vrst; 64 tau = T_A at lock.
 * refd to ref is a copy of the launch stage for the detector's reference path.
 
 * ONE STAGE
-* two inverters, each starved on both sides, so both waves scale with the bias current
+* two inverters, each starved on both sides, so both edges scale with the bias current. Only the launch
+* wave is timed (x falls, y rises); the other side of each inverter only clears the stage and holds it, so
+* it is an eighth of the timed side: the taps and x carry less gate and junction, which lowers the fast
+* end's floor at slow, hot and low supply (dll_trim at ss, 125 C, 1.08 V with bcs passives)
 .subckt tidora_dline_stage vdd vss vn vp clrb a y
 * first inverter: falls on the wave
-XMps1 sp1 vp vdd vdd sg13_lv_pmos w=6u l=0.19u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; starver: 10x the vp diode; L 0.19u for a small gate load on vp
-XMp1 x a sp1 vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u  ; switch: 2x the nmos switch, equal edges
-XMn1 x a n1 vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u  ; switch: sets the fast end with the starver fully on
-XMnc n1 clrb sn1 vss sg13_lv_nmos w=6.6u l=0.13u ng=2 ad=1.122p as=2.244p pd=7.28u ps=14.56u  ; cut: two 3.3 um fingers, 4x the switch above it, so the fast end keeps its margin (dll_trim fast ratio 0.82)
-XMns1 sn1 vn vss vss sg13_lv_nmos w=3u l=0.19u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; starver: 10x the vn diode
+XMps1 sp1 vp vdd vdd sg13_lv_pmos w=0.75u l=0.19u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; clearing side: an eighth of the timed starver
+XMp1 x a sp1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; clearing side: holds x high between waves; an eighth of XMp2
+XMn1 x a n1 vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u  ; timed switch: sets the fast end with the starver fully on
+XMnc n1 clrb sn1 vss sg13_lv_nmos w=6.6u l=0.13u ng=2 ad=1.122p as=2.244p pd=7.28u ps=14.56u  ; cut: two 3.3 um fingers, 4x the switch above it: its resistance adds to the fast end's floor, its junctions speed the slow end
+XMns1 sn1 vn vss vss sg13_lv_nmos w=3u l=0.19u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; timed starver: 10x the vn diode; L 0.19u for a small gate load on vn
 * clear: clrb low cuts x's pull-down and lifts x, so y falls through its own starved pull-down; nothing
 * fights, whatever the stage's input
 XMpc x clrb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; lift: takes x high within about 0.3 ns of clrb; under 1 fF on x
 * second inverter: rises on the wave; drives the tap
-XMps2 sp2 vp vdd vdd sg13_lv_pmos w=6u l=0.19u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; starver: as XMps1
-XMp2 y x sp2 vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u  ; switch: as XMp1
-XMn2 y x sn2 vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u  ; switch: as XMn1
-XMns2 sn2 vn vss vss sg13_lv_nmos w=3u l=0.19u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; starver: as XMns1
+XMps2 sp2 vp vdd vdd sg13_lv_pmos w=6u l=0.19u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; timed starver: 10x the vp diode
+XMp2 y x sp2 vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u  ; timed switch: 2x XMn1 for PMOS mobility
+XMn2 y x sn2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u  ; clearing side: pulls the tap low while clr is high
+XMns2 sn2 vn vss vss sg13_lv_nmos w=0.4u l=0.19u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; clearing side: an eighth of XMns1; the taps fall in 1-9 ns, within the 18 ns of tracking
 .ends tidora_dline_stage
 
 .subckt tidora_dline_bias vdd vss istarve vctrl vrst vn vp
 * istarve (4 uA from the bias) terminates here; every current of the line is a ratio of it, so tau
-* follows C/I. I_q = istarve (1 + 8 s), s = 0..1 the pair's share; I_n = I_p = I_q; I_s = 10 I_n.
+* follows C/I. I_q = istarve (1 + 8 s), s = 0..1 the pair's share; I_n = I_p = 0.3 I_q; I_s = 10 I_n at the
+* slow end, more toward the fast end.
 XMnref istarve istarve vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; diode for istarve; L 1u for the copies' ratios
 XMnf vq istarve vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; fixed share istarve: the slow end
 * TRIM
@@ -42,10 +47,15 @@ XMnr vrst vrst rs vss sg13_lv_nmos w=1.25u l=0.25u ng=1 ad=0.425p as=0.425p pd=3
 XRr rs vss vss rppd w=0.5u l=120u  ; 62 kOhm: the tail's Vds, 0.25 V at 4 uA, so the dump follower's input range covers the trim
 * starver gate references
 XMpq2 vq vq vdd vdd sg13_lv_pmos w=16u l=0.19u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; vq diode: wide, so vq stays above cs and the pair saturated; two 8 um fingers: the kit model gives a single PMOS finger past about 16 um less current a micron
-XMpm vn vq vdd vdd sg13_lv_pmos w=16u l=0.19u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; I_n = I_q
-XMnd vn vn vss vss sg13_lv_nmos w=0.3u l=0.19u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; vn diode, 1/10 of the nmos starver
+XMpm vn vq vdd vdd sg13_lv_pmos w=4.8u l=0.19u ng=2 ad=0.816p as=1.632p pd=5.48u ps=10.96u  ; I_n = 0.3 I_q: the eighth-size clearing side and the diodes' source resistors made the line faster at every share, so less current keeps the lock points within 0.07 V below and 0.01 V above vrst (dll_trim)
+XMnd vn vn vnr vss sg13_lv_nmos w=0.3u l=0.19u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; vn diode, 1/10 of the nmos starver
+* The diodes' source resistors lift vn (and lower vp) by I_n R over the diode's Vgs, which the starvers'
+* grounded sources do not see, so the starvers carry more than 10 I_n as I_n grows: little at the slow
+* end, most at the fast end, which the loop needs at slow transistors, 125 C and 1.08 V with bcs passives
+XRnd vnr vss vss rppd w=0.5u l=10u  ; 5.2 kOhm: I_n R about 20 mV at the tt lock point, 70 mV at the fast end at ss, 125 C
 XMnm vp vn vss vss sg13_lv_nmos w=0.3u l=0.19u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; I_p = I_n
-XMpd vp vp vdd vdd sg13_lv_pmos w=0.6u l=0.19u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; vp diode, 1/10 of the pmos starver
+XMpd vp vp vpr vdd sg13_lv_pmos w=0.6u l=0.19u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; vp diode, 1/10 of the pmos starver
+XRpd vdd vpr vss rppd w=0.5u l=10u  ; as XRnd
 Xwvn vn vss cparasitic c=5f
 Xwvp vp vss cparasitic c=5f
 Xwvq vq vss cparasitic c=2f

@@ -94,7 +94,7 @@ Xfol vdd vss nb vctrl dump dump tidora_pfdcp_follower
 Xrstb rstb rst_n vdd vss sg13g2_inv_1
 XMrp vctrl rst_n vrst vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; rst_n low: vctrl to vrst
 XMrn vctrl rstb vrst vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; rst_n low: vctrl to vrst
-XClf vctrl vss cap_cmim w=9.4u l=9.4u  ; C_lf 133 fF of about 150 fF on vctrl: G = Icp Kdl / C_lf 0.32-0.64 in the adc lock runs (CI run of 64f39f6)
+XClf vctrl vss cap_cmim w=14.9u l=14.9u  ; C_lf 333 fF: the line's small floor makes Kdl near the lock points about twice the first line's, and 133 fF let G reach 1.7-2.2 near lock at tt, ss_cold and ff_cold (adc lock runs)
 * WIRE LOADS
 Xwv vctrl vss cparasitic c=3f
 .ends tidora_pfdcp

@@ -1,7 +1,7 @@
 * tidora_phasegen: conversion sequencer from kit gates
-* clk rises: the gates open (trk falls), the flash strobes, the sinks start (ramp); done or the next
-* clk edge ends the conversion and starts tracking
-.subckt tidora_phasegen vdd vss clk rst_n klo khi plo pmid t64 trk trkb ramp clkc sh1 sh2 kreg0 kreg1 din clr
+* clk rises: the gates open (trk falls), the flash strobes, the shifts land (shm), the sinks start (ramp);
+* done or the next clk edge ends the conversion and starts tracking
+.subckt tidora_phasegen vdd vss clk rst_n klo khi plo pmid t64 trk trkb ramp clkc sh1 sh2 shm kreg0 kreg1 din clr
 
 * CLOCK INPUT
 Xckbuf ck clk vdd vss sg13g2_buf_2
@@ -38,18 +38,31 @@ Xds2 s2 s1 vdd vss sg13g2_dlygate4sd3_1
 Xclkc clkc conv s2 vdd vss sg13g2_and2_2
 Xw3 clkc vss cparasitic c=3f
 
-* RAMP
-* four more delay gates leave the flash about 1.4 ns (tt) to decide before the shift
+* SHIFT
+* three more delay gates leave the flash about 1 ns (tt) to decide before the shift, 1.6-1.8 times its
+* decision time 5 mV from a threshold at the four corners (flash_check); a later decision still lands in
+* the hold before the ramp. shm shifts the mid converter, gates the input's shifts and holds the three ZCD
+* outputs low until the ramp.
 Xds3 s3 s2 vdd vss sg13g2_dlygate4sd3_1
 Xds4 s4 s3 vdd vss sg13g2_dlygate4sd3_1
 Xds5 s5 s4 vdd vss sg13g2_dlygate4sd3_1
-Xds6 s6 s5 vdd vss sg13g2_dlygate4sd3_1
-Xramp ramp conv s6 vdd vss sg13g2_and2_2
-Xw4 ramp vss cparasitic c=4f
+Xshm shm conv s5 vdd vss sg13g2_and2_2
+Xsh1 sh1 klo shm vdd vss sg13g2_and2_1
+Xsh2 sh2 khi shm vdd vss sg13g2_and2_1
+Xw6 shm vss cparasitic c=4f
 
-* SHIFT
-Xsh1 sh1 klo ramp vdd vss sg13g2_and2_1
-Xsh2 sh2 khi ramp vdd vss sg13g2_and2_1
+* RAMP
+* six more delay gates hold the sinks dumped while the shifted bottom plates settle (shm to ramp 2.1 ns at
+* tt, 1.4 ns at ff_cold, 3.2 ns at ss_hot): a shift that landed with the ramp made the shifted converter
+* ramp slower for its first nanoseconds
+Xds6 s6 s5 vdd vss sg13g2_dlygate4sd3_1
+Xds7 s7 s6 vdd vss sg13g2_dlygate4sd3_1
+Xds8 s8 s7 vdd vss sg13g2_dlygate4sd3_1
+Xds9 s9 s8 vdd vss sg13g2_dlygate4sd3_1
+Xds10 s10 s9 vdd vss sg13g2_dlygate4sd3_1
+Xds11 s11 s10 vdd vss sg13g2_dlygate4sd3_1
+Xramp ramp conv s11 vdd vss sg13g2_and2_2
+Xw4 ramp vss cparasitic c=4f
 
 * LATE RAMP
 * rampd rises after the three pulses are up, so din and done cannot glitch at the start of the ramp; it

@@ -1,13 +1,14 @@
 * tidora_vpc: one voltage-to-pulse-width converter. The top plate samples vin on four quarter units
-* (bootstrapped gate), k switched units then move it down 100 mV each, a cascoded sink ramps it down
-* and a common-source ZCD ends the pulse at the trip, stopping the sink and latching until ramp falls.
+* (bootstrapped gate), k switched units then move it down 100 mV each about 2 ns before the ramp, a
+* cascoded sink ramps it down and a common-source ZCD ends the pulse at the trip, stopping the sink and
+* latching until ramp falls.
 * t_fall = t_off + (C + Cp)(V_top - V_trip)/I - k C_s 0.4 V / I,  C_s = C_u + Cp/2  (R1)
 * Matching (F1) is bought with area: ZCD input 16 um2 (sigma Vt 0.97 mV), its load 23.5 um2, sink 211 um2
 * (sigma I about 0.19 %), quarter units 324 um2 (sigma C 0.03 % a converter). C is then about 2.2 pF so that
 * Cp, mostly the ZCD's gate, stays near 10 % of it, and I about 45 uA keeps T_A = 0.2 V (C + Cp)/I near
-* 11.7 ns. An auto-zeroed ZCD would need three more phases made from trk and a level common to the three
+* 11.6 ns. An auto-zeroed ZCD would need three more phases made from trk and a level common to the three
 * converters, and would leave no trip of its own to hold to the trip row, so the area route was taken.
-.subckt tidora_vpc vdd vss vin vrefp vrefn trk trkb ramp sh1 sh2 nsink nlow ncas pbias pout
+.subckt tidora_vpc vdd vss vin vrefp vrefn trk trkb ramp sh1 sh2 shm nsink nlow ncas pbias pout
 
 * sampling gate: NMOS gate at vin + vdd while tracking (R3), PMOS half on trkb
 XMsn vin gboot top vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; R about 100 Ohm, tau spread 0.03 ns on C + Cp of 2.4 pF (vpc_track, tt)
@@ -90,10 +91,18 @@ Xnorqb qb z q vdd vss sg13g2_nor2_1
 Xnandp poutb ramp qb vdd vss sg13g2_nand2_1
 Xinvp pout poutb vdd vss sg13g2_inv_1
 XMzk z q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u          ; once latched, takes z back down, so the load leaves saturation only for the latch's delay: a load held in triode until ramp fell moved pbias, the local sink reference and T_A by 0.6 ns with the input's trip (trio_match, tt)
+* z held low from the shift strobe (shm) to the start of the ramp, in all three converters whatever their
+* k: a shift steps the top down by 0.1-0.2 V, and through the ZCD input's gate-drain capacitance it threw
+* z below vss, from where it recovered over about 10 ns, into the ramp; a shifted input that started near
+* 0.6 V then tripped late (+9 LSB at ss, 125 C, 1.08 V with bcs passives, pw_inl). Held, every z starts
+* the ramp from the same state
+XMzh z shm zx vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u         ; hold, as XMzk: takes up the step's charge within about 0.2 ns
+XMzr zx rampb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; releases z as the ramp starts
 
 * wire loads
 Xwtop top vss cparasitic c=10f
 Xwz z vss cparasitic c=2f
+Xwzx zx vss cparasitic c=1f
 Xwzl zl vss cparasitic c=1f
 Xwsx sx vss cparasitic c=3f
 Xwst st vss cparasitic c=2f

@@ -1,10 +1,12 @@
 * tidora_vpc3: the converter trio. "in" samples vin and shifts k = sh1 + sh2 units; "lo" samples vrefn and
-* never shifts (start 0.6 V); "mid" samples vrefp and always shifts two units (start 0.8 V).
+* never shifts (start 0.6 V); "mid" samples vrefp and always shifts two units on shm (start 0.8 V). The
+* shifts land on shm, about 2 ns before ramp starts the sinks, and shm holds the three ZCD outputs low
+* until then.
 * T_A = t_mid - t_lo = 0.2 V (C + Cp) / I
-.subckt tidora_vpc3 vdd vss vin vrefp vrefn trk trkb ramp sh1 sh2 nbias ncas pbias pin plo pmid
-Xin vdd vss vin vrefp vrefn trk trkb ramp sh1 sh2 nsink nlx ncas pbias pin tidora_vpc
-Xlo vdd vss vrefn vrefp vrefn trk trkb ramp vss vss nsink nlx ncas pbias plo tidora_vpc
-Xmid vdd vss vrefp vrefp vrefn trk trkb ramp ramp ramp nsink nlx ncas pbias pmid tidora_vpc
+.subckt tidora_vpc3 vdd vss vin vrefp vrefn trk trkb ramp sh1 sh2 shm nbias ncas pbias pin plo pmid
+Xin vdd vss vin vrefp vrefn trk trkb ramp sh1 sh2 shm nsink nlx ncas pbias pin tidora_vpc
+Xlo vdd vss vrefn vrefp vrefn trk trkb ramp vss vss shm nsink nlx ncas pbias plo tidora_vpc
+Xmid vdd vss vrefp vrefp vrefn trk trkb ramp shm shm shm nsink nlx ncas pbias pmid tidora_vpc
 
 * LOCAL SINK REFERENCE
 * The three sinks' gates (about 7 pF) hang on a local diode at 27 uA, not on the bias's 3.5 uA nbias diode,
