@@ -22,15 +22,15 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the whole converter (kind models) and the drawn trio (kind analog), side by side: the drawn trio's few
-# runs share the cores with the converter's instead of waiting for its longest bench. The trio's report is
-# printed after the converter's; either run's failure fails the target.
+# the whole converter (kind models), then the drawn trio (kind analog). Beside the converter's, the trio's four
+# extracted runs added their work to the 90 minutes in which the adc bench must finish (the CI run of 86b38ba
+# stopped that bench at its limit); after it they took 596 s with the cores to themselves (each run has its
+# own 30-minute limit). Either run's failure fails the target; the trio's report comes second.
 signoff: lock layout
 	@mkdir -p build
-	@$(SIGNOFF) run signoff/tidora_vpc3.toml > build/signoff_vpc3.log 2>&1 & trio=$$!; \
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
-	wait $$trio || status=$$?; \
-	echo "$(SIGNOFF) run signoff/tidora_vpc3.toml"; cat build/signoff_vpc3.log; \
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "$(SIGNOFF) run signoff/tidora_vpc3.toml"; \
+	$(SIGNOFF) run signoff/tidora_vpc3.toml || status=$$?; \
 	exit $$status
 
 lock:
@@ -43,17 +43,20 @@ cases: deps
 	$(SIGNOFF) sim $(CONFIG) bank_hold --corner ss_hot --out build/cases/bank_hold
 	$(SIGNOFF) sim $(CONFIG) adc_recovery --corner tt,ss_hot --out build/cases/adc_recovery
 	$(SIGNOFF) sim $(CONFIG) adc_convergence --corner tt --out build/cases/adc_convergence
-	$(SIGNOFF) sim $(CONFIG) dll_trim --corner $(ALL_CORNERS) --out build/cases/dll_trim
 
-# each block's shortest bench at the crossed corners (crossings/tidora_crossings.toml); a missed row is
-# recorded in the README, so the target goes on past it
-CROSSINGS := ss_cold_hv_bcs,ff_hot_lv_wcs,tt_bcs,tt_wcs
-CROSSING_BENCHES := zcd_trip bias_start flash_check dll_trim bank_hold
+# each block's shortest bench at the crossed corners (crossings/tidora_crossings.toml), the line's trim
+# against the trio's window (dll_trim, rows line_fast_end and line_slow_end) at every corner of that file,
+# and the whole circuit at ss_hot_bcs (about an hour); a missed row is recorded in the README, so the
+# target goes on past it
+CROSSINGS := ss_cold_hv_bcs,ff_hot_lv_wcs,tt_bcs,tt_wcs,ss_hot_bcs,sf_hot_bcs
+CROSSING_BENCHES := zcd_trip bias_start flash_check bank_hold
 
 crossings: deps
 	@for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim crossings/tidora_crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench; \
 	done
+	-$(SIGNOFF) sim crossings/tidora_crossings.toml dll_trim --corner $(ALL_CORNERS),$(CROSSINGS) --out build/crossings/dll_trim
+	-$(SIGNOFF) sim crossings/tidora_crossings.toml adc --corner ss_hot_bcs --out build/crossings/adc
 
 count:
 	$(PYTHON) tools/count_devices.py

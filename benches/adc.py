@@ -28,13 +28,38 @@ RAMP_NS = 10.0
 STEP_NS = 0.2
 FIRST_EDGE_NS = 600.0
 RESET_RELEASE_NS = 570.0
-# The lock run is the longest chain of runs: the levels wait for its final control voltage, then run in
-# three groups side by side (6, 5 and 5 levels, in LEVEL_ORDER). Measured in the CI run of 64f39f6: twelve
-# simulations on 8 cores doubled each group's CPU time a conversion (3.5-3.9 minutes against 1.75 with two
-# groups in the CI run of de56066), and the bench took 58 minutes against 46.5 (docs/design-notes.md).
-LOCK_CONVERSIONS = 12
+# With a preset, reset is released at 300 ns. While rst_n is low, the loop filter's reset switch ties vctrl
+# to vrst against the bench's preset source, which drags vrst down (634 mV against 699 at tt) and the line's
+# starving bias with it; after the release vp, the PMOS starvers' gate, took about 200 ns to settle, so a
+# release 30 ns before the first edge left the held warm-up conversion 6 LSB off and the first counted
+# level up to 0.9 LSB (scratch levels deck at tt, docs/design-notes.md).
+PRESET_RESET_RELEASE_NS = 300.0
+# The lock run's 16 conversions hold lock from reset at the corner with the lowest loop gain (ss_hot: the
+# phase error under 0.5 LSB from the 12th conversion) and four settled conversions after it. The levels
+# runs start from the corner's lock point (LOCK_POINTS: the lock run's final vctrl, as an earlier run of the
+# bench measured it) beside the lock run, in two groups of 8 levels (LEVEL_ORDER). Run after the lock run,
+# the bench passed its time limit; in one group of 16 the levels run took 74 minutes at ss_hot, 49,000
+# timepoints in a row (docs/design-notes.md). The lock
+# run checks the table: a corner whose lock point moved by more than LOCK_POINT_TOL_MV (0.2-0.4 LSB of
+# phase error near lock, held through the warm-up conversion, after which the loop answers about half of it
+# a conversion) reruns its levels from the lock run's end and says so, as does a corner that has no lock
+# point in the table.
+LOCK_CONVERSIONS = 16
+# Corners whose loop locks sooner run shorter lock runs, the lock and four settled conversions with one or two
+# to spare and never under the plan's 12 (lock_cycles: 9 at tt and ff_cold, 6 at ss_cold in the pre-CI runs of
+# abc9dd7, 9 at tt in the session run of the replay; vctrl at the end of conversion 12 or 14 within 0.02 mV of
+# its value after 16, so the lock-point table holds). A lock later than its run allows reads as unlocked.
+CORNER_LOCK_CONVERSIONS = {"tt": 14, "ff_cold": 14, "ss_cold": 12}
 SETTLED_CONVERSIONS = 4
-LEVEL_GROUPS = 3
+LEVEL_GROUPS = 2
+# The lock run is the bench's longest simulation, so the levels runs beside it run this many steps of
+# priority below it: with the other benches' runs on the cores as well, they take what the lock run leaves.
+# When the lock run ends they get the bench's own priority back (restore_priority): at 5 steps below, the
+# levels runs left at the end of a clean clone's CI run got half a core each beside four runs of the other
+# benches (docs/design-notes.md).
+LEVELS_NICENESS = 5
+LOCK_POINTS = ROOT / "benches" / "adc_lock_points.csv"
+LOCK_POINT_TOL_MV = 0.5
 LOCK_CODE = 64          # input of the lock run, mid-span
 # Each levels run opens with one conversion at the lock run's input while the bench switch still holds the
 # loop filter at its preset; it is not counted. The trio's first conversion after reset reads T_A long
@@ -49,9 +74,16 @@ SAMPLE_STEP_NS = 0.5
 # "timestep too small"
 MAX_STEP_NS = 0.5
 SLOW_END_V = 0.0
-# KLU and the trapezoidal method: 7 % and 22 % less time than gear with the same reltol, within
-# 0.035 LSB of reltol 1e-5 (first circuit); the convergence case checks the present one
-OPTIONS = "reltol=1e-4 trtol=1 klu method=trap"
+# KLU and the trapezoidal method at reltol 1e-4: the convergence case (the first three conversions from
+# reset at tt against gear at reltol 1e-5) read 0.014 LSB with trtol 1, 0.020 with trtol 2 and 0.042 with
+# trtol 3 (bound 0.05), which takes 34 % fewer timepoints than trtol 1 (scratch runs of the case's decks,
+# docs/design-notes.md); trtol 7 moved the first phase error by 0.2 LSB on an earlier circuit.
+OPTIONS = "reltol=1e-4 trtol=3 klu method=trap"
+# At ff_cold trtol 3 let the step reach its 0.5 ns limit along the lo converter's ramp, and the lock run
+# stopped at its first trip with "timestep too small" (trtol 2 at its second); with a 0.2 ns limit it ran
+# through (scratch lock decks, four conversions, docs/design-notes.md). A corner named here runs its decks
+# with its own options and step limit.
+CORNER_SETTINGS = {"ff_cold": (OPTIONS, 0.2)}
 # the convergence check's tighter setting, and its length
 TIGHT_OPTIONS = "reltol=1e-5 trtol=1 klu method=gear"
 CHECK_CONVERSIONS = 3
@@ -66,6 +98,13 @@ CODE_NODES = [f"th{j}" for j in range(1, 65)] + ["kreg0", "kreg1"]
 # The levels runs convert through the back-end as well: rtl/tidora_backend.sv behind its d_cosim adapter,
 # compiled by Icarus into each bench run's folder. The d_cosim pins go port by port, each port MSB first,
 # in the adapter's order; the outputs come back through a dac_bridge as analog nodes be_*.
+# The back-end only reads the converter, so it runs in a deck of its own after each levels run (the replay),
+# on the levels run's rst_n, clk, kreg and th at every timepoint of that run: each node's crossings of vdd/2,
+# where the bridges switch, drive a source that steps between the rails in REPLAY_EDGE_PS. With the bridges
+# in the transistor run, its levels conversions took 44 % more timepoints (the adc_bridge alone did it; a
+# 1 ns bridge or d_cosim delay changed nothing), 38 % more Newton iterations in the first three conversions
+# at tt (scratch decks, docs/design-notes.md).
+REPLAY_EDGE_PS = 10.0
 COSIM_TOP = "tidora_backend_cosim"
 COSIM_SOURCES = [ROOT / "tb" / "tidora_backend_cosim.sv", ROOT / "rtl" / "tidora_backend.sv"]
 COSIM_INPUTS = ["rst_n", "clk", "kreg1", "kreg0"] + [f"th{j}" for j in range(64, 0, -1)]
@@ -91,18 +130,19 @@ def backend_lines(vdd, backend):
 
 
 def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None, options=OPTIONS,
-         backend=None, held=0):
+         digital=False, held=0, max_step_ns=MAX_STEP_NS):
     """One transient of the whole converter with vin stepping to levels_v[n] before conversion n.
 
-    Reset is held until RESET_RELEASE_NS in every run: it holds the sampling gates, whose bootstrap
-    capacitors charge meanwhile, and ties the loop filter to the trim's centre. Without a preset the
-    supplies ramp up from zero. With a preset the supplies step up at once and the loop filter starts at
-    preset_vctrl: a slow ramp would forward-bias the reset switch's drain and discharge it.
-    With backend, the compiled back-end (a vvp file), the back-end takes th and kreg through d_cosim, its
-    outputs are saved with the codes, and the run goes on past the edge that registers the last code.
+    Reset holds the sampling gates, whose bootstrap capacitors charge meanwhile, and ties the loop filter to
+    the trim's centre. Without a preset the supplies ramp up from zero and reset is released at
+    RESET_RELEASE_NS. With a preset the supplies step up at once, the loop filter starts at preset_vctrl (a
+    slow ramp would forward-bias the reset switch's drain and discharge it) and reset is released at
+    PRESET_RESET_RELEASE_NS.
+    With digital, the back-end's inputs (COSIM_INPUTS) are written at every timepoint to NAME.digital.txt
+    for the back-end's replay, and the run goes on past the edge that registers the last code.
     With held = n, the preset holds the loop filter through the first n conversions as well.
     """
-    if backend is None:
+    if not digital:
         stop_ns = FIRST_EDGE_NS + PERIOD_NS * conversions - 1.0
     else:
         stop_ns = FIRST_EDGE_NS + PERIOD_NS * conversions + COSIM_READ_NS + 0.5
@@ -113,7 +153,8 @@ def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None, o
         change = FIRST_EDGE_NS + PERIOD_NS * (n - 1) + 12.0
         pwl += [(change, levels_v[n - 1]), (change + 1.0, levels_v[n])]
     pwl_text = " ".join(f"{t:.3f}n {v:.6f}" for t, v in pwl)
-    rst = f"pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})"
+    release_ns = RESET_RELEASE_NS if preset_vctrl is None else PRESET_RESET_RELEASE_NS
+    rst = f"pwl(0 0 {release_ns}n 0 {release_ns + 0.1}n {vdd})"
     if preset_vctrl is None:
         ic = []
     else:
@@ -129,10 +170,9 @@ def deck(name, vdd, levels_v, conversions, header, netlist, preset_vctrl=None, o
     th_loads = "\n".join(f"Xl{j} th{j} 0 cparasitic c=3f" for j in range(1, 65))
     edge_vectors = " ".join(f"v({n})" for n in EDGE_NODES) + " " + " ".join(EDGE_CURRENTS)
     code_vectors = " ".join(f"v({n})" for n in CODE_NODES)
-    cosim = []
-    if backend is not None:
-        cosim = backend_lines(vdd, backend)
-        code_vectors += " " + " ".join(f"v(be_{n})" for n in COSIM_OUTPUTS)
+    digital_vectors = " ".join(f"v({n})" for n in COSIM_INPUTS)
+    digital_lines = [f"wrdata {name}.digital.txt {digital_vectors}"] if digital else []
+    saved = edge_vectors + " " + code_vectors + (" v(rst_n)" if digital else "")
     return f"""* adc {name} run
 .include {header}
 .include {netlist}
@@ -153,9 +193,9 @@ Xdut {PORTS} tidora
 {th_loads}
 Xlk0 kreg0 0 cparasitic c=3f
 Xlk1 kreg1 0 cparasitic c=3f
-{chr(10).join(ic + cosim)}
-.save {edge_vectors} {code_vectors}
-.tran {SAMPLE_STEP_NS}n {stop_ns:.3f}n 0 {MAX_STEP_NS}n uic
+{chr(10).join(ic)}
+.save {saved}
+.tran {SAMPLE_STEP_NS}n {stop_ns:.3f}n 0 {max_step_ns}n uic
 .control
 set num_threads=1
 set wr_singlescale
@@ -163,6 +203,7 @@ set wr_vecnames
 run
 rusage all
 wrdata {name}.edges.txt {edge_vectors}
+{chr(10).join(digital_lines)}
 linearize {code_vectors}
 wrdata {name}.codes.txt {code_vectors}
 quit
@@ -171,14 +212,21 @@ quit
 """
 
 
-def start(name, text, workdir):
-    """Write the deck and start ngspice on it; returns the running process."""
+def start(name, text, workdir, niceness=0):
+    """Write the deck and start ngspice on it, niceness steps below this process's priority; returns the
+    running process."""
     path = workdir / f"{name}.sp"
     path.write_text(text)
-    for suffix in ("edges.txt", "codes.txt"):
+    for suffix in ("edges.txt", "codes.txt", "digital.txt"):
         (workdir / f"{name}.{suffix}").unlink(missing_ok=True)
     log = open(workdir / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=workdir, stdout=log, stderr=subprocess.STDOUT,
+                            preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
+
+
+# messages of an ngspice run that failed, whatever its exit code
+FATAL_MESSAGES = ("Timestep too small", "simulation(s) aborted", "Transient solution failed", "no such vector",
+                  "mismatched XSPICE/co-simulator")
 
 
 def finish(name, process, workdir):
@@ -190,9 +238,7 @@ def finish(name, process, workdir):
     process.returncode = os.waitstatus_to_exitcode(status)
     log = workdir / f"{name}.log"
     text = log.read_text(errors="replace")
-    fatal = ("Timestep too small", "simulation(s) aborted", "Transient solution failed", "no such vector",
-             "mismatched XSPICE/co-simulator")
-    if process.returncode != 0 or any(word in text for word in fatal):
+    if process.returncode != 0 or any(word in text for word in FATAL_MESSAGES):
         raise RuntimeError(f"ngspice failed in {name}; see {log}")
     return load(workdir / f"{name}.edges.txt"), load(workdir / f"{name}.codes.txt"), usage.ru_utime + usage.ru_stime
 
@@ -206,6 +252,33 @@ def load(path):
     if data.ndim != 2 or data.shape[1] != len(names):
         raise RuntimeError(f"unreadable {path.name}")
     return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def lock_points(path):
+    """The lock-point table (tools/lock_points.py writes it): {corner: vctrl in V}.
+
+    A missing file, a line that is not `corner,number` or a corner listed twice raises RuntimeError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no lock-point table {path}")
+    points = {}
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    body = [line for line in lines if line and not line.startswith("#")]
+    if not body or body[0] != "corner,vctrl_v":
+        raise RuntimeError(f"{path.name}: no 'corner,vctrl_v' header")
+    for line in body[1:]:
+        fields = line.split(",")
+        try:
+            if len(fields) != 2 or not fields[0]:
+                raise ValueError
+            value = float(fields[1])
+        except ValueError:
+            raise RuntimeError(f"{path.name}: unreadable line '{line}'") from None
+        if not np.isfinite(value) or fields[0] in points:
+            raise RuntimeError(f"{path.name}: bad or repeated line '{line}'")
+        points[fields[0]] = value
+    return points
 
 
 def column(record, node):
@@ -415,6 +488,91 @@ def model_check(trio, workdir, vdd, targets, measured, level_gains):
         return [None] * len(targets), 1000.0
 
 
+def replay_source(node, t, v, vdd):
+    """A source line for the replay: node held at a rail, stepping to the other in REPLAY_EDGE_PS centred on
+    each crossing of vdd/2 (interpolated, timing.crossings; at vdd/2 counts as low, as the bridge reads it);
+    it starts at the rail of the record's first sample. A garbled record raises ValueError."""
+    half = REPLAY_EDGE_PS / 2 * 1e-12
+    edges = sorted([(float(x), 1) for x in timing.crossings(t, v, vdd / 2, "rise")]
+                   + [(float(x), 0) for x in timing.crossings(t, v, vdd / 2, "fall")])
+    points = [(0.0, vdd if v[0] > vdd / 2 else 0.0)]
+    for time, up in edges:
+        begin = max(time - half, points[-1][0] + 1e-15)
+        end = max(time + half, begin + 1e-15)
+        points += [(begin, points[-1][1]), (end, vdd * up)]
+    return f"V{node} {node} 0 pwl(" + " ".join(f"{x:.9e} {y:g}" for x, y in points) + ")"
+
+
+def replay_deck(name, vdd, record, backend):
+    """The back-end's replay of a levels run: the record's COSIM_INPUTS as sources (replay_source) through
+    the bridges and d_cosim (backend_lines, backend the vvp file), to the record's last time; the outputs are
+    written on the sample grid as NAME.backend.txt."""
+    t = record["time"]
+    lines = [f"* adc {name}: the back-end on the levels run's outputs (replay)"]
+    lines += [replay_source(node, t, column(record, node), vdd) for node in COSIM_INPUTS]
+    lines += backend_lines(vdd, backend)
+    vectors = " ".join(f"v(be_{n})" for n in COSIM_OUTPUTS)
+    stop_ns = np.floor(t[-1] * 1e12) / 1e3
+    lines += [f".tran {SAMPLE_STEP_NS}n {stop_ns:.3f}n 0 {SAMPLE_STEP_NS}n", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"linearize {vectors}", f"wrdata {name}.backend.txt {vectors}", "quit",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def replay_backend(name, vdd, workdir, backend):
+    """Run the back-end's replay of levels run NAME (its NAME.digital.txt); returns the record of be_*.
+
+    A failed run, a fatal message or a missing record raises RuntimeError."""
+    deck_path = workdir / f"{name}_backend.sp"
+    deck_path.write_text(replay_deck(name, vdd, load(workdir / f"{name}.digital.txt"), backend))
+    out = workdir / f"{name}.backend.txt"
+    out.unlink(missing_ok=True)
+    log = workdir / f"{name}_backend.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or any(word in text for word in FATAL_MESSAGES):
+        raise RuntimeError(f"ngspice failed in the back-end replay of {name}; see {log}")
+    return load(out)
+
+
+def restore_priority(processes):
+    """Give running processes this process's own priority again (the levels runs once the lock run is done,
+    so that they do not yield to the other benches' runs at the end); without the permission to raise a
+    priority it says so and they run on as they are."""
+    own = os.getpriority(os.PRIO_PROCESS, 0)
+    for process in processes:
+        try:
+            os.setpriority(os.PRIO_PROCESS, process.pid, own)
+        except PermissionError:
+            print(f"the levels runs keep their lower priority: no permission to raise it (pid {process.pid})")
+            return
+        except ProcessLookupError:
+            continue
+
+
+def lock_conversions(corner):
+    """The lock run's conversions at corner (CORNER_LOCK_CONVERSIONS, else LOCK_CONVERSIONS)."""
+    return CORNER_LOCK_CONVERSIONS.get(corner, LOCK_CONVERSIONS)
+
+
+def start_levels(vdd, preset_vctrl, header, netlist, workdir, options, max_step_ns):
+    """Start the levels runs (LEVEL_GROUPS groups of LEVEL_ORDER) with the loop filter preset to
+    preset_vctrl and the simulator options and step limit given, LEVELS_NICENESS below the lock run;
+    returns (name, targets, process) of each."""
+    mid_v = codes.level_voltage(LOCK_CODE)
+    running = []
+    for index, group in enumerate(np.array_split(np.array(LEVEL_ORDER), LEVEL_GROUPS)):
+        name = f"levels{index + 1}"
+        targets = [int(n) for n in group]
+        levels_v = [mid_v] * WARMUP_CONVERSIONS + [codes.level_voltage(n) for n in targets]
+        text = deck(name, vdd, levels_v, len(levels_v), header, netlist, preset_vctrl=preset_vctrl,
+                    options=options, max_step_ns=max_step_ns, digital=True, held=WARMUP_CONVERSIONS)
+        running.append((name, targets, start(name, text, workdir, niceness=LEVELS_NICENESS)))
+    return running
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -436,24 +594,38 @@ def main():
     # the model's trio run (the trio alone with its bias, this corner) beside the lock run
     trio = adc_model.start_trio(header, netlist, vdd, workdir)
 
-    # lock run from reset, input held mid-span
+    # lock run from reset, input held mid-span; the levels beside it from the table's lock point
     mid_v = codes.level_voltage(LOCK_CODE)
-    lock_text = deck("lock", vdd, [mid_v] * LOCK_CONVERSIONS, LOCK_CONVERSIONS, header, netlist)
-    lock_edges, _, lock_cpu = finish("lock", start("lock", lock_text, workdir), workdir)
-    lock_rows = conversions(lock_edges, LOCK_CONVERSIONS, vdd)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    options, max_step_ns = CORNER_SETTINGS.get(corner, (OPTIONS, MAX_STEP_NS))
+    table_vctrl = lock_points(LOCK_POINTS).get(corner)
+    lock_count = lock_conversions(corner)
+    lock_text = deck("lock", vdd, [mid_v] * lock_count, lock_count, header, netlist,
+                     options=options, max_step_ns=max_step_ns)
+    lock_process = start("lock", lock_text, workdir)
+    running = [] if table_vctrl is None else start_levels(vdd, table_vctrl, header, netlist, workdir, options,
+                                                         max_step_ns)
+    lock_edges, _, lock_cpu = finish("lock", lock_process, workdir)
+    restore_priority([process for _, _, process in running])
+    lock_rows = conversions(lock_edges, lock_count, vdd)
     lock_errors = phase_errors(lock_rows)
     lock_windows = windows_ns(lock_rows)
     final_vctrl = float(column(lock_edges, "vctrl")[-1])
-
-    # levels run preset from the lock run's final control voltage, in groups that run side by side
-    running = []
-    for index, group in enumerate(np.array_split(np.array(LEVEL_ORDER), LEVEL_GROUPS)):
-        name = f"levels{index + 1}"
-        targets = [int(n) for n in group]
-        levels_v = [mid_v] * WARMUP_CONVERSIONS + [codes.level_voltage(n) for n in targets]
-        text = deck(name, vdd, levels_v, len(levels_v), header, netlist,
-                    preset_vctrl=final_vctrl, backend=backend, held=WARMUP_CONVERSIONS)
-        running.append((name, targets, start(name, text, workdir)))
+    if table_vctrl is None:
+        print(f"no lock point for corner '{corner}' in {LOCK_POINTS.name}: the levels run after the lock run")
+    else:
+        # the lock run against the table's lock point
+        print(f"lock_point_offset_mv = {abs(final_vctrl - table_vctrl) * 1e3:.4f}")
+    if table_vctrl is not None and abs(final_vctrl - table_vctrl) * 1e3 > LOCK_POINT_TOL_MV:
+        print(f"the lock run ends at vctrl {final_vctrl:.6f} V, {LOCK_POINTS.name} gives {table_vctrl:.6f} V: "
+              "the levels run again from the lock run's end")
+        for _, _, process in running:
+            process.kill()
+            process.wait()
+        table_vctrl = None
+    if table_vctrl is None:
+        running = start_levels(vdd, final_vctrl, header, netlist, workdir, options, max_step_ns)
+    preset_vctrl = final_vctrl if table_vctrl is None else table_vctrl
 
     measured, expected, level_errors, level_gains, level_windows, backend_measured = [], [], [], [], [], []
     level_skews = []
@@ -463,7 +635,7 @@ def main():
         count = WARMUP_CONVERSIONS + len(targets)
         first_counted = FIRST_EDGE_NS + PERIOD_NS * WARMUP_CONVERSIONS
         preset_error = abs(float(np.interp((first_counted - 21.0) * 1e-9, edges["time"],
-                                           column(edges, "vctrl"))) - final_vctrl)
+                                           column(edges, "vctrl"))) - preset_vctrl)
         if preset_error > 0.02:
             raise RuntimeError(f"{name}: the loop filter was not held at its preset ({preset_error:.3f} V off)")
         rows = conversions(edges, count, vdd)[WARMUP_CONVERSIONS:]
@@ -472,7 +644,8 @@ def main():
         level_windows += windows_ns(rows)
         level_skews += d_path_skews(rows)
         measured += sampled_codes(samples, count, vdd)[WARMUP_CONVERSIONS:]
-        backend_measured += backend_codes(samples, count, vdd)[WARMUP_CONVERSIONS:]
+        backend_measured += backend_codes(replay_backend(name, vdd, workdir, backend), count,
+                                          vdd)[WARMUP_CONVERSIONS:]
         expected += targets
         done += [(row["end"] - row["start"]) * 1e9 if row["end"] is not None else 1000.0 for row in rows]
 
@@ -531,7 +704,7 @@ def main():
     print(f"trim = {final_vctrl:.4f}")
     print(f"ref_droop_mv = {max(droop_mv):.3f}")
     # CPU time of the lock run a conversion, its settling included
-    print(f"cpu_min_per_conversion = {lock_cpu / 60 / LOCK_CONVERSIONS:.3f}")
+    print(f"cpu_min_per_conversion = {lock_cpu / 60 / lock_count:.3f}")
     check_backend(expected, measured, backend_measured)
 
 

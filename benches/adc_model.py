@@ -59,10 +59,12 @@ LEVELS = ([0.70, 0.80, 0.90, 0.75, 0.85, 0.95, 0.65, 0.80]
           + [0.60, 0.65, 0.70, 0.75, 0.80, 0.70, 0.75, 0.80, 0.85, 0.90, 0.80, 0.85, 0.90, 0.95, 1.00])
 SHIFTS = ([0, 1, 2, 0, 1, 2, 0, 1]
           + [0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 2, 2, 2, 2, 2])
-# phases as in pw_inl: track 4-28 ns, sample at 28 ns, ramp (and shift) from 30.5 ns for 36 ns
-TRK_NS = 4.0
-TRK_LEN_NS = 24.0
-RAMP_NS = 30.5
+# phases as in pw_inl: track 6-28 ns, sample at 28 ns, shifts (shm, and sh1 and sh2 for k) from 30.5 ns,
+# ramp from 32.5 ns for 36 ns
+TRK_NS = 6.0
+TRK_LEN_NS = 22.0
+SHIFT_NS = 30.5
+RAMP_NS = 32.5
 RAMP_LEN_NS = 36.0
 DC_REPEATS = 4           # conversions a DC level in the model's comparison with transistor codes
 LEVEL_NS = 40.0          # a new level 40 ns into the period before its conversion, while the gate is off
@@ -115,16 +117,17 @@ def trio_deck(header, netlist, vdd):
         t = LEVEL_NS + PERIOD_NS * (i - 1)
         vin += [(t, LEVELS[i - 1]), (t + 0.1, LEVELS[i])]
     sh = {1: [(0.0, 0.0)], 2: [(0.0, 0.0)]}
+    shift_len = RAMP_NS + RAMP_LEN_NS - SHIFT_NS
     for i, k in enumerate(SHIFTS):
-        t = RAMP_NS + PERIOD_NS * i
+        t = SHIFT_NS + PERIOD_NS * i
         for unit in (1, 2):
             if k >= unit:
-                sh[unit] += [(t, 0.0), (t + 0.1, vdd), (t + RAMP_LEN_NS, vdd), (t + RAMP_LEN_NS + 0.1, 0.0)]
+                sh[unit] += [(t, 0.0), (t + 0.1, vdd), (t + shift_len, vdd), (t + shift_len + 0.1, 0.0)]
 
     def pwl(points):
         return " ".join(f"{t:.3f}n {v:.6f}" for t, v in points)
 
-    stop = PERIOD_NS * n + 5
+    stop = PERIOD_NS * (n - 1) + RAMP_NS + RAMP_LEN_NS + 2
     vectors = ("v(pin) v(plo) v(pmid) v(xtrio.xin.top) v(xtrio.xlo.top) v(xtrio.xmid.top)")
     return f"""* adc_model trio run: bias and converter trio alone, {n} conversions
 .include {header}
@@ -157,13 +160,18 @@ Vsh2 sh2s 0 pwl({pwl(sh[2])})
 Rsh2 sh2s sh2a 50
 Xds21 sh2n sh2a vdd 0 sg13g2_inv_1
 Xds22 sh2 sh2n vdd 0 sg13g2_inv_1
+Vshm shms 0 pulse(0 {vdd} {SHIFT_NS}n 100p 100p {RAMP_NS + RAMP_LEN_NS - SHIFT_NS}n {PERIOD_NS}n)
+Rshm shms shma 50
+Xdm1 shmn shma vdd 0 sg13g2_inv_1
+Xdm2a shm shmn vdd 0 sg13g2_inv_1
+Xdm2b shm shmn vdd 0 sg13g2_inv_1
 Xbias vdd 0 nbias ncas pbias istarve icp tidora_bias
 XMdl istarve istarve 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMcp icp icp 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xwnb nbias 0 cparasitic c=20f
 Xwnc ncas 0 cparasitic c=20f
 Xwpb pbias 0 cparasitic c=20f
-Xtrio vdd 0 vin vrefp vrefn trk trkb ramp sh1 sh2 nbias ncas pbias pin plo pmid tidora_vpc3
+Xtrio vdd 0 vin vrefp vrefn trk trkb ramp sh1 sh2 shm nbias ncas pbias pin plo pmid tidora_vpc3
 Xlin1 pinb1 pin vdd 0 sg13g2_inv_1
 Xlin2 pinb2 pin vdd 0 sg13g2_inv_1
 Xwin pin 0 cparasitic c=5f

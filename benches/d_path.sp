@@ -20,11 +20,12 @@ Xbias vdd vss nbias ncas pbias istarve icp tidora_bias
 XMicp icp icp vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xlb vdd vss istarve vctrl vrst vn vp tidora_dline_bias
 
-* vctrl at the corner's lock point (adc lock runs): tt 0.661 V, ss_hot 0.675, ss_cold 0.694, ff_cold 0.670
-Bvc vctrl_src 0 v = v(vdd) > 1.26 ? 0.670 : (v(vdd) > 1.14 ? 0.661 : (temper > 50 ? 0.675 : 0.694))
+* vctrl at the corner's lock point (the adc lock runs' final trim): tt 0.620 V, ss_hot 0.612, ss_cold
+* 0.671, ff_cold 0.623
+Bvc vctrl_src 0 v = v(vdd) > 1.26 ? 0.623 : (v(vdd) > 1.14 ? 0.620 : (temper > 50 ? 0.612 : 0.671))
 Rctrl vctrl_src vctrl 10k
-* LSB of the corner, T_A / 64: tt 182 ps, ss_hot 228, ss_cold 262, ff_cold 139 (in ns)
-Blsb lsb 0 v = v(vdd) > 1.26 ? 0.139 : (v(vdd) > 1.14 ? 0.182 : (temper > 50 ? 0.228 : 0.262))
+* LSB of the corner, the trio's T_A / 64 (the adc lock runs): tt 182 ps, ss_hot 225, ss_cold 262, ff_cold 139 (in ns)
+Blsb lsb 0 v = v(vdd) > 1.26 ? 0.139 : (v(vdd) > 1.14 ? 0.182 : (temper > 50 ? 0.225 : 0.262))
 
 * converter-like outputs: pout = ramp and qb (nand2_1, inv_1); qb falls at the trip, the sink switch's gate on pout
 Vq qb_src 0 pwl(0 0 10n {vdd} 1000n {vdd} 1000.1n 0)

@@ -2,9 +2,9 @@
 * Spacings are t_j - t_(j-1) for j = 1..64 at vdd/2, rising; t0 is the dummy launch stage's output,
 * loaded like a tap, so all 64 spacings are stage delays and none is excluded.
 
-* vctrl near the tt lock, as an offset from the trim's reset point vrst: a line-and-loop run at tt (T_A 11 ns, a bench since dropped)
-* ended 0.02 V below vrst
-.param dv_lock = 0
+* vctrl at the tt lock, as an offset from the trim's reset point vrst: dll_trim at tt puts the lock (64 tau
+* equal to the trio's T_A of 11.62 ns) 0.064 V below vrst
+.param dv_lock = -0.064
 .csparam vdd = {vdd}
 
 * supply, bias

@@ -6,7 +6,8 @@
 *    as in the converter (clr low for 20 ns, ref rising 18 ns into it, clr rising 2 ns after ref) with
 *    fb - ref alternating d1 and d2. vctrl's step a conversion is linear in fb - ref; its zero is the
 *    balance. balance_ps = t_ref - t_fb there (positive: fb ahead of ref, so the loop locks with the line
-*    fast), the worst of the three points; balance_lsb = balance_ps / (T_A / 64), T_A as in dll_trim.
+*    fast), the worst of the three points; balance_lsb = balance_ps / (T_A / 64), T_A a nominal window,
+*    11 ns scaled by the corner's capacitance and bias current.
 
 .param ta_tt = 11n
 .param i_tt = 4.05u

@@ -27,50 +27,52 @@ Vrn vrefns 0 0.6
 Rrn vrefns vrefn 50
 XCdp vrefp 0 cap_cmim w=116u l=116u
 XCdn vrefn 0 cap_cmim w=116u l=116u
-* phases: hold 0-4 ns, track to 28 ns, sample at 28 ns, ramp 30.5-66.5 ns, track from 66.5 ns (24 ns)
-Vtrk trks 0 pulse(0 {vdd} 4n 100p 100p 24n 62.5n)
+* phases: hold 0-6 ns, track to 28 ns, sample at 28 ns, shifts at 30.5 ns, ramp 32.5-68.5 ns, track from
+* 68.5 ns (22 ns)
+Vtrk trks 0 pulse(0 {vdd} 6n 100p 100p 22n 62.5n)
 Rtrk trks trka 50
 Xdt1 trkb trka vdd 0 sg13g2_inv_1
 Xdt2 trk trkb vdd 0 sg13g2_inv_1
-Vramp ramps 0 pulse(0 {vdd} 30.5n 100p 100p 36n 62.5n)
+Vramp ramps 0 pulse(0 {vdd} 32.5n 100p 100p 36n 62.5n)
 Rramp ramps rampa 50
 Xdr1 rampn rampa vdd 0 sg13g2_inv_1
 Xdr2 ramp rampn vdd 0 sg13g2_inv_2
-* shifts: sh1 high with the ramp for k >= 1, sh2 for k = 2
-Vsh1 sh1s 0 pwl(0 0
-+ 593n 0 593.1n {vdd} 629n {vdd} 629.1n 0 718n 0 718.1n {vdd} 754n {vdd} 754.1n 0 843n 0
-+ 843.1n {vdd} 879n {vdd} 879.1n 0 968n 0 968.1n {vdd} 1004n {vdd} 1004.1n 0 1093n 0 1093.1n {vdd}
-+ 1129n {vdd} 1129.1n 0 1218n 0 1218.1n {vdd} 1254n {vdd} 1254.1n 0 1343n 0 1343.1n {vdd}
-+ 1379n {vdd} 1379.1n 0 1468n 0 1468.1n {vdd} 1504n {vdd} 1504.1n 0 1593n 0 1593.1n {vdd}
-+ 1629n {vdd} 1629.1n 0 1655.5n 0 1655.6n {vdd} 1691.5n {vdd} 1691.6n 0 1718n 0 1718.1n {vdd}
-+ 1754n {vdd} 1754.1n 0 1780.5n 0 1780.6n {vdd} 1816.5n {vdd} 1816.6n 0 1843n 0 1843.1n {vdd}
-+ 1879n {vdd} 1879.1n 0 1905.5n 0 1905.6n {vdd} 1941.5n {vdd} 1941.6n 0 1968n 0 1968.1n {vdd}
-+ 2004n {vdd} 2004.1n 0 2030.5n 0 2030.6n {vdd} 2066.5n {vdd} 2066.6n 0 2093n 0 2093.1n {vdd}
-+ 2129n {vdd} 2129.1n 0 2155.5n 0 2155.6n {vdd} 2191.5n {vdd} 2191.6n 0 2218n 0 2218.1n {vdd}
-+ 2254n {vdd} 2254.1n 0 2280.5n 0 2280.6n {vdd} 2316.5n {vdd} 2316.6n 0 2343n 0 2343.1n {vdd}
-+ 2379n {vdd} 2379.1n 0 2405.5n 0 2405.6n {vdd} 2441.5n {vdd} 2441.6n 0 2468n 0 2468.1n {vdd}
-+ 2504n {vdd} 2504.1n 0 2530.5n 0 2530.6n {vdd} 2566.5n {vdd} 2566.6n 0 2593n 0 2593.1n {vdd}
-+ 2629n {vdd} 2629.1n 0 2655.5n 0 2655.6n {vdd} 2691.5n {vdd} 2691.6n 0 2718n 0 2718.1n {vdd}
-+ 2754n {vdd} 2754.1n 0 2780.5n 0 2780.6n {vdd} 2816.5n {vdd} 2816.6n 0 2843n 0 2843.1n {vdd}
-+ 2879n {vdd} 2879.1n 0 2905.5n 0 2905.6n {vdd} 2941.5n {vdd} 2941.6n 0 2968n 0 2968.1n {vdd}
-+ 3004n {vdd} 3004.1n 0 3030.5n 0 3030.6n {vdd} 3066.5n {vdd} 3066.6n 0 3093n 0 3093.1n {vdd}
-+ 3129n {vdd} 3129.1n 0 3155.5n 0 3155.6n {vdd} 3191.5n {vdd} 3191.6n 0)
+* shifts: shm every period, sh1 with it for k >= 1, sh2 for k = 2; all fall with the ramp
+Vsh1 sh1s 0 pwl(0 0 593n 0 593.1n {vdd} 631n {vdd} 631.1n 0 718n 0 718.1n {vdd} 756n {vdd} 756.1n 0
++ 843n 0 843.1n {vdd} 881n {vdd} 881.1n 0 968n 0 968.1n {vdd} 1006n {vdd} 1006.1n 0 1093n 0 1093.1n
++ {vdd} 1131n {vdd} 1131.1n 0 1218n 0 1218.1n {vdd} 1256n {vdd} 1256.1n 0 1343n 0 1343.1n {vdd} 1381n
++ {vdd} 1381.1n 0 1468n 0 1468.1n {vdd} 1506n {vdd} 1506.1n 0 1593n 0 1593.1n {vdd} 1631n {vdd} 1631.1n
++ 0 1655.5n 0 1655.6n {vdd} 1693.5n {vdd} 1693.6n 0 1718n 0 1718.1n {vdd} 1756n {vdd} 1756.1n 0 1780.5n
++ 0 1780.6n {vdd} 1818.5n {vdd} 1818.6n 0 1843n 0 1843.1n {vdd} 1881n {vdd} 1881.1n 0 1905.5n 0 1905.6n
++ {vdd} 1943.5n {vdd} 1943.6n 0 1968n 0 1968.1n {vdd} 2006n {vdd} 2006.1n 0 2030.5n 0 2030.6n {vdd}
++ 2068.5n {vdd} 2068.6n 0 2093n 0 2093.1n {vdd} 2131n {vdd} 2131.1n 0 2155.5n 0 2155.6n {vdd} 2193.5n
++ {vdd} 2193.6n 0 2218n 0 2218.1n {vdd} 2256n {vdd} 2256.1n 0 2280.5n 0 2280.6n {vdd} 2318.5n {vdd}
++ 2318.6n 0 2343n 0 2343.1n {vdd} 2381n {vdd} 2381.1n 0 2405.5n 0 2405.6n {vdd} 2443.5n {vdd} 2443.6n 0
++ 2468n 0 2468.1n {vdd} 2506n {vdd} 2506.1n 0 2530.5n 0 2530.6n {vdd} 2568.5n {vdd} 2568.6n 0 2593n 0
++ 2593.1n {vdd} 2631n {vdd} 2631.1n 0 2655.5n 0 2655.6n {vdd} 2693.5n {vdd} 2693.6n 0 2718n 0 2718.1n
++ {vdd} 2756n {vdd} 2756.1n 0 2780.5n 0 2780.6n {vdd} 2818.5n {vdd} 2818.6n 0 2843n 0 2843.1n {vdd}
++ 2881n {vdd} 2881.1n 0 2905.5n 0 2905.6n {vdd} 2943.5n {vdd} 2943.6n 0 2968n 0 2968.1n {vdd} 3006n
++ {vdd} 3006.1n 0 3030.5n 0 3030.6n {vdd} 3068.5n {vdd} 3068.6n 0 3093n 0 3093.1n {vdd} 3131n {vdd}
++ 3131.1n 0 3155.5n 0 3155.6n {vdd} 3193.5n {vdd} 3193.6n 0)
 Rsh1 sh1s sh1a 50
 Xds11 sh1n sh1a vdd 0 sg13g2_inv_1
 Xds12 sh1 sh1n vdd 0 sg13g2_inv_1
-Vsh2 sh2s 0 pwl(0 0
-+ 1655.5n 0 1655.6n {vdd} 1691.5n {vdd} 1691.6n 0 1780.5n 0 1780.6n {vdd} 1816.5n {vdd} 1816.6n 0
-+ 1905.5n 0 1905.6n {vdd} 1941.5n {vdd} 1941.6n 0 2030.5n 0 2030.6n {vdd} 2066.5n {vdd} 2066.6n 0
-+ 2155.5n 0 2155.6n {vdd} 2191.5n {vdd} 2191.6n 0 2280.5n 0 2280.6n {vdd} 2316.5n {vdd} 2316.6n 0
-+ 2405.5n 0 2405.6n {vdd} 2441.5n {vdd} 2441.6n 0 2530.5n 0 2530.6n {vdd} 2566.5n {vdd} 2566.6n 0
-+ 2655.5n 0 2655.6n {vdd} 2691.5n {vdd} 2691.6n 0 2718n 0 2718.1n {vdd} 2754n {vdd} 2754.1n 0
-+ 2780.5n 0 2780.6n {vdd} 2816.5n {vdd} 2816.6n 0 2843n 0 2843.1n {vdd} 2879n {vdd} 2879.1n 0
-+ 2905.5n 0 2905.6n {vdd} 2941.5n {vdd} 2941.6n 0 2968n 0 2968.1n {vdd} 3004n {vdd} 3004.1n 0
-+ 3030.5n 0 3030.6n {vdd} 3066.5n {vdd} 3066.6n 0 3093n 0 3093.1n {vdd} 3129n {vdd} 3129.1n 0
-+ 3155.5n 0 3155.6n {vdd} 3191.5n {vdd} 3191.6n 0)
+Vsh2 sh2s 0 pwl(0 0 1655.5n 0 1655.6n {vdd} 1693.5n {vdd} 1693.6n 0 1780.5n 0 1780.6n {vdd} 1818.5n
++ {vdd} 1818.6n 0 1905.5n 0 1905.6n {vdd} 1943.5n {vdd} 1943.6n 0 2030.5n 0 2030.6n {vdd} 2068.5n {vdd}
++ 2068.6n 0 2155.5n 0 2155.6n {vdd} 2193.5n {vdd} 2193.6n 0 2280.5n 0 2280.6n {vdd} 2318.5n {vdd}
++ 2318.6n 0 2405.5n 0 2405.6n {vdd} 2443.5n {vdd} 2443.6n 0 2530.5n 0 2530.6n {vdd} 2568.5n {vdd}
++ 2568.6n 0 2655.5n 0 2655.6n {vdd} 2693.5n {vdd} 2693.6n 0 2718n 0 2718.1n {vdd} 2756n {vdd} 2756.1n 0
++ 2780.5n 0 2780.6n {vdd} 2818.5n {vdd} 2818.6n 0 2843n 0 2843.1n {vdd} 2881n {vdd} 2881.1n 0 2905.5n 0
++ 2905.6n {vdd} 2943.5n {vdd} 2943.6n 0 2968n 0 2968.1n {vdd} 3006n {vdd} 3006.1n 0 3030.5n 0 3030.6n
++ {vdd} 3068.5n {vdd} 3068.6n 0 3093n 0 3093.1n {vdd} 3131n {vdd} 3131.1n 0 3155.5n 0 3155.6n {vdd}
++ 3193.5n {vdd} 3193.6n 0)
 Rsh2 sh2s sh2a 50
 Xds21 sh2n sh2a vdd 0 sg13g2_inv_1
 Xds22 sh2 sh2n vdd 0 sg13g2_inv_1
+Vshm shms 0 pulse(0 {vdd} 30.5n 100p 100p 38n 62.5n)
+Rshm shms shma 50
+Xdm1 shmn shma vdd 0 sg13g2_inv_1
+Xdm2 shm shmn vdd 0 sg13g2_inv_2
 * bias and trio; delay line and charge pump terminations on the bias
 Xbias vdd 0 nbias ncas pbias istarve icp tidora_bias
 XMdl istarve istarve 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -78,7 +80,7 @@ XMcp icp icp 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xwnb nbias 0 cparasitic c=20f
 Xwnc ncas 0 cparasitic c=20f
 Xwpb pbias 0 cparasitic c=20f
-Xtrio vdd 0 vin vrefp vrefn trk trkb ramp sh1 sh2 nbias ncas pbias pin plo pmid tidora_vpc3
+Xtrio vdd 0 vin vrefp vrefn trk trkb ramp sh1 sh2 shm nbias ncas pbias pin plo pmid tidora_vpc3
 * next stages: two kit gate inputs and wiring on each pulse
 Xlin1 pinb1 pin vdd 0 sg13g2_inv_1
 Xlin2 pinb2 pin vdd 0 sg13g2_inv_1
@@ -117,7 +119,7 @@ while n < length(levels)
   * code-time against the trio's own lo and mid pulses, and its deviation from the ideal line
   let x = 64*(t_in - t_lo)/(t_mid - t_lo) + 32*shifts[n]
   let dev = x - (levels[n] - 0.6)/lsb
-  let tlo_ns = (t_lo - tfrom - 0.5n)*1e9
+  let tlo_ns = (t_lo - tfrom - 2.5n)*1e9
   let ta_ns = (t_mid - t_lo)*1e9
   let vl = levels[n]
   let kl = shifts[n]

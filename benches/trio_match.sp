@@ -17,32 +17,35 @@ Vrn vrefns 0 0.6
 Rrn vrefns vrefn 50
 XCdp vrefp 0 cap_cmim w=116u l=116u
 XCdn vrefn 0 cap_cmim w=116u l=116u
-* phases as in pw_inl: hold 0-4 ns, track to 28 ns, sample at 28 ns, ramp 30.5-66.5 ns
-Vtrk trks 0 pulse(0 {vdd} 4n 100p 100p 24n 62.5n)
+* phases as in pw_inl: hold 0-6 ns, track to 28 ns, sample at 28 ns, shifts at 30.5 ns, ramp 32.5-68.5 ns
+Vtrk trks 0 pulse(0 {vdd} 6n 100p 100p 22n 62.5n)
 Rtrk trks trka 50
 Xdt1 trkb trka vdd 0 sg13g2_inv_1
 Xdt2 trk trkb vdd 0 sg13g2_inv_1
-Vramp ramps 0 pulse(0 {vdd} 30.5n 100p 100p 36n 62.5n)
+Vramp ramps 0 pulse(0 {vdd} 32.5n 100p 100p 36n 62.5n)
 Rramp ramps rampa 50
 Xdr1 rampn rampa vdd 0 sg13g2_inv_1
 Xdr2 ramp rampn vdd 0 sg13g2_inv_2
-* shifts: sh1 high with the ramp for k >= 1, sh2 for k = 2
-Vsh1 sh1s 0 pwl(0 0 280.5n 0 280.6n {vdd} 316.5n {vdd} 316.6n 0
-+ 405.5n 0 405.6n {vdd} 441.5n {vdd} 441.6n 0 530.5n 0 530.6n {vdd} 566.5n {vdd} 566.6n 0
-+ 655.5n 0 655.6n {vdd} 691.5n {vdd} 691.6n 0 718n 0 718.1n {vdd} 754n {vdd} 754.1n 0
-+ 780.5n 0 780.6n {vdd} 816.5n {vdd} 816.6n 0 843n 0 843.1n {vdd} 879n {vdd} 879.1n 0
-+ 905.5n 0 905.6n {vdd} 941.5n {vdd} 941.6n 0 968n 0 968.1n {vdd} 1004n {vdd} 1004.1n 0
-+ 1030.5n 0 1030.6n {vdd} 1066.5n {vdd} 1066.6n 0 1093n 0 1093.1n {vdd} 1129n {vdd} 1129.1n 0
-+ 1155.5n 0 1155.6n {vdd} 1191.5n {vdd} 1191.6n 0 1218n 0 1218.1n {vdd} 1254n {vdd} 1254.1n 0)
+* shifts: shm every period, sh1 with it for k >= 1, sh2 for k = 2; all fall with the ramp
+Vsh1 sh1s 0 pwl(0 0 280.5n 0 280.6n {vdd} 318.5n {vdd} 318.6n 0 405.5n 0 405.6n {vdd} 443.5n {vdd}
++ 443.6n 0 530.5n 0 530.6n {vdd} 568.5n {vdd} 568.6n 0 655.5n 0 655.6n {vdd} 693.5n {vdd} 693.6n 0 718n
++ 0 718.1n {vdd} 756n {vdd} 756.1n 0 780.5n 0 780.6n {vdd} 818.5n {vdd} 818.6n 0 843n 0 843.1n {vdd}
++ 881n {vdd} 881.1n 0 905.5n 0 905.6n {vdd} 943.5n {vdd} 943.6n 0 968n 0 968.1n {vdd} 1006n {vdd}
++ 1006.1n 0 1030.5n 0 1030.6n {vdd} 1068.5n {vdd} 1068.6n 0 1093n 0 1093.1n {vdd} 1131n {vdd} 1131.1n 0
++ 1155.5n 0 1155.6n {vdd} 1193.5n {vdd} 1193.6n 0 1218n 0 1218.1n {vdd} 1256n {vdd} 1256.1n 0)
 Rsh1 sh1s sh1a 50
 Xds11 sh1n sh1a vdd 0 sg13g2_inv_1
 Xds12 sh1 sh1n vdd 0 sg13g2_inv_1
-Vsh2 sh2s 0 pwl(0 0 718n 0 718.1n {vdd} 754n {vdd} 754.1n 0 843n 0 843.1n {vdd} 879n {vdd} 879.1n 0
-+ 968n 0 968.1n {vdd} 1004n {vdd} 1004.1n 0 1093n 0 1093.1n {vdd} 1129n {vdd} 1129.1n 0
-+ 1155.5n 0 1155.6n {vdd} 1191.5n {vdd} 1191.6n 0 1218n 0 1218.1n {vdd} 1254n {vdd} 1254.1n 0)
+Vsh2 sh2s 0 pwl(0 0 718n 0 718.1n {vdd} 756n {vdd} 756.1n 0 843n 0 843.1n {vdd} 881n {vdd} 881.1n 0
++ 968n 0 968.1n {vdd} 1006n {vdd} 1006.1n 0 1093n 0 1093.1n {vdd} 1131n {vdd} 1131.1n 0 1155.5n 0
++ 1155.6n {vdd} 1193.5n {vdd} 1193.6n 0 1218n 0 1218.1n {vdd} 1256n {vdd} 1256.1n 0)
 Rsh2 sh2s sh2a 50
 Xds21 sh2n sh2a vdd 0 sg13g2_inv_1
 Xds22 sh2 sh2n vdd 0 sg13g2_inv_1
+Vshm shms 0 pulse(0 {vdd} 30.5n 100p 100p 38n 62.5n)
+Rshm shms shma 50
+Xdm1 shmn shma vdd 0 sg13g2_inv_1
+Xdm2 shm shmn vdd 0 sg13g2_inv_2
 * bias with the delay line's and charge pump's diodes on its other outputs
 Xbias vdd 0 nbias ncas pbias istarve icp tidora_bias
 XMdl istarve istarve 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -50,7 +53,7 @@ XMcp icp icp 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xwnb nbias 0 cparasitic c=20f
 Xwnc ncas 0 cparasitic c=20f
 Xwpb pbias 0 cparasitic c=20f
-Xtrio vdd 0 vin vrefp vrefn trk trkb ramp sh1 sh2 nbias ncas pbias pin plo pmid tidora_vpc3
+Xtrio vdd 0 vin vrefp vrefn trk trkb ramp sh1 sh2 shm nbias ncas pbias pin plo pmid tidora_vpc3
 * next stages as at the top level: pin into the bank's root buf_2, plo and pmid each into an inv_1
 Xlin pinb pin vdd 0 sg13g2_buf_2
 Xwin pin 0 cparasitic c=4f
@@ -92,7 +95,7 @@ while n < length(levels)
   end
   let vl = levels[n]
   let kl = shifts[n]
-  let tlo_ns = (t_lo - tfrom - 0.5n)*1e9
+  let tlo_ns = (t_lo - tfrom - 2.5n)*1e9
   let ta_ns = (t_mid - t_lo)*1e9
   echo "level $&vl k $&kl t_lo_ns $&tlo_ns t_a_ns $&ta_ns err $&err"
   if abs(err) gt errmax

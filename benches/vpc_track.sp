@@ -29,7 +29,7 @@ Xds2 sh shn vdd 0 sg13g2_inv_1
 Xbias vdd 0 nbias ncas pbias istarve icp tidora_bias
 XMdl istarve istarve 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMcp icp icp 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xtrio vdd 0 vin vrefp vrefn trk trkb ramp sh sh nbias ncas pbias pin plo pmid tidora_vpc3
+Xtrio vdd 0 vin vrefp vrefn trk trkb ramp sh sh sh nbias ncas pbias pin plo pmid tidora_vpc3
 Xlin1 pinb1 pin vdd 0 sg13g2_inv_1
 Xlin2 pinb2 pin vdd 0 sg13g2_inv_1
 Xwin pin 0 cparasitic c=5f

@@ -28,7 +28,7 @@ XMcp icp icp 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xwnb nbias 0 cparasitic c=20f
 Xwnc ncas 0 cparasitic c=20f
 Xwpb pbias 0 cparasitic c=20f
-Xtrio vdd 0 vin vrefp vrefn trk trkb ramp sh sh nbias ncas pbias pin plo pmid tidora_vpc3
+Xtrio vdd 0 vin vrefp vrefn trk trkb ramp sh sh sh nbias ncas pbias pin plo pmid tidora_vpc3
 Xlin1 pinb1 pin vdd 0 sg13g2_inv_1
 Xlin2 pinb2 pin vdd 0 sg13g2_inv_1
 Xwin pin 0 cparasitic c=5f

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -172,17 +173,86 @@ def test_garbled_or_missing_codes_file_fails(tmp_path):
         adc.load(path)
 
 
-def test_only_a_deck_with_the_backend_runs_d_cosim_past_the_last_edge():
+def test_only_a_deck_with_the_digital_record_runs_past_the_last_edge_and_writes_it():
     last_edge = adc.FIRST_EDGE_NS + 2 * adc.PERIOD_NS
-    text = adc.deck("levels1", VDD, [0.7, 0.9], 2, "h", "n", preset_vctrl=0.55, backend="/run/b.vvp")
+    text = adc.deck("levels1", VDD, [0.7, 0.9], 2, "h", "n", preset_vctrl=0.55, digital=True)
     assert float(re.search(r"^\.tran \S+ (\S+)n", text, re.M).group(1)) == last_edge + adc.COSIM_READ_NS + 0.5
-    assert 'd_cosim simulation="ivlng" sim_args=["/run/b.vvp"]' in text
-    bridge = re.search(r"^abe_in \[([^]]*)\]", text, re.M).group(1).split()
-    assert bridge == ["rst_n", "clk", "kreg1", "kreg0"] + [f"th{j}" for j in range(64, 0, -1)]
-    assert re.search(r"^wrdata levels1\.codes\.txt .* v\(be_code0\)", text, re.M)
+    written = re.search(r"^wrdata levels1\.digital\.txt (.*)$", text, re.M).group(1).split()
+    assert written == [f"v({n})" for n in ["rst_n", "clk", "kreg1", "kreg0"] + [f"th{j}" for j in range(64, 0, -1)]]
+    assert "v(rst_n)" in re.search(r"^\.save (.*)$", text, re.M).group(1).split()
+    # the record is written at every timepoint, before the codes are put on the sample grid
+    assert text.index("wrdata levels1.digital.txt") < text.index("linearize")
+    # the transistor run itself has no bridge and no co-simulator
+    assert "d_cosim" not in text and "adc_bridge" not in text and "be_code" not in text
     lock = adc.deck("lock", VDD, [0.7, 0.9], 2, "h", "n")
     assert float(re.search(r"^\.tran \S+ (\S+)n", lock, re.M).group(1)) == last_edge - 1.0
-    assert "d_cosim" not in lock and "be_code" not in lock
+    assert "digital.txt" not in lock and "v(rst_n)" not in lock
+
+
+def points_of(line, node):
+    words = re.fullmatch(rf"V{node} {node} 0 pwl\((.*)\)", line).group(1).split()
+    return [(float(words[i]), float(words[i + 1])) for i in range(0, len(words), 2)]
+
+
+def test_replay_source_steps_between_the_rails_centred_on_each_crossing():
+    """A rise through 0.6 V a quarter of the way into its step and a fall three quarters in, from a low start;
+    a swapped edge or level, or a half-step error, would show."""
+    line = adc.replay_source("th5", [0.0, 1e-9, 2e-9, 3e-9, 4e-9], [0.0, 0.0, 2.4, 2.4, 0.0], 1.2)
+    half = adc.REPLAY_EDGE_PS / 2 * 1e-12
+    assert points_of(line, "th5") == [
+        (0.0, 0.0),
+        (pytest.approx(1.25e-9 - half, abs=1e-16), 0.0), (pytest.approx(1.25e-9 + half, abs=1e-16), 1.2),
+        (pytest.approx(3.75e-9 - half, abs=1e-16), 1.2), (pytest.approx(3.75e-9 + half, abs=1e-16), 0.0)]
+    # a high start that falls once, halfway from 1.2 V to 0 V
+    high = points_of(adc.replay_source("clk", [0.0, 1e-9, 2e-9], [1.1, 1.2, 0.0], 1.2), "clk")
+    assert high == [(0.0, 1.2), (pytest.approx(1.5e-9 - half, abs=1e-16), 1.2),
+                    (pytest.approx(1.5e-9 + half, abs=1e-16), 0.0)]
+    # a sample at vdd/2 counts as low, as the bridge reads it: the rise is found after it, at its time
+    at_threshold = points_of(adc.replay_source("th2", [0.0, 1e-9, 2e-9], [0.0, 0.6, 1.2], 1.2), "th2")
+    assert at_threshold[1][0] == pytest.approx(1e-9 - half, abs=1e-16) and len(at_threshold) == 3
+    # a node that stays at a rail is one point
+    assert points_of(adc.replay_source("kreg0", [0.0, 1e-9], [1.2, 1.1], 1.2), "kreg0") == [(0.0, 1.2)]
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0.0, 1e-9], [0.0]),                       # unequal lengths
+    ([0.0, 1e-9, 2e-9], [0.0, float("nan"), 1.2]),
+    ([0.0, 2e-9, 1e-9], [0.0, 1.2, 0.0]),        # time going back
+    ([0.0], [0.0]),
+])
+def test_replay_source_refuses_a_garbled_record(t, v):
+    with pytest.raises(ValueError):
+        adc.replay_source("th1", t, v, 1.2)
+
+
+def test_replay_of_known_words_gives_their_codes(tmp_path):
+    """Known th and kreg words, written as a levels run's digital record, through the replay (sources,
+    bridges, d_cosim and Icarus): the words test the order of the th halves and their ends."""
+    words = [(set(range(1, 21)), 0, 0, 20), (set(range(1, 37)), 1, 1, 100), ({1}, 0, 0, 1),
+             ({64}, 0, 0, 0), (set(range(1, 34)) - {17}, 0, 1, 65)]
+    stop = adc.FIRST_EDGE_NS + adc.PERIOD_NS * len(words) + adc.COSIM_READ_NS + 0.5
+    t = np.arange(0.0, stop + 1e-3, 0.05) * 1e-9
+    record = {"time": t}
+    phase = (t * 1e9 - adc.FIRST_EDGE_NS) % adc.PERIOD_NS
+    record["v(clk)"] = np.where((t * 1e9 >= adc.FIRST_EDGE_NS) & (phase < adc.PERIOD_NS / 2), VDD, 0.0)
+    record["v(rst_n)"] = np.where(t * 1e9 > adc.PRESET_RESET_RELEASE_NS, VDD, 0.0)
+    # word n from 10 ns after edge n, so that edge n + 1 registers it
+    index = np.clip(np.floor((t * 1e9 - adc.FIRST_EDGE_NS - 10.0) / adc.PERIOD_NS).astype(int), -1, len(words) - 1)
+    for j in range(1, 65):
+        record[f"v(th{j})"] = np.array([VDD * (n >= 0 and j in words[n][0]) for n in index])
+    for b in (0, 1):
+        record[f"v(kreg{b})"] = np.array([VDD * (n >= 0 and words[n][1 + b]) for n in index])
+    names = ["time"] + [f"v({n})" for n in adc.COSIM_INPUTS]
+    np.savetxt(tmp_path / "levels1.digital.txt", np.column_stack([record[k] for k in names]),
+               header=" ".join(names), comments=" ")
+    image = adc.compile_backend(tmp_path)
+    samples = adc.replay_backend("levels1", VDD, tmp_path, image)
+    assert adc.backend_codes(samples, len(words), VDD) == [w[3] for w in words]
+
+
+def test_replay_without_a_record_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="digital.txt"):
+        adc.replay_backend("levels1", VDD, tmp_path, tmp_path / "none.vvp")
 
 
 def test_preset_holds_the_loop_filter_through_the_held_conversions():
@@ -242,3 +312,33 @@ def test_backend_through_d_cosim_gives_known_codes(tmp_path):
     assert "mismatched" not in result.stdout + result.stderr
     samples = adc.load(tmp_path / "cosim.codes.txt")
     assert adc.backend_codes(samples, len(words), VDD) == [w[3] for w in words]
+
+
+def test_deck_releases_reset_early_only_with_a_preset():
+    """The lock run releases reset 30 ns before the first edge; a preset run at PRESET_RESET_RELEASE_NS,
+    well before the preset switch lets go."""
+    lock = adc.deck("lock", VDD, [0.8], 1, "h", "n")
+    held = adc.deck("levels1", VDD, [0.8, 0.7], 2, "h", "n", preset_vctrl=0.62, held=1)
+    assert f"Vrst rst_src 0 pwl(0 0 {adc.RESET_RELEASE_NS}n 0 " in lock
+    assert f"Vrst rst_src 0 pwl(0 0 {adc.PRESET_RESET_RELEASE_NS}n 0 " in held
+    assert adc.PRESET_RESET_RELEASE_NS < adc.RESET_RELEASE_NS
+    release = adc.FIRST_EDGE_NS + adc.PERIOD_NS - 20.0
+    assert f"Vhold hold 0 pwl(0 1 {release}n 1 " in held
+    assert "Vpre pre_src 0 0.620000" in held and "Vpre" not in lock
+
+
+def test_restore_priority_gives_a_niced_run_the_bench_priority_back(capsys):
+    """A run started 5 steps below gets this process's priority back; without the permission (not root) the
+    bench says so and goes on."""
+    process = subprocess.Popen(["sleep", "30"], preexec_fn=lambda: os.nice(5))
+    try:
+        own = os.getpriority(os.PRIO_PROCESS, 0)
+        assert os.getpriority(os.PRIO_PROCESS, process.pid) == own + 5
+        adc.restore_priority([process])
+        if os.geteuid() == 0:
+            assert os.getpriority(os.PRIO_PROCESS, process.pid) == own
+        else:
+            assert "keep their lower priority" in capsys.readouterr().out
+    finally:
+        process.kill()
+        process.wait()

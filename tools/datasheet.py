@@ -428,7 +428,7 @@ def plot_levels(adc, run, out):
     ax.set_ylim(-max(3, largest + 1), max(3, largest + 1))
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="best")
-    ax.set_title("16 DC levels, loop filter preset from the lock run", fontsize=9)
+    ax.set_title("16 DC levels, loop filter preset at the lock point", fontsize=9)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     return save(fig, out / "code_error.png", f"tools/datasheet.py; {display(run)}, bench adc, schematic")
 
