@@ -7,16 +7,20 @@ chip on IHP SG13G2. It converts rail, current-sense and die-temperature voltages
 Three matched voltage-to-pulse-width converters sample the input, vrefn and vrefp on capacitors and ramp
 them down with equal current sinks to a zero-crossing detector. The converters are matched by area (no trim):
 each has about 2.2 pF, a 45 uA sink of 211 um2 and a 16 um2 ZCD input. The lo and mid pulses bound a
-reference window T_A = (C + Cp) 0.2 V / I of about 11.7 ns at typical, which a delay-locked line of 64
+reference window T_A = (C + Cp) 0.2 V / I of about 11.6 ns at typical, which a delay-locked line of 64
 starved stages divides into LSB steps. The line's starving current is a ratio of the bias current, trimmed
 by a source-coupled pair, and the detector's reference edge passes through copies of the line's launch path,
-so that lock sets 64 stage delays equal to T_A. While no conversion runs, clr holds every stage of the line
-cleared at once. The charge pump's mirrors are cascoded so that its up and down currents match over the trim,
+so that lock sets 64 stage delays equal to T_A. Only the line's launch wave is timed, so the side of each
+stage that clears it is an eighth of the timed side, and the trim reaches T_A with slow transistors at
+125 C and 1.08 V beside bcs passives. While no conversion runs, clr holds every stage of the line cleared
+at once. The charge pump's mirrors are cascoded so that its up and down currents match over the trim,
 its up and down steering drives are mirror images, and a two-stage follower holds its idle tails at the loop
 filter's voltage. A bank of 64 TSPC samplers, clocked by the taps, samples the input pulse and gives a
 thermometer word; the pulse reaches them through a starved inverter whose current follows the line's, so
-that its path keeps step with the launch path over the corners. A 1.5-bit flash shifts the input down by 0, 100 or 200 mV before the ramp, so the 200 mV
-fine window absorbs up to 50 mV of comparator offset. The code is min(127, fine + 32 k).
+that its path keeps step with the launch path over the corners. A 1.5-bit flash shifts the input down by
+0, 100 or 200 mV about 2 ns before the ramp, so the 200 mV fine window absorbs up to 50 mV of comparator
+offset; the three ZCD outputs are held low from the shift to the ramp, so every converter starts its ramp
+from the same state whatever its shift. The code is min(127, fine + 32 k).
 
 ```
  vin ──┬──────────────────────────► vpc in ──pin──► starved drive, inverter tree ──► 64 TSPC samplers ──► th1..th64
@@ -34,8 +38,11 @@ majority bubble correction with virtual ends th0 = 1 and th65 = 0, fine 0..64, c
 registered on clk, with valid low for 128 conversions after reset (longer than the lock row's 120). Its
 self-checking bench and reset test run in Icarus (logic_tb), and the kit's stock OpenROAD flow routes it
 and times it at the slow and fast corners with a 5 % derate (flow/, logic_flow). The whole-circuit
-run's levels convert through it as well, joined to ngspice by d_cosim (Icarus), and the adc bench fails
-where its code differs from the project's own decode of th and kreg (measure/codes.py). A real-number
+run's levels convert through it as well. After each levels run, the run's rst_n, clk, kreg and th at every
+timepoint drive the back-end through ngspice's d_cosim (Icarus), in a deck of its own: the back-end only
+reads the converter, and its bridges inside the transistor run cost 44 % more timepoints
+(docs/design-notes.md). The adc bench fails where the back-end's code differs from the project's own decode
+of th and kreg (measure/codes.py). A real-number
 model (model/tidora_model.sv, parameters from the trio's transistor run at each corner, the rest labelled
 estimates) gives the SNDR near Nyquist and the DNL of a slow ramp through the same back-end (adc_model),
 and the adc bench compares it with the transistors' codes on the 16 levels (model_err_lsb).
@@ -44,23 +51,31 @@ Reset: rst_n low holds the sampling gates, so that their bootstrap capacitors ch
 filter to the trim's centre; tracking starts when rst_n is released, which the adc bench does 30 ns before
 the first clock edge.
 
-The adc bench runs a lock run from reset (12 conversions, input mid-span, first edge at 600 ns), then the 16
-DC levels in three runs (6, 5 and 5 levels) side by side. Each levels run holds the loop filter at the lock
-run's final control voltage through a bench switch on the vctrl test pin; its supplies step up at once and
-reset is released 30 ns before the first edge. Its first conversion, at the lock run's input, is not counted
-and the switch still holds the loop filter through it: the trio's first conversion after reset reads its
-window 0.4 % (tt) to 0.9 % (ss_hot) long, and the loop would answer that error (docs/design-notes.md). The
-switch lets go 20 ns before the edge of the first counted level, and the loop runs from there.
+The adc bench runs a lock run from reset (16 conversions at ss_hot, where the loop locks latest, 14 at tt and
+ff_cold, 12 at ss_cold; input mid-span, first edge at 600 ns, reset released 30 ns before it) and, beside it
+at a lower priority, the 16 DC levels in two runs of 8. Each levels run holds the loop filter
+at the corner's lock point through a bench switch on the vctrl test pin: benches/adc_lock_points.csv, the
+lock runs' final control voltage, generated by tools/lock_points.py from a finished adc run. When the lock
+run ends more than 0.5 mV from that point, or the corner has no line in the table, the bench runs the levels
+again from the lock run's end and says so. The levels runs' supplies step up at once and their reset is
+released at 300 ns, so that the line's bias has settled before the first edge (with both the reset switch
+and the bench's source on vctrl, reset drags vrst; docs/design-notes.md). Its first conversion, at the lock
+run's input, is not counted and the switch still holds the loop filter through it: the trio's first
+conversion after reset reads its window 0.4 % (tt) to 0.9 % (ss_hot) long, and the loop would answer that
+error. The switch lets go 20 ns before the edge of the first counted level, and the loop runs from there.
 
 ## Results
 
-The table is signoff's own (build/signoff/tidora/spec/table.md) from the whole CI run of 64f39f6 (`.ci/run` on a
-clean clone with an empty HOME, about 60 minutes on 8 cores, `SIGNOFF OPEN` on both configurations). Every
-figure is from the schematic with estimated wire loads (the trio is drawn, but the whole-circuit benches do
-not use it yet), the SNDR and DNL rows from the model with the trio's parameters from its schematic run at
-each corner. With the drawn trio's extracted netlist in its place, the whole circuit fails the power row at tt
-and the code-error and DLL-residual rows at ss_cold. Rows that are missed stand in signoff/pending with their cause. docs/datasheet.md and its plots
-still come from the runs of commit 8a63273 (signoff/pending, datasheet_plots).
+The present circuit's figures come from the session's pre-CI `signoff sim` runs (signoff/pending names them),
+all from the schematic with estimated wire loads, the SNDR and DNL rows from the model with the trio's
+parameters from its schematic run at each corner; the whole CI run has not been made on it. The table below
+is signoff's own (build/signoff/tidora/spec/table.md) from the whole CI run of 64f39f6, on the former line,
+loop filter and trio (`.ci/run` on a clean clone with an empty HOME, about 60 minutes on 8 cores, `SIGNOFF
+OPEN` on both configurations); the present figures follow it. With the drawn trio's extracted netlist in its
+place, the whole circuit of commit e2448da failed the power row at tt and the code-error and DLL-residual rows
+at ss_cold; that run was not repeated on the present circuit. Rows that are missed stand in signoff/pending
+with their cause. docs/datasheet.md and its plots still come from the runs of commit 8a63273 (signoff/pending,
+datasheet_plots).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,34 +103,34 @@ still come from the runs of commit 8a63273 (signoff/pending, datasheet_plots).
 | Coarse flash threshold error against the sampled input, slewing 9.5 mV/ns, under mismatch (transistors, schematic) | at most 50 | 24.541 | mV | tt sample 16 | 6.5339 | 24.541 | met on the schematic |
 | Charge pump up/down DC current mismatch, worst \|Iup/Idn - 1\| over vctrl = vrst +-0.15 V, the pump alone fed from the bias (transistors, schematic) | at most 2 | 1.6345 | % | tt | 0.70886 | 1.6345 | met on the schematic |
 
-The drawn trio (signoff/tidora_vpc3.toml): DRC passes; LVS fails on the schematic's wire-load instances, and
-matched in a working configuration without them on the layout of commit 1cc85b4, whose local sink reference
-is drawn as two fingers of each device; pw_inl on its extracted netlist (row pw_inl_drawn, at most 0.5 LSB)
-reads 1.13 LSB at tt, 3.01 at ss_hot, 4.22 at ss_cold and 1.31 at ff_cold in the same CI run: missed
-(signoff/pending).
+The present circuit (pre-CI runs): code error 1 LSB at tt, ss_hot and ff_cold and 2 at ss_cold; power 0.4518
+mW at tt (0.361 ss_hot, 0.321 ss_cold, 0.588 ff_cold at 1.32 V); lock from reset in 9 conversions at tt, 12
+at ss_hot, 6 at ss_cold and 9 at ff_cold, with loop gains of 0.18-0.49, 0.14-0.37, 0.29-0.77 and 0.19-0.55 a
+conversion (C_lf 333 fF) and one overshoot, 0.17 LSB at ss_cold; the static error at the lock run's end 0.11,
+0.15, 0.07 and 0.10 LSB; the trim settled at 0.620, 0.612, 0.671 and 0.623 V. dll_residual misses at every
+corner (0.883 LSB tt, 0.904 ss_hot, 0.614 ss_cold, 0.820 ff_cold; it held at the first three in the table's
+run): the window moves with the input by 0.8 % at tt and 1.2 % at ss_hot over the levels (signoff/pending).
+model_agreement reads 1 LSB at tt and ff_cold and 2 at ss_hot and ss_cold. The model: 41.08 dB at tt, 40.52
+ss_hot, 40.59 ss_cold, 38.74 ff_cold, whose delay-line jitter term grew with the present line. dll_dnl 0.104
+LSB at the tt lock (16 samples); trio_match 2.21 LSB in sample 4 of 16; pw_inl 0.32 LSB at tt, 0.93 ss_hot,
+0.92 ss_cold, 1.05 ff_cold; zcd_trip at most 0.490 V; pump_match at most 1.64 %; amp_stability at least
+52.5 degrees. T_A moved over the lock run by 0.43 % at tt, 1.02 % ss_hot, 0.04 % ss_cold and 0.15 % ff_cold
+(lock_drift_pct, against the plan's 0.1 %). The back-end's codes through d_cosim agreed with the bench's own
+decode at every corner.
 
-The adc bench's own figures in the same run (schematic): the trim settled at 0.661 V at tt, 0.675 at ss_hot,
-0.694 at ss_cold and 0.669 at ff_cold. The loop gain a conversion read 0.36-0.56 at tt, 0.32-0.33 at ss_hot,
-0.47-0.64 at ss_cold and 0.42-0.58 at ff_cold (C_lf 133 fF), lock took 4-6 conversions and no phase error
-went past zero. The static error at the lock run's end (the mean of its last four) was 0.063 LSB at tt, 0.115
-at ss_hot, 0.027 at ss_cold and 0.094 at ff_cold (0.19-0.27 in the CI run of de56066, before the pump's
-steering drives were made mirror images). dll_residual misses only at ff_cold (0.557 LSB), where the window
-moves with the input's trip (pw_inl's ta_spread_pct 0.83 %, docs/design-notes.md). The samplers' d path
-against the launch path (d_path_lsb) read +0.019 LSB at tt, +0.027 at ss_hot, +0.015 at ss_cold and +0.051 at
-ff_cold (-0.10 to -0.31 before the bank drive); with it matched, the transistor codes sit about one code above
-the model's at ss_hot (model_agreement 2 there, signoff/pending). Power at the other corners: 0.402 mW
-(ss_hot), 0.354 (ss_cold) and 0.648 (ff_cold, 1.32 V); the power row holds at typical at 0.4976 mW. T_A moved
-over the lock run by 0.38 % at tt, 0.94 % at ss_hot, 0.08 % at ss_cold and 0.14 % at ff_cold (lock_drift_pct,
-against the plan's 0.1 %). The back-end's codes through d_cosim agreed with the bench's own decode at every
-corner. The model reads 41.36 dB at tt, 41.30 at ss_hot, 40.68 at ss_cold and 39.27 at ff_cold.
+The drawn trio (signoff/tidora_vpc3.toml, pre-CI run): DRC passes; LVS fails on the schematic's wire-load
+instances, and matched (237 devices, 17 ports) in a working configuration without them; pw_inl on its
+extracted netlist (row pw_inl_drawn, at most 0.5 LSB) reads 1.39 LSB at tt, 8.38 at ss_hot, 8.97 at ss_cold
+and 2.09 at ff_cold: at the ss corners the drawn mid converter's shift lands as the ramp starts
+(signoff/pending, docs/design-notes.md).
 
 ## Listed cases
 
 These benches sit beside the rows, so `signoff run` leaves them out; `make cases` runs them and
 `make crossings` runs each block's shortest bench at the crossed corners. The figures are from the
-schematic. vpc_track's come from `signoff sim` runs of the blocks of commit 93751da, dll_trim's from runs of
-the line cleared at once (commit e28ca19 at tt, 5881ca8 at the other corners) and adc_convergence's from a
-run of commit 5881ca8, d_path's from runs of the commits named in its row. flash_check was last run at these
+schematic. vpc_track's come from `signoff sim` runs of the blocks of commit 93751da, adc_convergence's from
+scratch runs of its two decks on this circuit at trtol 3 (not through `signoff sim`), d_path's from the
+session's runs of this circuit. flash_check was last run at these
 corners on the first circuit, whose flash is unchanged; bank_hold too, but the bank's inverter tree and drive
 have changed since, so its figure is not this circuit's; the rest were not run on this circuit.
 
@@ -125,36 +140,46 @@ have changed since, so its figure is not this circuit's; the rest were not run o
 | sampling gate tau spread over the span (R3) | vpc_track, tau_spread_ns | not rerun | not run | 0.062 | not run |
 | shifted unit's vrefn switch R (S1) | vpc_track, shift_r_ohm | not rerun | not run | 100 | not run |
 | shifted plate's sag while ramping, mV (S1) | pw_inl, shift_sag_mv (CI run of 55900f1) | 0.70 | 0.95 | 0.79 | 0.62 |
-| line's fast end over T_A (of dll_trim's nominal window) | dll_trim, trim_fast_ratio | 0.821 | 1.199 | 0.971 | 0.633 |
-| line's slow end over T_A (of dll_trim's nominal window) | dll_trim, trim_slow_ratio | 1.53 | 1.74 | 7.93 | 1.42 |
 | flash decision time, 5 mV from a threshold (ns) | flash_check, t_decide_ns | 0.58 | 0.95 | 0.80 | 0.38 |
 | flash wrong decisions | flash_check, errors | 0 | 0 | 0 | 0 |
 | bank outputs changed over a 10 us clock stop (R8) | bank_hold, held_errors (first circuit's bank) | not run | 0 | not run | not run |
 | loop filter preset at the slow end (R4) | adc_recovery | not run | not run | not run | not run |
-| step settings against reltol 1e-5, first 3 conversions (F7) | adc_convergence, step_error_lsb | 0.040 | not run | not run | not run |
-| samplers' d path against the launch path, LSB (F4) | d_path, d_path_lsb (4a47669; tt and ff_cold on f81ed5e) | +0.053 | +0.046 | +0.028 | +0.093 |
+| step settings against reltol 1e-5, first 3 conversions (F7) | adc_convergence, step_error_lsb | 0.042 | not run | not run | not run |
+| samplers' d path against the launch path, LSB (F4) | d_path, d_path_lsb | +0.007 | +0.097 | +0.050 | -0.020 |
 
-The crossed corners (`make crossings`, run on the circuit of commit f0c037f): ss transistors at 1.32 V and
--40 C with bcs passives; ff transistors at 1.08 V and 125 C with wcs passives; tt with bcs and with wcs
-passives.
+The crossed corners (crossings/tidora_crossings.toml): ss transistors at 1.32 V and -40 C with bcs passives;
+ff transistors at 1.08 V and 125 C with wcs passives; tt with bcs and with wcs passives; ss, and slow NMOS
+with fast PMOS (sf), at 1.08 V and 125 C with bcs passives. The first four columns' zcd_trip, bias_start,
+flash_check and bank_hold figures are from `make crossings` on the circuit of commit f0c037f and were not
+rerun on the present bias, line, bank, pump and trio; the last two columns and every pw_inl figure are from
+the session's `signoff sim` runs of this circuit.
 
-| case | bench | ss, 1.32 V, -40 C, bcs | ff, 1.08 V, 125 C, wcs | tt, bcs | tt, wcs |
-|---|---|---|---|---|---|
-| ZCD trip, highest (row zcd_trip, at most 0.6 V) | zcd_trip, trip_v | 0.529 | 0.399 | 0.486 | 0.451 |
-| bias start-up, worst of three starts (row bias_startup, at most 1000 ns) | bias_start, start_ns | 542 | 992 | 575 | 844 |
-| flash decision time, 5 mV from a threshold (ns) | flash_check, t_decide_ns | 0.46 | 0.69 | 0.58 | 0.57 |
-| flash wrong decisions | flash_check, errors | 0 | 0 | 0 | 0 |
-| line's fast end over T_A (plan: at most 0.85) | dll_trim, trim_fast_ratio | 0.832 | 0.789 | 0.910 | 0.708 |
-| line's slow end over T_A | dll_trim, trim_slow_ratio | 1.84 | 1.53 | 1.81 | 1.56 |
-| bank outputs changed over a 10 us clock stop | bank_hold, held_errors | 0 | 0 | 0 | 0 |
+| case | bench | ss, 1.32 V, -40 C, bcs | ff, 1.08 V, 125 C, wcs | tt, bcs | tt, wcs | ss, 1.08 V, 125 C, bcs | sf, 1.08 V, 125 C, bcs |
+|---|---|---|---|---|---|---|---|
+| ZCD trip, highest (row zcd_trip, at most 0.6 V) | zcd_trip, trip_v | 0.529 | 0.399 | 0.486 | 0.451 | 0.535 | 0.508 |
+| bias start-up, worst of three starts (row bias_startup, at most 1000 ns) | bias_start, start_ns | 542 | 992 | 575 | 844 | 213 | 223 |
+| flash decision time, 5 mV from a threshold (ns) | flash_check, t_decide_ns | 0.46 | 0.69 | 0.58 | 0.57 | 0.97 | 0.81 |
+| flash wrong decisions | flash_check, errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| bank outputs changed over a 10 us clock stop | bank_hold, held_errors | 0 | 0 | 0 | 0 | not run | not run |
+| pulse-width INL (row pw_inl, at most 0.5 LSB) | pw_inl, inl_lsb | 0.90 | 18.0 | 0.85 | 0.85 | 1.06 | 0.89 |
 
-dll_trim scales its nominal window from 11 ns by the corner's capacitance and bias current, which reads
-12.26 ns at ss_hot where the trio's window is 14.58 ns: the line's fast end there is about 14.69 ns, and the
-lock run locks at a trim of 0.675 V with under 1 % to spare (signoff/pending, dll_trim_crossings).
+At ff, 1.08 V, 125 C with wcs passives pw_inl's mid pulse runs past the bench's 36 ns ramp, which in the whole
+circuit lasts until done (signoff/pending, crossings). The bias draws 50.8 uA at ss and 51.8 uA at sf, both at
+1.08 V and 125 C with bcs passives (bias_start idd_bias_ua).
 
-Every block worked at the crossings on the circuit of f0c037f; they were not rerun on the present bias, line,
-bank and pump. bias_start came within 8 ns of the row's 1000 ns at ff, 1.08 V, 125 C with wcs passives, and the
-line's fast end at tt with bcs passives was 0.91 of T_A, 9 % to spare against the plan's 15 %.
+The delay line's trim against the trio's own window (dll_trim, rows line_fast_end and line_slow_end of
+crossings/tidora_crossings.toml, the session's runs of this line at the four corners and the six crossings):
+the fast end, vctrl = vdd - 0.2 V, is at most 0.845 of T_A (ss, 1.08 V, 125 C, bcs: 7.77 ns against 9.19;
+0.443 at tt) and the slow end at least 1.19 of T_A (tt with wcs passives; 1.20 at ff, 1.08 V, 125 C, wcs;
+1.289 at tt), so both keep the plan's 15 % to spare. T_A read 11.62 ns at tt, 14.38 at ss_hot, 16.82 at
+ss_cold, 8.90 at ff_cold, 9.07 at ss, 1.32 V, -40 C, bcs, 9.10 at sf, 1.08 V, 125 C, bcs and 9.97 at ff,
+1.08 V, 125 C, wcs; every lock point lay between 0.068 V below the trim's reset point and 0.006 V above it
+(0.064 V below at tt), and the line drew 110 uA at tt (dline_ua).
+
+The whole circuit at ss, 1.08 V, 125 C with bcs passives (adc at ss_hot_bcs, pre-CI run): T_A 9.21 ns, the
+lock run from reset 0.81 LSB off at its first conversion and under 0.5 LSB from its second, residual 0.388
+LSB, code error 1 LSB, model agreement 2 LSB, 0.474 mW, the trim at 0.748 V. On the circuit of commit e2448da
+it never locked and read codes up to 8 LSB low (docs/design-notes.md).
 
 ## Commands
 
@@ -163,13 +188,13 @@ Two commands set up and run everything on a fresh machine that has the tools bel
 ```
 make sim     # the whole circuit at typical: lock run from reset, then the 16 DC levels (adc bench)
 make test    # measurement tests (pytest), then the whole sign-off: signoff run signoff/tidora.toml, and
-             # beside it the drawn trio's (make layout, then signoff run signoff/tidora_vpc3.toml)
+             # after it the drawn trio's (make layout, then signoff run signoff/tidora_vpc3.toml)
 ```
 
 `make sim` prints the adc bench's figures and the rows that read them (met, missed or not yet measured),
-and fails only when the simulation did not finish. At typical it takes about 45 minutes on a machine with
-four free cores: in the pre-CI run of f81ed5e, beside other corners' runs on 8 cores, the lock run took about
-26 minutes at tt, then the three groups of levels ran side by side for about 20.
+and fails only when the simulation did not finish. At typical it took 49 minutes alone on the 8 cores
+(6,554 CPU-seconds; each levels run 28 minutes) in the session run with the back-end's replay, whose lock run
+still had 16 conversions at tt.
 `make sim CORNER=ss_cold` runs another corner, `make cases` runs the listed cases beside the rows,
 `make crossings` the crossed corners, `make count` counts the transistors, and `make layout` builds the
 drawn trio (build/layout/tidora_vpc3.gds) and its picture. CI (`.ci/run`) installs the
@@ -189,23 +214,31 @@ Python packages, runs `make test` and prints `signoff/pending`.
 
 ## Simulation cost
 
-The whole circuit has 2,246 transistors (`make count`): the sampling bank 872 and its drive 12, the delay
-line 735, the converter trio 210, the sequencer 204, the charge pump 141, the flash 46 and the bias 16 instance
+The whole circuit has 2,298 transistors (`make count`): the sampling bank 872 and its drive 12, the delay
+line 735, the converter trio 216, the sequencer 250, the charge pump 141, the flash 46 and the bias 16 instance
 lines. That is over the plan's budget of 1,800, which stands in signoff/pending.
 
-The adc decks run the trapezoidal method with KLU at reltol = 1e-4, trtol 1 and a 0.5 ns step limit;
-adc_convergence puts the first three conversions within 0.040 LSB of gear at reltol 1e-5, and trtol 7 moved
-the first phase error by 0.2 LSB (docs/design-notes.md). Each run waits 600 ns for the bias before its first
-edge. A conversion takes about 1,830 accepted timepoints; 92 % of the CPU is device evaluation.
+The adc decks run the trapezoidal method with KLU at reltol = 1e-4, trtol 3 and a 0.5 ns step limit
+(0.2 ns at ff_cold, where 0.5 ns stopped a lock run at its first trip); the convergence case's decks put the
+first three conversions at tt within 0.042 LSB of gear at reltol 1e-5 (scratch runs of this circuit), and
+trtol 7 moved the first phase error by 0.2 LSB on an earlier circuit (docs/design-notes.md). Each run waits
+600 ns for the bias before its first edge.
 
-In the CI run of 64f39f6 the 12-conversion lock run cost 2.35 CPU-minutes a conversion at tt (2.15 ss_hot,
-2.54 ss_cold, 2.48 ff_cold, cpu_min_per_conversion, the settle included) against the plan's 2; the CI run of
-de56066, with the same timepoints and iterations a conversion, read 1.91 at tt: the cost a conversion follows
-the machine's load, not the circuit. The levels ran in three groups a corner, twelve simulations on 8 cores,
-and each group's CPU time doubled (3.5-3.9 CPU-minutes a conversion against 1.75 with eight at once in the CI
-run of de56066), so the bench took about 58 minutes (the lock runs about 35, the levels about 23) and the
-whole CI run 59 min 48 s of make test (3588 s), against the plan's 45 minutes and 50 min 47 s with two groups
-(signoff/pending, ci_time). The drawn trio's sign-off ran beside the converter's.
+A conversion cost 3.05 CPU-minutes at tt in that session run (its 16-conversion lock run with the settle; 3.08 at ss_hot in the session run before, 4.32 at trtol 1 in the pre-CI run of abc9dd7),
+against the plan's 2. A Newton iteration of the whole circuit costs about 21 ms of CPU, 75 % of it in the
+PSP model (perf record of a lock deck), so the bench's work, about a million iterations over the four
+corners, sets its time. The CI run of 86b38ba failed after 5,937 s, with the adc bench unfinished at its
+90-minute limit. Since then:
+- the back-end runs on each levels run's record after it, not inside it, since its bridges cost the
+  transistor run 44 % more timepoints;
+- the lock runs are shorter where the loop locks sooner;
+- the levels runs run at a lower priority than the lock run;
+- the drawn trio's sign-off runs after the converter's.
+
+The whole `.ci/run` of 4051141 on a clean clone still stopped the adc bench at its 90-minute limit at ss_cold
+and ff_cold; tt and ss_hot finished. The levels runs now get the bench's priority back when the lock run
+ends, which had no whole CI run of its own. The CI time against the plan's 45 minutes stays open
+(signoff/pending, ci_time and conversion_cost).
 
 ## Repository
 

@@ -267,7 +267,8 @@ not the 0.85 of T_A that the crossed corners need (signoff/pending).
 At ss_hot doubling the starving current moved the fast end only from 14.8 to 13.7 ns, with vp near 0.13 V.
 The floor is the stacked starver and switch driving about 10 fF at 1.08 V, about 175 ps a stage. Removing
 the tap dummies gave 12.4 ns and 1.5 times wider devices 11.1 ns. A longer T_A, or single-inverter taps with
-samplers on alternate edges, is still owed.
+samplers on alternate edges, were the routes then; the route taken later is a smaller clearing side of each
+stage (below, the line at ss, 125 C, 1.08 V with bcs passives).
 
 ## dll_trim read short at its first step
 
@@ -497,8 +498,9 @@ converter's lower capacitor pair to its upper pair inside the array and keeps on
 top 45.4, 44.5 and 51.8 fF (in, lo, mid), mostly from less top-to-top coupling (in to mid 4.6 to 1.8 fF), and
 pw_inl 1.14 LSB at tt, 2.89 at ss_hot, 4.18 at ss_cold and 1.29 at ff_cold. At the ss corners the error is in
 every coarse level, k = 0 included (a mean of 2.4 LSB at k = 0 at ss_cold), so it is not the shift, and the
-top-plate wiring does not reach it; its cause is not yet found. The whole-circuit benches keep simulating
-the schematic with its wire-load estimates until the drawn trio meets its row.
+top-plate wiring does not reach it; its cause is the mid converter's late shift (the entry on the drawn
+trio's shift boost below). The whole-circuit benches keep simulating the schematic with its wire-load
+estimates until the drawn trio meets its row.
 
 ## Delay line: the reset wave cost a third of every conversion
 
@@ -689,3 +691,254 @@ the drawn trio's sign-off, took about 35 minutes against 25, with the same timep
 a conversion (33,100 against 33,600 at tt). Cause: the CPU time of each simulation grows with the number
 running at once on this machine, so more simulations than cores cost more than they save. Fix, not yet made:
 two groups again (at most eight simulations), and the lock runs kept from sharing their cores.
+
+## Delay line: could not reach the window at ss, 125 C, 1.08 V with bcs passives
+
+The whole circuit at slow transistors, 125 C and 1.08 V with rppd, rsil and cap_cmim at bcs (adc bench at
+the crossing ss_hot_bcs, commit e2448da) never locked: T_A read 9.95 ns, the phase error stayed at 10.4-10.7
+LSB with vctrl driven to 1.00 V, and codes read up to 8 LSB low (116 for 124, 39 for 44). dll_trim had not
+shown it, since it scaled a nominal 11 ns window by the corner's capacitance and bias current and no crossing
+put bcs passives beside slow transistors at 1.08 V.
+
+Cause: T_A = 0.2 V (C + Cp)/I falls at bcs with the MIM capacitance and with the bias resistor (the beta
+multiplier's current goes as 1/R^2), while the line's fastest setting was floored by each stage's stack of
+switch, cut and starver driving full-size devices on both sides of every inverter. A 20-stage segment of the
+line with its samplers and the real bias (scratch decks) read 64 tau = 11.45 ns with vctrl at vdd.
+
+Fix: only the launch wave is timed (x falls, the taps rise), so the side of each inverter that only clears
+and holds the stage is an eighth of the timed side, which takes gate and junction off the taps and off x;
+the starver diodes carry 0.3 I_q through 5.2 kOhm source resistors, so the starvers carry more than ten times
+the diode current toward the fast end and about ten times at the slow end. dll_trim, which now measures the
+trio's own window on the same bias: the fast end (vctrl = vdd - 0.2 V) at most 0.845 of T_A (ss_hot_bcs),
+the slow end at least 1.20 (ff at 1.08 V and 125 C with wcs passives), every lock point between 0.068 V below
+vrst and 0.006 V above, at the four corners and the four crossings it ran at. The line draws 110 uA at tt
+(dll_trim dline_ua) against 147.
+
+Tried (segment runs unless named): a quarter-size clearing side with the diodes at I_q/2, 0.969 of T_A at
+ss_hot_bcs in dll_trim, every other lock within 0.07 V below vrst; an eighth-size clearing side alone, 0.877;
+starvers and diodes at L 0.13 um, 0.89 with the slow end at ff_cold down to about 1.17; the timed side 1.5
+times wider, 0.91; the pair's tail at 12 istarve, 0.93 for 16 uA more at tt; source resistors of 5.2 kOhm
+with the diodes at 0.35 I_q, 0.81, but the tt, ss_hot and ff_cold locks 0.10-0.12 V below vrst, where the
+trim's gain falls. The fast end at ss_hot_bcs is the binding corner: vrst sits at 0.75 V there and the charge
+pump's up source holds its current only to about vdd - 0.2 V, 0.13 V above it.
+
+## Converter trio: shifted inputs tripped late at ss, 125 C, 1.08 V with bcs passives
+
+pw_inl at ss_hot_bcs (commit e2448da) read 8.9 LSB: the input at 0.80 V with k = 2 read +8.9 LSB, at 0.70 V
+with k = 1 +6.0, falling as the shifted start rose; 5.8 LSB at ss with fast PMOS (sf), 125 C, 1.08 V and bcs
+passives, 2.0 at tt with bcs passives (1.15 at ss_hot). A probe of the deck at ss_hot_bcs: the shift landed
+with the ramp, and the top's 0.2 V step reached z through the ZCD input's gate-drain capacitance (the
+2.2/7.3 um device is in triode before the trip) and threw z to -0.075 V, from where it recovered over about
+10 ns; the input converter, starting at the same 0.6 V as lo, tripped 1.4 ns after it.
+
+Fix: the shifts land on shm about 2 ns before the ramp (the sequencer's six more delay gates: 2.1 ns at tt,
+1.4 at ff_cold, 3.2 at ss_hot), the mid converter's shift among them, and shm with the ramp's inverse holds
+z low in all three converters until the ramp starts (two 0.5 um NMOS in series on z), so every z starts the
+ramp from the same state. pw_inl: 1.06 LSB at ss_hot_bcs, 0.32 tt, 0.93 ss_hot, 0.92 ss_cold, 1.05 ff_cold
+(8.9, 0.32, 1.15, 0.81, 1.04 before). What remains is the unit shift's spread over corners (at 0.80 V, k = 2
+against k = 0: -1.7 LSB at ss_cold, -1.4 at ss_hot, -0.1 at tt, +1.6 at ff_cold, +1.7 at ss_hot_bcs) and the
+bow of k = 0 near 0.6 V, both pw_inl's open causes. The mid
+converter's own shift had also ramped slower for its first nanoseconds, so T_A is now shorter: 9.18 ns at
+ss_hot_bcs against 9.95, 11.62 at tt against about 11.7 (dll_trim and pw_inl).
+
+Tried (pw_inl at ss_hot_bcs, scratch copies): the shift 1.5 ns before the ramp without the hold, 6.8 LSB;
+4 and 6.5 ns before, 4.2 and 2.7 (z recovers over about 10 ns); z held until 1 or 2 ns into the ramp with
+the shift at the ramp, 4.0 and 1.6 LSB, and with 2 ns at ss_hot and ss_cold 1.46 and 2.62 (1.23 without its
+first conversion).
+
+pw_inl with this trio at the other crossings (session runs): 0.90 LSB at ss, 1.32 V, -40 C with bcs
+passives, 0.89 at sf_hot_bcs, 0.85 at tt with bcs and with wcs passives, and 18.0 at ff, 1.08 V, 125 C with
+wcs passives, where the mid pulse runs past the bench's 36 ns ramp (in the whole circuit the ramp lasts
+until done; signoff/pending).
+
+## DLL: loop gain near lock doubled with the faster line
+
+With the line above and C_lf at 133 fF, the adc lock runs (this note's pre-CI runs) overshot: loop gain a
+conversion 0.37-1.71 at tt, 0.32-0.85 ss_hot, 0.24-1.76 ss_cold and 0.48-2.20 ff_cold; overshoot 1.9, 1.0,
+3.9 and 2.0 LSB; residual 1.01, 2.23, 0.80 and 1.17 LSB over the levels. Only ss_hot_bcs, which starts near
+its lock point, met dll_residual (0.368 LSB). Cause: the line's floor is now a small share of its delay,
+so near the lock points, which sit at low starving current, 64 tau moves fast with vctrl (dll_trim
+kdl_lock 93 ns/V at tt, the loop gain near lock up to three times the 0.36-0.56 of the CI run of 64f39f6
+with the same C_lf), and a few mV of vctrl moves the phase by most of an LSB. Tried: the diodes at 0.225 I_q, which moves every lock point about 0.03 V up; dll_trim gave about
+the same slope at the tt lock and a fast end of 0.917 of T_A at ss_hot_bcs, so it was not kept. Fix: C_lf
+333 fF. The lock runs from reset (pre-CI run, 16 conversions): loop gain a conversion 0.18-0.49 at tt,
+0.14-0.37 ss_hot, 0.29-0.77 ss_cold and 0.19-0.55 ff_cold; the phase error first under 0.5 LSB at conversion
+9 at tt, 12 at ss_hot, 6 at ss_cold and 9 at ff_cold; the only overshoot +0.17 LSB at ss_cold; the static
+error at the run's end 0.11, 0.15, 0.07 and 0.10 LSB. At ss_hot_bcs, which starts 0.81 LSB off, the error
+falls to 0.45 LSB in the second conversion and to 0.10 LSB, with the trim at 0.748 V against 0.612-0.671 V at
+the four corners. A 12-conversion lock run no longer shows lock at ss_hot, so the lock run has 16.
+
+## Layout: the drawn mid converter shifts as the ramp starts at the ss corners (open)
+
+With the shifts on shm and the ZCD hold drawn (this commit's layout, 82,295 um2, DRC clean), pw_inl_drawn
+read 8.97 LSB at ss_cold, 8.38 at ss_hot, 2.09 at ff_cold and 1.39 at tt (`signoff run
+signoff/tidora_vpc3.toml`, session run), against 4.22, 3.01, 1.31 and 1.13 for the layout of 1cc85b4. At
+ss_hot the k = 0 error grows by about 0.55 LSB a level from 0.6 V to 8.4 LSB at 0.775 V and falls back to
+1.3 LSB at 0.80 V. A probe of the same deck on the extracted netlist at ss_hot (0.75 V, k = 0): shm rises at
+30.8-31.5 ns, the mid converter's sh1b falls at 31.5 ns, its boosted gate reaches 0.43 V at 32.0 ns, 0.91 V
+at 32.5 ns and 1.17 V at 33.0 ns, and the ramp crosses vdd/2 at 32.85 ns; so the mid converter's 0.2 V step
+lands from 32.8 to 33.8 ns, inside the ramp, as before the hold was added. Its z is thrown to -0.14 V, and
+it trips with its top at 0.357 V where lo and in trip at 0.30 V: T_A reads 12.94 ns, short, and the in
+converter at 0.75 V trips 1.5 ns (7.8 LSB) after the line through lo and mid; an in trip close to mid's
+shares the disturbance, hence the fall at 0.80 V. Only ss_hot was probed. The bench gives 2.35 ns from shm
+to the ramp, where the schematic reads 0.93 LSB at ss_hot; the sequencer gives 3.2 ns at ss_hot and 2.6 ns
+at ss_cold. Not yet fixed: a faster boost (the 0.3 um XMxd and 1 um XMbt drive the 16 um switch's gate and
+its wiring) or shm earlier in the sequence.
+
+## adc bench: the lock run passed the bench's time limit
+
+Two pre-CI adc runs of the circuit of abc9dd7 at five corners side by side passed the bench's 90-minute
+limit: the 16-conversion lock runs took 69-75 CPU-minutes each (about 4.4 a conversion with the 600 ns
+settle), against 2.35 a conversion for the 12-conversion runs in the CI run of 64f39f6, and the levels ran
+after them. The CI run of 71b981e then failed after 5,453 s (exit 2); its make test took 5,449 s, past the
+adc bench's 90-minute limit (the part of its output on record does not show the adc's own line). Scratch
+comparisons: the lock deck at tt to 787.5 ns read 7,979 accepted timepoints against 7,109 for the circuit
+of e2448da (12-18 % more), and a timepoint cost about 0.09 CPU-seconds with eight to ten simulations on the
+8 cores, against about 0.05 in the CI run of 64f39f6. Cause: the lock run and the levels ran one after the
+other, about 80,000 timepoints of simulation in a row at each corner, and the machine's throughput does
+not grow past about eight simulations at once.
+
+Fix (bench, no circuit change): the levels runs start with the lock run instead of after it, preset from
+the corner's lock point in benches/adc_lock_points.csv (generated by tools/lock_points.py from the lock
+runs' final vctrl). The lock run checks
+the table and reruns the levels from its own end when the lock point moved by more than 0.5 mV, or when
+the corner has no line. The decks run at trtol 3 instead of 1: in scratch runs of the convergence case's
+decks at tt (the first three conversions from reset, this circuit) the phase errors stayed within 0.042 LSB
+of gear at reltol 1e-5 with trtol 3, 0.020 with trtol 2 and 0.014 with trtol 1 (the case's bound is 0.05),
+with 5,601 and 6,434 accepted timepoints for trtol 3 and 2 (7,542 and 9,041 with the rejected ones), and
+7,975 accepted in the same three conversions of the trtol 1 lock run. At ff_cold the first adc run with
+trtol 3 stopped in its lock run at 615.85 ns, the first lo trip, with "timestep too small": the step had
+grown to its 0.5 ns limit along the ramp (the same failure that a 2 ns limit once gave). Driving rst_n
+straight from its source moved the message to another node at the same instant; trtol 2 went past it. So
+ff_cold runs at trtol 3 with a 0.2 ns step limit (CORNER_SETTINGS in benches/adc.py): a scratch lock deck
+at ff_cold ran four conversions so (12,161 timepoints, against about 14,300 at trtol 1), as did 0.1 ns
+(15,941); the other corners keep 0.5 ns.
+
+The session adc run with the levels in one group of 16 beside the lock run, at trtol 3 (tt, ss_hot and
+ss_cold; ff_cold stopped as above): at ss_hot the lock run took 3,094 s and 30,541 timepoints (46,285 at
+trtol 1), the lock point within 0.19 mV of the table (0.12 tt, 0.11 ss_cold), and the levels run 4,417 s
+and 49,443 timepoints, with six simulations on the 8 cores and scratch runs beside them. The 17-conversion
+levels run was then the longest path, so the levels run in two groups of 8 again, beside the lock run:
+three simulations a corner, the longest about 30,000 timepoints. That arrangement had no run of its own
+before the CI run of its commit.
+
+## DLL: the residual grew with the window's move over the levels (open)
+
+The pre-CI adc run of this circuit locks at every corner but misses dll_residual at all four (0.883 LSB at
+tt, 0.904 ss_hot, 0.614 ss_cold, 0.820 ff_cold), where the CI run of 64f39f6 met it at tt, ss_hot and ss_cold.
+The lock runs end 0.07-0.15 LSB off. Over the levels, T_A moves with the input: 11.559 ns at code 116 to
+11.655 ns at code 28 at tt (0.8 %, 0.53 LSB) and 14.314 to 14.484 ns at ss_hot (1.2 %), short at the top
+codes, and the levels' phase errors follow it (-0.88 to +0.55 LSB at tt). The first counted level also starts
+0.8-0.9 LSB off at tt: the held warm-up conversion reads -6.1 LSB and the loop, released 20 ns before the
+next edge, is still answering it. Not yet found: which of this commit's changes (the shifts before the ramp,
+the ZCD hold, the line's steeper gain near lock) moved the window's dependence on the input; the adc runs at
+ss_hot_bcs, which this commit was for, read 0.388 LSB. Part of it was the bench's: see "Levels runs: the bench's preset
+dragged vrst through the reset switch" below.
+
+
+## Levels runs: the bench's preset dragged vrst through the reset switch
+
+The levels runs' held warm-up conversion read -6.07 LSB at tt and the first counted level -0.77 and -0.88
+LSB in the pre-CI run of abc9dd7; at ss_hot vctrl fell 3 mV as the bench's preset switch let go after the
+warm-up (612.11 to 609.11 mV), and the next level read +0.90 LSB. A scratch levels deck at tt (warm-up at
+code 64, then codes 4, 124 and 4, the preset at 0.619756 V, bias and line nodes saved) showed the cause.
+While rst_n is low the loop filter's reset switch ties vctrl to vrst, and the bench's preset source (1 kOhm
+through its switch) holds vctrl against it, so it drags vrst from 699 to 634 mV and the trim pair with it:
+the line's vn sat at 609 mV and vp at 491 mV. At the release, 30 ns before the first edge, vrst returned
+within 5 ns and vn within about 20 ns, but vp, the PMOS starvers' gate (64 gates on a diode at 0.3 I_q
+through 5.2 kOhm), read 531 mV at the first edge, 574 at the end of the warm-up, 580 a conversion later:
+the first waves ran fast, and the pump's answer to the warm-up's error reached vctrl as the switch let go
+at ss_hot, where the line ends later. In the lock run from reset nothing holds vctrl against the reset
+switch, and no chip has the bench's source.
+
+Fix (bench): with a preset, reset is released at 300 ns, so vrst, vn and vp settle before the first edge;
+the lock run keeps its release 30 ns before the first edge. In the session adc run at ss_hot (the levels in
+one group beside the lock run, trtol 3) the first counted level then read 0.00 LSB and the levels -0.35 to
++0.42 LSB: dll_residual 0.421 LSB against 0.904 in the pre-CI run of abc9dd7, code error 2 LSB. What the probe also showed is a circuit property: vp settles with a time constant of about 45 ns
+at the tt lock point, close to a conversion, so the line answers a step of vctrl partly in the next
+conversion.
+
+## adc bench: the bridges to the back-end cost 44 % of the levels runs' timepoints
+
+The CI run of 86b38ba failed after 5,937 s (make test 5,933 s). In a run of the same commit's `.ci/run` on a
+clean clone, the ss_hot levels runs (two groups of nine conversions) ended at 89 minutes, after about 96,800
+Newton iterations each, and no lock run had ended when the adc bench's runs stopped at about 90 minutes. About
+24 simulations shared the 8 cores: at each of the four corners the lock run, two levels groups and the trio
+run, plus four runs of the other benches and the drawn trio's four. A Newton iteration of the whole circuit
+costs about 21 ms of CPU, 75 % of it in the PSP model's evaluation (perf record of a lock deck). Two runs
+pinned to one core took 232 CPU-seconds each, against about 207 for one run alone (perf's run). So the
+bench's work sets its time, not the sharing: about 1.3 million iterations over the four corners.
+
+Scratch decks at tt, the levels run's deck to 790 ns (the settle and three conversions):
+- with the back-end's bridges and d_cosim: 40,787 iterations and 11,794 timepoints;
+- without them: 29,471 iterations and 7,968 timepoints, about the same as the lock deck over the same span
+  (29,071).
+
+To 700 ns:
+- the adc_bridge alone, without d_cosim: 27,741 iterations;
+- the adc_bridge with d_cosim: 27,695;
+- no bridge: 20,390.
+
+A 1 ns bridge or d_cosim delay changed nothing. With the bridge in the deck, the steps were about a third
+shorter while the line runs. Its 68 inputs crossed vdd/2 only 64 times in the run, so the digital events do
+not explain it. Not found: what in the XSPICE bridge shortens the steps.
+
+Options tried on the convergence case's base deck (the first three conversions from reset at tt, against
+gear at reltol 1e-5; trtol 3 reads 0.042 LSB in 28,001 iterations):
+- chgtol 1e-13: 14,865 iterations, but the phase errors moved by 0.511 LSB;
+- trtol 5: stopped with "timestep too small";
+- reltol 2e-4: 22,874 iterations, 0.117 LSB;
+- abstol 1e-10 with vntol 1e-5: 26,937 iterations, 0.042 LSB;
+- gear at trtol 3 and at trtol 5: 36,984 and 32,301 iterations;
+- a 0.25 ns step limit: 30,224 iterations.
+
+The settings stay.
+
+Fix (bench): the back-end only reads the converter, so it now runs after each levels run, in a deck of its own
+(the replay). The levels run writes rst_n, clk, kreg and th at every timepoint. Each node's crossings of vdd/2,
+interpolated between the two timepoints across each one, drive a source that steps between the rails in
+10 ps, through the same bridges, d_cosim and Icarus. The replay of the session run's ss_hot levels record
+(its 0.5 ns code record, 17 conversions) gave the same 17 codes as the back-end had given inside that run,
+in 2 seconds. This departs from the plan, which has the back-end inside the whole-circuit run (signoff/pending,
+backend_in_run).
+
+Two more changes:
+- The levels runs run 5 steps of priority (nice) below the lock run, the bench's longest simulation.
+- The drawn trio's sign-off now runs after the converter's, not beside it.
+
+The session adc run at tt with the replay (16-conversion lock run, both levels groups beside it, alone on the
+8 cores) took 48 min 54 s and 6,554 CPU-seconds:
+- the lock run: 127,473 iterations;
+- the levels groups: 76,299 and 75,854;
+- the replay's codes agreed with the analog decode on all 16 levels (cosim_mismatches 0);
+- code error 1 LSB, model error 1, lock in 9 conversions, residual 0.769 LSB (0.883 in the pre-CI run of
+  abc9dd7; the levels' phase errors -0.77 to +0.38 LSB).
+
+With the whole CI's other benches, that work would still leave the bench close to its 90 minutes. So the lock
+runs are now shorter where the loop locks sooner: 14 conversions at tt and ff_cold and 12 at ss_cold, against
+16 at ss_hot (benches/adc.py, CORNER_LOCK_CONVERSIONS). vctrl at the end of conversion 12 or 14 lay within
+0.02 mV of its value after 16 in the runs above and in the pre-CI runs, so the lock-point table still holds.
+A lock later than the run allows reads as unlocked and fails dll_lock.
+
+The whole `.ci/run` of that commit (4051141, clean clone, empty HOME, started 05:20:44) still stopped the adc
+bench at its 90-minute limit at ss_cold and ff_cold. At tt and ss_hot it finished, with these figures:
+- tt: code error 1 LSB, model error 1, residual 0.769, lock in 9 conversions, power 0.4517 mW;
+- ss_hot: code error 1, model error 1, residual 0.381, lock in 12 conversions, power 0.3608 mW;
+- cosim_mismatches 0 at both;
+- cpu_min_per_conversion 3.357 at tt and 3.141 at ss_hot.
+
+The lock runs ended at 60 to 71 minutes. The levels runs, 5 steps below, had by then had about a quarter of a core each.
+After the lock runs they got about half a core each beside four runs of the other benches. At 74.6 minutes they were
+set back to priority 0 by hand (renice; this changed that run from its commit). They then took a full core
+each once the other benches had ended. The ss_hot levels runs ended at about 87 minutes; the others had
+about 32 CPU-minutes each, against 28 for a levels run alone, when the limit stopped them.
+
+Fix, not yet seen in a whole CI run: the bench gives the levels runs its own priority back as soon as its
+lock run ends (restore_priority in benches/adc.py). Without the permission to raise a priority, it says so.
+It cannot shorten the bench much: the 8 cores stayed busy for the whole run, so the bench ends when the
+work of all the benches is done, whatever their order.
+The bench's work stays close to what the 8 cores do in 90 minutes beside the other benches: about 47-50
+CPU-minutes a lock run and 32 a levels group under that load. The drawn trio's sign-off then starts after
+about 90 minutes as well. In that run it took 596 s alone, and all four extracted pw_inl runs finished. The
+whole .ci/run ended after 6,050 s (exit 2). What would give the bench room is a cheaper conversion (2,298 transistors against
+the plan's 1,800, and a Newton iteration at about 21 ms).
