@@ -37,13 +37,12 @@ PRESET_RESET_RELEASE_NS = 300.0
 # The lock run's 16 conversions hold lock from reset at the corner with the lowest loop gain (ss_hot: the
 # phase error under 0.5 LSB from the 12th conversion) and four settled conversions after it. The levels
 # runs start from the corner's lock point (LOCK_POINTS: the lock run's final vctrl, as an earlier run of the
-# bench measured it) beside the lock run, in two groups of 8 levels (LEVEL_ORDER). Run after the lock run,
-# the bench passed its time limit; in one group of 16 the levels run took 74 minutes at ss_hot, 49,000
-# timepoints in a row (docs/design-notes.md). The lock
-# run checks the table: a corner whose lock point moved by more than LOCK_POINT_TOL_MV (0.2-0.4 LSB of
-# phase error near lock, held through the warm-up conversion, after which the loop answers about half of it
-# a conversion) reruns its levels from the lock run's end and says so, as does a corner that has no lock
-# point in the table.
+# bench measured it) beside the lock run, in two groups of 8 levels (LEVEL_ORDER; three groups at ff_cold,
+# below). Run after the lock run, the bench passed its time limit; in one group of 16 the levels run took
+# 74 minutes at ss_hot, 49,000 timepoints in a row (docs/design-notes.md). The lock run checks the table:
+# a corner whose lock point moved by more than LOCK_POINT_TOL_MV (0.2-0.4 LSB of phase error near lock, held
+# through the warm-up conversion, after which the loop answers about half of it a conversion) reruns its
+# levels from the lock run's end and says so, as does a corner that has no lock point in the table.
 LOCK_CONVERSIONS = 16
 # Corners whose loop locks sooner run shorter lock runs, the lock and four settled conversions with one or two
 # to spare and never under the plan's 12 (lock_cycles: 9 at tt and ff_cold, 6 at ss_cold in the pre-CI runs of
@@ -52,11 +51,14 @@ LOCK_CONVERSIONS = 16
 CORNER_LOCK_CONVERSIONS = {"tt": 14, "ff_cold": 14, "ss_cold": 12}
 SETTLED_CONVERSIONS = 4
 LEVEL_GROUPS = 2
+# ff_cold runs its levels in three groups (6, 5 and 5 levels): a conversion costs about 20 % more there
+# (scratch lock decks: about 9,500 Newton iterations against 7,900 at tt), and its runs were among those that
+# the bench's time limit stopped in the whole .ci/run of 4051141 (docs/design-notes.md).
+CORNER_LEVEL_GROUPS = {"ff_cold": 3}
 # The lock run is the bench's longest simulation, so the levels runs beside it run this many steps of
-# priority below it: with the other benches' runs on the cores as well, they take what the lock run leaves.
-# When the lock run ends they get the bench's own priority back (restore_priority): at 5 steps below, the
-# levels runs left at the end of a clean clone's CI run got half a core each beside four runs of the other
-# benches (docs/design-notes.md).
+# priority below it, to its end: with the other benches' runs on the cores as well, they take what the lock
+# runs leave. At the bench's priority once their own corner's lock run has ended, they would share the cores
+# equally with the other corners' lock runs, still the longest simulations (docs/design-notes.md).
 LEVELS_NICENESS = 5
 LOCK_POINTS = ROOT / "benches" / "adc_lock_points.csv"
 LOCK_POINT_TOL_MV = 0.5
@@ -537,33 +539,23 @@ def replay_backend(name, vdd, workdir, backend):
     return load(out)
 
 
-def restore_priority(processes):
-    """Give running processes this process's own priority again (the levels runs once the lock run is done,
-    so that they do not yield to the other benches' runs at the end); without the permission to raise a
-    priority it says so and they run on as they are."""
-    own = os.getpriority(os.PRIO_PROCESS, 0)
-    for process in processes:
-        try:
-            os.setpriority(os.PRIO_PROCESS, process.pid, own)
-        except PermissionError:
-            print(f"the levels runs keep their lower priority: no permission to raise it (pid {process.pid})")
-            return
-        except ProcessLookupError:
-            continue
-
-
 def lock_conversions(corner):
     """The lock run's conversions at corner (CORNER_LOCK_CONVERSIONS, else LOCK_CONVERSIONS)."""
     return CORNER_LOCK_CONVERSIONS.get(corner, LOCK_CONVERSIONS)
 
 
-def start_levels(vdd, preset_vctrl, header, netlist, workdir, options, max_step_ns):
-    """Start the levels runs (LEVEL_GROUPS groups of LEVEL_ORDER) with the loop filter preset to
-    preset_vctrl and the simulator options and step limit given, LEVELS_NICENESS below the lock run;
-    returns (name, targets, process) of each."""
+def level_groups(corner):
+    """The levels runs at corner (CORNER_LEVEL_GROUPS, else LEVEL_GROUPS)."""
+    return CORNER_LEVEL_GROUPS.get(corner, LEVEL_GROUPS)
+
+
+def start_levels(vdd, preset_vctrl, header, netlist, workdir, options, max_step_ns, groups):
+    """Start the levels runs (groups groups of LEVEL_ORDER) with the loop filter preset to preset_vctrl and
+    the simulator options and step limit given, LEVELS_NICENESS below the lock run; returns
+    (name, targets, process) of each."""
     mid_v = codes.level_voltage(LOCK_CODE)
     running = []
-    for index, group in enumerate(np.array_split(np.array(LEVEL_ORDER), LEVEL_GROUPS)):
+    for index, group in enumerate(np.array_split(np.array(LEVEL_ORDER), groups)):
         name = f"levels{index + 1}"
         targets = [int(n) for n in group]
         levels_v = [mid_v] * WARMUP_CONVERSIONS + [codes.level_voltage(n) for n in targets]
@@ -603,10 +595,10 @@ def main():
     lock_text = deck("lock", vdd, [mid_v] * lock_count, lock_count, header, netlist,
                      options=options, max_step_ns=max_step_ns)
     lock_process = start("lock", lock_text, workdir)
+    groups = level_groups(corner)
     running = [] if table_vctrl is None else start_levels(vdd, table_vctrl, header, netlist, workdir, options,
-                                                         max_step_ns)
+                                                         max_step_ns, groups)
     lock_edges, _, lock_cpu = finish("lock", lock_process, workdir)
-    restore_priority([process for _, _, process in running])
     lock_rows = conversions(lock_edges, lock_count, vdd)
     lock_errors = phase_errors(lock_rows)
     lock_windows = windows_ns(lock_rows)
@@ -624,7 +616,7 @@ def main():
             process.wait()
         table_vctrl = None
     if table_vctrl is None:
-        running = start_levels(vdd, final_vctrl, header, netlist, workdir, options, max_step_ns)
+        running = start_levels(vdd, final_vctrl, header, netlist, workdir, options, max_step_ns, groups)
     preset_vctrl = final_vctrl if table_vctrl is None else table_vctrl
 
     measured, expected, level_errors, level_gains, level_windows, backend_measured = [], [], [], [], [], []

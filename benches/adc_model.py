@@ -414,6 +414,8 @@ def converter_deck(header, netlist, vdd, v_ramp):
     return f"""* adc_model noise: one converter's sink and ZCD (devices of tidora_vpc and tidora_vpc3)
 .include {header}
 .include {netlist}
+* ngspice runs no .noise analysis with KLU, which the configuration's options select: Sparse 1.3 here
+.option sparse
 .subckt noise_sink vdd vss nsink ncas top pout poutb
 {sink}
 .ends noise_sink
@@ -566,6 +568,8 @@ echo "value slope_y $&sy\""""
     return f"""* adc_model noise: one delay-line stage at its starving bias (devices of tidora_dline)
 .include {header}
 .include {netlist}
+* ngspice runs no .noise analysis with KLU, which the configuration's options select: Sparse 1.3 here
+.option sparse
 .subckt noise_inv1 vdd vss vn vp clrb a x
 {inv1}
 .ends noise_inv1

@@ -95,6 +95,10 @@ Xwmid pmid 0 cparasitic c=5f
 * the top plates float in hold, where the operating point is solved: a starting guess keeps it solvable
 .nodeset v(xtrio.xin.top)=0.7 v(xtrio.xlo.top)=0.7 v(xtrio.xmid.top)=0.7
 * step check: a 0.25 ns step limit with trtol=1 agreed with a 20 ps limit within 0.004 LSB (tt, vin 0.75 V, k 1)
+* the trapezoidal method: against gear at reltol 1e-5 (trio_match, mismatch sample 4 at tt: err 2.2050 LSB)
+* it read 2.2100 where gear at reltol 1e-4 read 2.2145, in 24 % less time; pw_inl at tt read the same
+* 0.3161 LSB with either method, trap in 22 % less time (scratch runs, docs/design-notes.md)
+.option method=trap
 .tran 0.25n 3.2u
 .control
 run

@@ -64,6 +64,10 @@ Xwmid pmid 0 cparasitic c=3f
 .save v(pin) v(plo) v(pmid)
 * the top plates float in hold, where the operating point is solved: a starting guess keeps it solvable
 .nodeset v(xtrio.xin.top)=0.7 v(xtrio.xlo.top)=0.7 v(xtrio.xmid.top)=0.7
+* the trapezoidal method: against gear at reltol 1e-5 (trio_match, mismatch sample 4 at tt: err 2.2050 LSB)
+* it read 2.2100 where gear at reltol 1e-4 read 2.2145, in 24 % less time; pw_inl at tt read the same
+* 0.3161 LSB with either method, trap in 22 % less time (scratch runs, docs/design-notes.md)
+.option method=trap
 .tran 0.25n 1.26u
 .control
 run

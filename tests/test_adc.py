@@ -1,5 +1,4 @@
 import importlib.util
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -327,18 +326,12 @@ def test_deck_releases_reset_early_only_with_a_preset():
     assert "Vpre pre_src 0 0.620000" in held and "Vpre" not in lock
 
 
-def test_restore_priority_gives_a_niced_run_the_bench_priority_back(capsys):
-    """A run started 5 steps below gets this process's priority back; without the permission (not root) the
-    bench says so and goes on."""
-    process = subprocess.Popen(["sleep", "30"], preexec_fn=lambda: os.nice(5))
-    try:
-        own = os.getpriority(os.PRIO_PROCESS, 0)
-        assert os.getpriority(os.PRIO_PROCESS, process.pid) == own + 5
-        adc.restore_priority([process])
-        if os.geteuid() == 0:
-            assert os.getpriority(os.PRIO_PROCESS, process.pid) == own
-        else:
-            assert "keep their lower priority" in capsys.readouterr().out
-    finally:
-        process.kill()
-        process.wait()
+def test_level_groups_split_the_sixteen_levels_once_at_each_corner():
+    """ff_cold's levels run in three groups (6, 5 and 5), every other corner's in two of 8; at both, each level
+    of LEVEL_ORDER lands in exactly one group."""
+    assert adc.level_groups("ff_cold") == 3
+    assert adc.level_groups("tt") == adc.level_groups("ss_hot") == adc.level_groups("ss_cold") == 2
+    for corner, sizes in (("ff_cold", [6, 5, 5]), ("tt", [8, 8])):
+        groups = np.array_split(np.array(adc.LEVEL_ORDER), adc.level_groups(corner))
+        assert [len(g) for g in groups] == sizes
+        assert sorted(int(n) for g in groups for n in g) == sorted(adc.LEVEL_ORDER)

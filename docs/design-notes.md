@@ -942,3 +942,52 @@ CPU-minutes a lock run and 32 a levels group under that load. The drawn trio's s
 about 90 minutes as well. In that run it took 596 s alone, and all four extracted pw_inl runs finished. The
 whole .ci/run ended after 6,050 s (exit 2). What would give the bench room is a cheaper conversion (2,298 transistors against
 the plan's 1,800, and a Newton iteration at about 21 ms).
+
+## CI: the other benches' runs and ff_cold's levels beside the lock runs
+
+The CI run of 991acc7 failed after 6,133 s (exit 2); the part of its output on record shows the drawn
+trio's sign-off and the pending list, not the adc bench's lines. Its adc bench had the settings of the
+whole .ci/run of 4051141 above, which stopped it at 90 minutes at ss_cold and ff_cold.
+
+What the other benches cost, from `signoff sim` at tt with `/usr/bin/time` (CPU minutes, with other runs
+beside them on the 8 cores): dll_dnl 36.3 for its 16 samples, trio_match 30.3 for 16, flash_offset 12.9
+for 16, pw_inl 4.3 a corner, adc_model 3.6 a corner, pump_match 0.5, zcd_trip and bias_start under 0.2.
+About 125 CPU-minutes over the corners, beside about 110 a corner for the adc bench's runs (6,554 CPU-s in
+the session adc run at tt above, with a 16-conversion lock run): the signoff pool gives
+the other benches four of its eight places while the adc bench's four corners run, and each corner runs
+three or four simulations, so about 16 simulations share the 8 cores for most of the run.
+
+Scratch runs of one sample or corner each (ngspice's own figures):
+- dll_dnl, mismatch sample 1 at tt: 124.5 s with Sparse 1.3 (gear, trtol 1), 107.8 s with KLU and the
+  same DNL to the last digit (0.0723365 LSB). The settle before the launch took 37 s of it. Against gear at
+  reltol 1e-5 (0.0720 LSB), the trapezoidal method read 0.0646 (trtol 1) and 0.0642 (trtol 3), and gear at
+  trtol 2 and 3 read 0.0725 and 0.0795: dll_dnl stays on gear at trtol 1.
+- trio_match, sample 4 at tt (the worst): gear 105.9 s and err 2.2145 LSB, the trapezoidal method with KLU
+  80.3 s and 2.2100, gear at reltol 1e-5 2.2050.
+- pw_inl at tt: gear with KLU 238 s, the trapezoidal method 185 s, both 0.3161 LSB; gear at reltol 1e-5
+  0.3216.
+- adc lock deck at ff_cold, the settle and four conversions: 42,387 iterations with its 0.2 ns step limit,
+  39,756 with 0.3 ns and 39,150 with 0.35 ns; 0.5 ns stopped again at the first trip (615.85 ns, "timestep
+  too small"). At tt the settle and two conversions took 19,974 iterations, the settle alone 4,155, so a
+  conversion costs about 7,900 at tt and about 9,500 at ff_cold: the step limit adds only 6 %, and it stays.
+- The lock deck's operating point (supplies at their values, rst_n low) converged at tt in 102 iterations,
+  every bias node within 2.5 mV of the settled run's at 599 ns; the settle it would replace costs 4,155
+  iterations, about half a conversion, so the runs still power up from zero.
+- itl4 40 changed no figure of the lock deck: its rejected timepoints are the truncation error's.
+
+Fix (bench settings, no circuit change):
+- KLU in the configuration's options (signoff/tidora.toml and signoff/tidora_vpc3.toml). ngspice runs no
+  .noise analysis with KLU ("Noise simulation is not (yet) supported with 'option KLU'", adc_model at tt),
+  so adc_model's noise decks select Sparse 1.3; sndr then read 41.082 dB at tt against 41.075.
+- trio_match and pw_inl run the trapezoidal method (the figures above; pw_inl read 0.920 LSB at ss_cold and
+  1.043 at ff_cold with it, 0.92 and 1.05 in the pre-CI runs).
+- ff_cold's levels run in three groups (6, 5 and 5 levels), the other corners' in two.
+- The levels runs keep their lower priority to the end (restore_priority is gone): at the bench's priority
+  once their own corner's lock run had ended, they would share the cores equally with the other corners'
+  lock runs, the longest simulations still running. It had no whole CI run.
+
+The session adc run at ff_cold with these settings (`signoff sim ... adc --corner ff_cold`, alone on the 8
+cores) took 2,053 s and 5,226 CPU-seconds: the lock run 2.404 CPU-minutes a conversion, the three levels
+groups 15.9-19.2 CPU-minutes each, codes 1 LSB from their levels (the back-end's replay gave the same 16),
+model error 1 LSB, lock in 9 conversions, overshoot 0, residual 0.99 LSB (the levels' phase errors -0.99 to
++0.53: the window's move with the input, above).
