@@ -10,6 +10,10 @@
 * keeps the operating point).
 
 .csparam vdd = {vdd}
+* Sparse 1.3, not the configuration's KLU: with KLU some operating points of the sweep came out with no
+* unity-gain crossing (ss_cold and ff_cold in the CI run of 184a4be), which Sparse 1.3 solves (71.6 and 57.7 deg
+* there, scratch runs of those decks)
+.option sparse
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 

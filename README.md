@@ -238,8 +238,10 @@ corners, sets its time. The CI run of 86b38ba failed after 5,937 s, with the adc
 The whole `.ci/run` of 4051141 on a clean clone still stopped the adc bench at its 90-minute limit at ss_cold
 and ff_cold; tt and ss_hot finished. The other benches' runs share the cores with it (about 125 CPU-minutes
 over their corners and samples, `signoff sim` at tt), so since then:
-- every deck solves with KLU (the configuration's options), which gave dll_dnl the same figure to the last
-  digit in 13 % less time; adc_model's .noise decks keep Sparse 1.3, since ngspice runs no .noise with KLU;
+- every deck solves with KLU (the configuration's options): dll_dnl's sample 1 gave the same DNL to the last
+  digit in 13 % less time, its worst sample (8) 0.0977 LSB against 0.1038 with Sparse 1.3. adc_model's .noise
+  decks keep Sparse 1.3, since ngspice runs no .noise with KLU, and so does amp_stability, whose operating
+  points at ss_cold and ff_cold went wrong with KLU;
 - trio_match and pw_inl run the trapezoidal method, 22-24 % faster and as close to gear at reltol 1e-5;
 - ff_cold, where a conversion costs about 20 % more, runs its levels in three groups;
 - the levels runs keep their lower priority to the end.

@@ -991,3 +991,13 @@ cores) took 2,053 s and 5,226 CPU-seconds: the lock run 2.404 CPU-minutes a conv
 groups 15.9-19.2 CPU-minutes each, codes 1 LSB from their levels (the back-end's replay gave the same 16),
 model error 1 LSB, lock in 9 conversions, overshoot 0, residual 0.99 LSB (the levels' phase errors -0.99 to
 +0.53: the window's move with the input, above).
+
+The whole `.ci/run` of 184a4be (clean clone, empty HOME, started 10:19:29) ended after 3,955 s with exit 2.
+The adc bench finished at all four corners within its limit: the main sign-off's spec check took 3,617 s,
+its lock runs ended 44-54 minutes in, and its figures were code error 2 LSB at ss_cold (1 elsewhere), lock in
+6-12 conversions, residual 0.381-0.99 LSB, model error 2 at ss_cold. What failed was amplifier_stability:
+with KLU some of its swept operating points at ss_cold and ff_cold had no unity-gain crossing ("the measure
+fu, phu found nothing"). The same decks with Sparse 1.3 read 71.6 deg (ss_cold) and 57.7 (ff_cold), and the
+bench at its four corners 52.50 deg at worst (ss_hot) as before, so amp_stability selects Sparse 1.3. KLU
+also moved dll_dnl's worst sample (8) from 0.1038 to 0.0977 LSB, where sample 1 read the same to the last
+digit.
