@@ -66,63 +66,55 @@ error. The switch lets go 20 ns before the edge of the first counted level, and 
 
 ## Results
 
-The present circuit's figures come from the session's pre-CI `signoff sim` runs (signoff/pending names them),
-all from the schematic with estimated wire loads, the SNDR and DNL rows from the model with the trio's
-parameters from its schematic run at each corner; the whole CI run has not been made on it. The table below
-is signoff's own (build/signoff/tidora/spec/table.md) from the whole CI run of 64f39f6, on the former line,
-loop filter and trio (`.ci/run` on a clean clone with an empty HOME, about 60 minutes on 8 cores, `SIGNOFF
-OPEN` on both configurations); the present figures follow it. With the drawn trio's extracted netlist in its
-place, the whole circuit of commit e2448da failed the power row at tt and the code-error and DLL-residual rows
-at ss_cold; that run was not repeated on the present circuit. Rows that are missed stand in signoff/pending
-with their cause. docs/datasheet.md and its plots still come from the runs of commit 8a63273 (signoff/pending,
-datasheet_plots).
+The table is signoff's own (build/signoff/tidora/spec/table.md) from the whole CI run of 8261525 (`.ci/run`
+on a clean clone with an empty HOME, 3,673 s on 8 cores, `SIGNOFF OPEN` on both configurations), all from
+the schematic with estimated wire loads, the SNDR and DNL rows from the model with the trio's parameters from
+its schematic run at each corner. With the drawn trio's extracted netlist in its place, the whole circuit of
+commit e2448da failed the power row at tt and the code-error and DLL-residual rows at ss_cold; that run was
+not repeated on the present circuit. Rows that are missed stand in signoff/pending with their cause.
+docs/datasheet.md and its plots still come from the runs of commit 8a63273 (signoff/pending, datasheet_plots).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Converts 16 DC levels within +-2 LSB at typical (transistors, schematic) | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Code error on 16 DC levels, loop filter preset near lock (transistors, schematic) | at most 2 | 2 | LSB | ss_hot | 1 | 2 | met on the schematic |
-| Supply and reference power while converting (transistors, schematic) | at most 0.5 | 0.4976 | mW | tt | 0.4976 | 0.4976 | met on the schematic |
-| DLL lock from reset: conversions until the phase error stays under 0.5 LSB (transistors, schematic) | at most 120 | 6 | cycles | tt | 4 | 6 | met on the schematic |
-| DLL residual phase error once locked (transistors, schematic) | at most 0.5 | 0.557 | LSB | ff_cold | 0.301 | 0.557 | missed on the schematic |
-| DLL loop stability: phase-error overshoot past zero during lock (transistors, schematic) | at most 0.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Code error on 16 DC levels, loop filter preset near lock (transistors, schematic) | at most 2 | 2 | LSB | ss_cold | 1 | 2 | met on the schematic |
+| Supply and reference power while converting (transistors, schematic) | at most 0.5 | 0.4517 | mW | tt | 0.4517 | 0.4517 | met on the schematic |
+| DLL lock from reset: conversions until the phase error stays under 0.5 LSB (transistors, schematic) | at most 120 | 12 | cycles | ss_hot | 6 | 12 | met on the schematic |
+| DLL residual phase error once locked (transistors, schematic) | at most 0.5 | 0.99 | LSB | ff_cold | 0.381 | 0.99 | missed on the schematic |
+| DLL loop stability: phase-error overshoot past zero during lock (transistors, schematic) | at most 0.5 | 0.174 | LSB | ss_cold | 0 | 0.174 | met on the schematic |
 | Worst phase margin of every feedback amplifier in the circuit (the charge pump's dump follower and any other), in its own feedback loop with its real load (transistors, schematic) | at least 45 | 52.502 | deg | ss_hot | 52.502 | 71.596 | met on the schematic |
-| Model against transistors on the same 16 DC levels (model and transistors) | at most 1 | 2 | LSB | ss_hot | 1 | 2 | missed on the schematic |
-| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample (transistors, schematic) | at most 0.4 | 0.068367 | LSB | tt sample 8 | 0.033647 | 0.068367 | met on the schematic |
-| Code-time error of the converter trio over the span under mismatch, every sample: offset, gain and coarse steps against the ideal line (transistors) | at most 2 | 3.461 | LSB | tt sample 5 | 0.34127 | 3.461 | missed on the schematic |
-| Pulse-width INL of the converter trio over the span (transistors, extracted layout once drawn) | at most 0.5 | 1.1515 | LSB | ss_hot | 0.32434 | 1.1515 | missed on the schematic |
-| Zero-crossing detector trip point, highest of the three converters (transistors, schematic) | at most 0.6 | 0.49035 | V | ss_cold | 0.45076 | 0.49035 | met on the schematic |
+| Model against transistors on the same 16 DC levels (model and transistors) | at most 1 | 2 | LSB | ss_cold | 1 | 2 | missed on the schematic |
+| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample (transistors, schematic) | at most 0.4 | 0.097666 | LSB | tt sample 8 | 0.057194 | 0.097666 | met on the schematic |
+| Code-time error of the converter trio over the span under mismatch, every sample: offset, gain and coarse steps against the ideal line (transistors) | at most 2 | 2.21 | LSB | tt sample 4 | 0.39328 | 2.21 | missed on the schematic |
+| Pulse-width INL of the converter trio over the span (transistors, extracted layout once drawn) | at most 0.5 | 1.0428 | LSB | ff_cold | 0.31606 | 1.0428 | missed on the schematic |
+| Zero-crossing detector trip point, highest of the three converters (transistors, schematic) | at most 0.6 | 0.49023 | V | ss_cold | 0.45066 | 0.49023 | met on the schematic |
 | Beta-multiplier start-up: settling after the supply ramp (transistors, schematic) | at most 1000 | 267.51 | ns | ss_hot | 233.33 | 267.51 | met on the schematic |
-| SNDR for an input near Nyquist at the worst corner (model) | at least 40 | 39.274 | dB | ff_cold | 39.274 | 41.357 | missed on the schematic |
-| SNDR near Nyquist at typical, stretch (model) | at least 42 | 41.357 | dB | tt | 41.357 | 41.357 | missed on the schematic (stretch) |
-| Code DNL from a long ramp, stretch (model) | at most 0.5 | 0.8062 | LSB | ss_cold | 0.1979 | 0.8062 | missed on the schematic (stretch) |
+| SNDR for an input near Nyquist at the worst corner (model) | at least 40 | 38.737 | dB | ff_cold | 38.737 | 41.082 | missed on the schematic |
+| SNDR near Nyquist at typical, stretch (model) | at least 42 | 41.082 | dB | tt | 41.082 | 41.082 | missed on the schematic (stretch) |
+| Code DNL from a long ramp, stretch (model) | at most 0.5 | 0.9454 | LSB | ss_hot | 0.2141 | 0.9454 | missed on the schematic (stretch) |
 | Back-end self-checking bench around the model (RTL) | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Back-end outputs unknown after reset (RTL, Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Back-end routed by the stock OpenROAD flow: router violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Back-end worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.5667 | ns | tt | 9.5667 | 9.5667 | met |
 | Back-end worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.128 | ns | tt | 0.128 | 0.128 | met |
 | Coarse flash threshold error against the sampled input, slewing 9.5 mV/ns, under mismatch (transistors, schematic) | at most 50 | 24.541 | mV | tt sample 16 | 6.5339 | 24.541 | met on the schematic |
-| Charge pump up/down DC current mismatch, worst \|Iup/Idn - 1\| over vctrl = vrst +-0.15 V, the pump alone fed from the bias (transistors, schematic) | at most 2 | 1.6345 | % | tt | 0.70886 | 1.6345 | met on the schematic |
+| Charge pump up/down DC current mismatch, worst \|Iup/Idn - 1\| over vctrl = vrst +-0.15 V, the pump alone fed from the bias (transistors, schematic) | at most 2 | 1.6339 | % | tt | 0.70487 | 1.6339 | met on the schematic |
 
-The present circuit (pre-CI runs): code error 1 LSB at tt, ss_hot and ff_cold and 2 at ss_cold; power 0.4518
-mW at tt (0.361 ss_hot, 0.321 ss_cold, 0.588 ff_cold at 1.32 V); lock from reset in 9 conversions at tt, 12
-at ss_hot, 6 at ss_cold and 9 at ff_cold, with loop gains of 0.18-0.49, 0.14-0.37, 0.29-0.77 and 0.19-0.55 a
-conversion (C_lf 333 fF) and one overshoot, 0.17 LSB at ss_cold; the static error at the lock run's end 0.11,
-0.15, 0.07 and 0.10 LSB; the trim settled at 0.620, 0.612, 0.671 and 0.623 V. dll_residual misses at every
-corner (0.883 LSB tt, 0.904 ss_hot, 0.614 ss_cold, 0.820 ff_cold; it held at the first three in the table's
-run): the window moves with the input by 0.8 % at tt and 1.2 % at ss_hot over the levels (signoff/pending).
-model_agreement reads 1 LSB at tt and ff_cold and 2 at ss_hot and ss_cold. The model: 41.08 dB at tt, 40.52
-ss_hot, 40.59 ss_cold, 38.74 ff_cold, whose delay-line jitter term grew with the present line. dll_dnl 0.104
-LSB at the tt lock (16 samples); trio_match 2.21 LSB in sample 4 of 16; pw_inl 0.32 LSB at tt, 0.93 ss_hot,
-0.92 ss_cold, 1.05 ff_cold; zcd_trip at most 0.490 V; pump_match at most 1.64 %; amp_stability at least
-52.5 degrees. T_A moved over the lock run by 0.43 % at tt, 1.02 % ss_hot, 0.04 % ss_cold and 0.15 % ff_cold
-(lock_drift_pct, against the plan's 0.1 %). The back-end's codes through d_cosim agreed with the bench's own
-decode at every corner.
+The adc bench in that run: code error 1 LSB at tt, ss_hot and ff_cold and 2 at ss_cold; power 0.4517 mW at
+tt (0.361 ss_hot, 0.321 ss_cold, 0.588 ff_cold at 1.32 V); lock from reset in 9 conversions at tt, 12 at
+ss_hot, 6 at ss_cold and 9 at ff_cold (C_lf 333 fF), one overshoot, 0.17 LSB at ss_cold; the static error at
+the lock run's end 0.11, 0.15, 0.07 and 0.11 LSB; the trim settled at 0.620, 0.612, 0.670 and 0.623 V.
+dll_residual misses at tt (0.769 LSB), ss_cold (0.654) and ff_cold (0.990) and holds at ss_hot (0.381): the
+window moves with the input over the levels (signoff/pending). model_agreement reads 1 LSB at tt, ss_hot
+and ff_cold and 2 at ss_cold. T_A moved over the lock run by 0.43 % at tt, 1.00 % ss_hot, 0.05 % ss_cold and
+0.14 % ff_cold (lock_drift_pct, against the plan's 0.1 %). The back-end's replayed codes agreed with the
+bench's own decode at every corner (cosim_mismatches 0).
 
-The drawn trio (signoff/tidora_vpc3.toml, pre-CI run): DRC passes; LVS fails on the schematic's wire-load
-instances, and matched (237 devices, 17 ports) in a working configuration without them; pw_inl on its
-extracted netlist (row pw_inl_drawn, at most 0.5 LSB) reads 1.39 LSB at tt, 8.38 at ss_hot, 8.97 at ss_cold
-and 2.09 at ff_cold: at the ss corners the drawn mid converter's shift lands as the ramp starts
-(signoff/pending, docs/design-notes.md).
+The drawn trio (signoff/tidora_vpc3.toml, the same CI run): DRC passes; LVS fails on the schematic's wire-load
+instances (in a pre-CI run of a working configuration without them it matched, 237 devices and 17 ports);
+pw_inl on its extracted netlist (row pw_inl_drawn, at most 0.5 LSB) reads 1.39 LSB at tt, 8.38 at ss_hot,
+8.96 at ss_cold and 2.09 at ff_cold: at the ss corners the drawn mid converter's shift lands as the ramp
+starts (signoff/pending, docs/design-notes.md).
 
 ## Listed cases
 
@@ -224,27 +216,24 @@ first three conversions at tt within 0.042 LSB of gear at reltol 1e-5 (scratch r
 trtol 7 moved the first phase error by 0.2 LSB on an earlier circuit (docs/design-notes.md). Each run waits
 600 ns for the bias before its first edge.
 
-A conversion cost 3.05 CPU-minutes at tt in that session run (its 16-conversion lock run with the settle; 3.08 at ss_hot in the session run before, 4.32 at trtol 1 in the pre-CI run of abc9dd7),
-against the plan's 2. A Newton iteration of the whole circuit costs about 21 ms of CPU, 75 % of it in the
-PSP model (perf record of a lock deck), so the bench's work, about a million iterations over the four
-corners, sets its time. The CI run of 86b38ba failed after 5,937 s, with the adc bench unfinished at its
-90-minute limit. Since then:
+A Newton iteration of the whole circuit costs about 21 ms of CPU, 75 % of it in the PSP model (perf record of
+a lock deck), and a conversion about 7,900 iterations at tt and 9,500 at ff_cold (scratch lock decks), so the
+bench's work sets its time. In the whole CI run of 8261525 a lock run's conversion cost 2.20 CPU-minutes at
+tt, 2.02 at ss_hot, 2.37 at ss_cold and 2.46 at ff_cold (cpu_min_per_conversion, the settle included),
+against the plan's 2; the lock runs ended 41-47 minutes and the levels runs about 57 minutes into the adc
+bench's 90, and the whole run took 3,673 s. What brought the bench inside its limit, after the CI runs of
+86b38ba, 4051141 and 991acc7 stopped it at 90 minutes:
 - the back-end runs on each levels run's record after it, not inside it, since its bridges cost the
   transistor run 44 % more timepoints;
-- the lock runs are shorter where the loop locks sooner;
-- the levels runs run at a lower priority than the lock run;
-- the drawn trio's sign-off runs after the converter's.
-
-The whole `.ci/run` of 4051141 on a clean clone still stopped the adc bench at its 90-minute limit at ss_cold
-and ff_cold; tt and ss_hot finished. The other benches' runs share the cores with it (about 125 CPU-minutes
-over their corners and samples, `signoff sim` at tt), so since then:
-- every deck solves with KLU (the configuration's options): dll_dnl's sample 1 gave the same DNL to the last
-  digit in 13 % less time, its worst sample (8) 0.0977 LSB against 0.1038 with Sparse 1.3. adc_model's .noise
-  decks keep Sparse 1.3, since ngspice runs no .noise with KLU, and so does amp_stability, whose operating
-  points at ss_cold and ff_cold went wrong with KLU;
-- trio_match and pw_inl run the trapezoidal method, 22-24 % faster and as close to gear at reltol 1e-5;
+- the lock runs are shorter where the loop locks sooner (14 conversions at tt and ff_cold, 12 at ss_cold);
+- the levels runs run 5 steps of priority below the lock run, to its end;
 - ff_cold, where a conversion costs about 20 % more, runs its levels in three groups;
-- the levels runs keep their lower priority to the end.
+- every deck solves with KLU (the configuration's options): dll_dnl's sample 1 gave the same DNL to the last
+  digit in 13 % less time, its worst sample (8) 0.0977 LSB against 0.1038 with Sparse 1.3 and 0.0971 with
+  gear at reltol 1e-5; adc_model's .noise decks keep Sparse 1.3, since ngspice runs no .noise with KLU, and
+  so does amp_stability, whose operating points at ss_cold and ff_cold went wrong with KLU;
+- trio_match and pw_inl run the trapezoidal method, 22-24 % faster and as close to gear at reltol 1e-5;
+- the drawn trio's sign-off runs after the converter's.
 The CI time against the plan's 45 minutes stays open (signoff/pending, ci_time and conversion_cost).
 
 ## Repository

@@ -999,5 +999,12 @@ its lock runs ended 44-54 minutes in, and its figures were code error 2 LSB at s
 with KLU some of its swept operating points at ss_cold and ff_cold had no unity-gain crossing ("the measure
 fu, phu found nothing"). The same decks with Sparse 1.3 read 71.6 deg (ss_cold) and 57.7 (ff_cold), and the
 bench at its four corners 52.50 deg at worst (ss_hot) as before, so amp_stability selects Sparse 1.3. KLU
-also moved dll_dnl's worst sample (8) from 0.1038 to 0.0977 LSB, where sample 1 read the same to the last
-digit.
+also moved dll_dnl's worst sample (8) from 0.1038 to 0.0977 LSB, nearer gear at reltol 1e-5 (0.0971, a
+scratch run of its deck), where sample 1 read the same to the last digit.
+
+The whole `.ci/run` of 8261525 (clean clone, empty HOME, started 11:27:59) passed: exit 0 after 3,673 s,
+`SIGNOFF OPEN` on both configurations. The main sign-off's spec check took 3,382 s; the adc bench's lock
+runs ended 41-47 minutes in and its levels runs about 57 minutes in, 33 minutes inside its limit
+(cpu_min_per_conversion 2.20 at tt, 2.02 ss_hot, 2.37 ss_cold, 2.46 ff_cold); amplifier_stability read 52.50
+deg at worst (ss_hot); the drawn trio's sign-off took 259 s after it. The CI time stays over the plan's 45
+minutes (signoff/pending, ci_time).

@@ -36,5 +36,5 @@ and runs named "pre-CI" are `signoff sim` runs named with their commit in each r
 | G4 | The sink reference shares pbias with the three ZCD loads: T_A moves by up to 0.6 % with the input's k (14.52-14.65 ns at ss_hot in pw_inl) | high | Measured, not yet fixed: a trial with the sinks' local reference on a diode of its own, filtered, left T_A per level unchanged to 0.002 ns; the cause is the tops' overrun past the ZCD's trip, which moves the sinks' sx into nsink and ncas (docs/design-notes.md); the fix belongs to the auto-zeroed ZCD (G2) | pw_inl prints ta_spread_pct: 0.86 tt, 1.02 ss_hot, 0.45 ss_cold, 0.83 ff_cold % (from the fifth conversion, schematic, commit 1e53e72 with the figure), against 0.05 %; the trials' figures in docs/design-notes.md |
 | G5 | The pump's copies work at Vds unlike their diodes', and the one-stage dump follower sits 15-36 mV off vctrl: the pump alone balances up to 196 ps off (ss_hot, vrst + 0.1 V), and the lock sat -0.40 LSB off at ff_cold; the follower's stability was not shown | high | Self-biased wide-swing cascode mirrors; a two-stage, Miller-compensated follower whose first stage sits balanced; then down's steering drive made the mirror image of up's (the cause of most of the remaining balance), and the follower resized to the block's 20 uA | pump_match (own row, at most 2 %) at the four corners on b2b6aca: mismatch 0.71-1.63 %, balance_ps 3.2 tt, 16.1 ff_cold, -5.6 ss_hot, -16.0 ss_cold (30.3 ps at ff_cold before the drives were mirrored), the block at most 17.9 uA; amp_stability: 52.5-71.6 degrees; adc lock runs (pre-CI runs of 84eaf92): static error 0.063 tt, 0.116 ss_hot, 0.027 ss_cold, 0.093 ff_cold LSB (0.19-0.27 before); dll_residual 0.30-0.39 at tt, ss_hot and ss_cold and 0.553 at ff_cold, where the window's move with the input's trip stays (signoff/pending dll_residual, G4) |
 | G6 | ncas settles to 0.1 % only after 1,344 ns at ss_hot, so every adc run waits 1.15 us | medium | The ncas replica at three times the current; a stronger start-up pull-up; pbias from four load units and the trio's sink reference at twice the current | bias_start settle_ns 322-433 ns at the four corners (every output printed); the adc runs' first edge at 600 ns; lock_drift_pct 0.08-0.95 % against 0.1 % (signoff/pending bias_drift: the trio's switching moves ncas and nsink after reset's release) |
-| G7 | A conversion costs 3.45 CPU-minutes, the line's reset wave about 920 of its 2,600 timepoints, and CI about an hour | medium | Every line stage cleared at once by clr (a series switch and a pull-up a stage), the first edge at 600 ns, the levels in three groups side by side, the drawn trio's sign-off beside the converter's | scratch 3-conversion runs at tt: 1,830 timepoints a conversion against 2,650, 150 of them while the line clears; adc_convergence 0.040 LSB against gear at reltol 1e-5; a 4-conversion scratch run at tt with trtol 7 halved the CPU but moved the windows by 0.06-0.1 % and the first phase error by 0.2 LSB, so trtol stays 1; itl4 40 changed nothing (the rejected timepoints are the truncation error's); CI run of 64f39f6: cpu_min_per_conversion 2.35 at tt (1.91 for de56066, same timepoints), and the three levels groups doubled the levels' CPU time, CI 59 min 48 s against 50 min 47 s: the CI run of 71b981e failed after 5,453 s, the adc bench past its 90-minute limit; then the levels beside the lock run, preset from a lock-point table, and trtol 3 (convergence decks 0.042 LSB): session run at ss_hot, lock run 52 and one-group levels run 74 minutes; the CI run of 86b38ba failed after 5,937 s, the adc bench again unfinished at 90 minutes; then the back-end replayed on each levels run's record instead of bridged into it (scratch decks at tt: 29,471 iterations against 40,787; the replay of the ss_hot levels record gave the in-run back-end's 17 codes), lock runs of 14 and 12 conversions where the loop locks sooner, the levels runs at a lower priority, the drawn trio's sign-off after the converter's: session adc run at tt 48 min 54 s alone, cosim_mismatches 0; the whole .ci/run of 4051141 on a clean clone still stopped the adc bench at 90 minutes at ss_cold and ff_cold (tt and ss_hot finished: residual 0.769 and 0.381 LSB), so the levels runs got the bench's priority back when the lock run ended; the CI run of 991acc7 failed after 6,133 s; then KLU in every deck but the .noise decks (dll_dnl: the same DNL in 13 % less time), the trapezoidal method in trio_match and pw_inl, ff_cold's levels in three groups and no priority restore: session adc run at ff_cold 34 minutes alone; open (signoff/pending ci_time, conversion_cost, backend_in_run) |
+| G7 | A conversion costs 3.45 CPU-minutes, the line's reset wave about 920 of its 2,600 timepoints, and CI about an hour | medium | Every line stage cleared at once by clr (a series switch and a pull-up a stage), the first edge at 600 ns, the levels in three groups side by side, the drawn trio's sign-off beside the converter's | scratch 3-conversion runs at tt: 1,830 timepoints a conversion against 2,650, 150 of them while the line clears; adc_convergence 0.040 LSB against gear at reltol 1e-5; a 4-conversion scratch run at tt with trtol 7 halved the CPU but moved the windows by 0.06-0.1 % and the first phase error by 0.2 LSB, so trtol stays 1; itl4 40 changed nothing (the rejected timepoints are the truncation error's); CI run of 64f39f6: cpu_min_per_conversion 2.35 at tt (1.91 for de56066, same timepoints), and the three levels groups doubled the levels' CPU time, CI 59 min 48 s against 50 min 47 s: the CI run of 71b981e failed after 5,453 s, the adc bench past its 90-minute limit; then the levels beside the lock run, preset from a lock-point table, and trtol 3 (convergence decks 0.042 LSB): session run at ss_hot, lock run 52 and one-group levels run 74 minutes; the CI run of 86b38ba failed after 5,937 s, the adc bench again unfinished at 90 minutes; then the back-end replayed on each levels run's record instead of bridged into it (scratch decks at tt: 29,471 iterations against 40,787; the replay of the ss_hot levels record gave the in-run back-end's 17 codes), lock runs of 14 and 12 conversions where the loop locks sooner, the levels runs at a lower priority, the drawn trio's sign-off after the converter's: session adc run at tt 48 min 54 s alone, cosim_mismatches 0; the whole .ci/run of 4051141 on a clean clone still stopped the adc bench at 90 minutes at ss_cold and ff_cold (tt and ss_hot finished: residual 0.769 and 0.381 LSB), so the levels runs got the bench's priority back when the lock run ended; the CI run of 991acc7 failed after 6,133 s; then KLU in every deck but the .noise decks (dll_dnl: the same DNL in 13 % less time), the trapezoidal method in trio_match and pw_inl, ff_cold's levels in three groups and no priority restore: session adc run at ff_cold 34 minutes alone; with amp_stability back on Sparse 1.3 the whole .ci/run of 8261525 passed in 3,673 s, the adc bench ending about 57 minutes in; open against the plan's 45 minutes (signoff/pending ci_time, conversion_cost, backend_in_run) |
 | C1 | ss, 125 C, 1.08 V, bcs: no lock, codes 8 LSB low | high | Eighth-size clearing side, degenerated starver diodes, C_lf 333 fF; shifts before ramp, ZCD held | adc there: locks, residual 0.39 LSB, code error 1; residual missed at four corners |
