@@ -10,6 +10,7 @@ header. A corner found in two runs, a record without vctrl or an unreadable reco
 error.
 """
 
+import functools
 import importlib.util
 import sys
 import textwrap
@@ -18,7 +19,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+@functools.cache
 def _adc():
+    """benches/adc.py, loaded once."""
     spec = importlib.util.spec_from_file_location("adc", ROOT / "benches" / "adc.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
