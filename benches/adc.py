@@ -72,27 +72,27 @@ LEVEL_ORDER = [60, 4, 124, 36, 92, 12, 108, 68, 28, 84, 44, 116, 20, 100, 52, 76
 VREFP = 1.0
 VREFN = 0.6
 SAMPLE_STEP_NS = 0.5
-# a 2 ns limit let the step grow along the quiet ramps, and the runs then stopped at a ZCD trip with
-# "timestep too small"
-MAX_STEP_NS = 0.5
+# A 2 ns limit let the step grow along the quiet ramps, and the runs then stopped at a ZCD trip with
+# "timestep too small"; with 0.5 ns the lock runs at tt and ss_cold stopped so in their first conversion
+# once the samplers sat behind their tap buffers (620.5 ns at tt, 702.5 ns at ss_cold), where 0.2 ns ran
+# through the same tt deck's first three conversions in 579 CPU-s (gear at 0.5 ns: 691 s; docs/design-notes.md)
+MAX_STEP_NS = 0.2
 SLOW_END_V = 0.0
 # KLU and the trapezoidal method at reltol 1e-4: the convergence case (the first three conversions from
 # reset at tt against gear at reltol 1e-5) read 0.014 LSB with trtol 1, 0.020 with trtol 2 and 0.042 with
 # trtol 3 (bound 0.05), which takes 34 % fewer timepoints than trtol 1 (scratch runs of the case's decks,
 # docs/design-notes.md); trtol 7 moved the first phase error by 0.2 LSB on an earlier circuit.
 OPTIONS = "reltol=1e-4 trtol=3 klu method=trap"
-# At ff_cold trtol 3 let the step reach its 0.5 ns limit along the lo converter's ramp, and the lock run
-# stopped at its first trip with "timestep too small" (trtol 2 at its second); with a 0.2 ns limit it ran
-# through (scratch lock decks, four conversions, docs/design-notes.md). A corner named here runs its decks
-# with its own options and step limit.
-CORNER_SETTINGS = {"ff_cold": (OPTIONS, 0.2)}
+# A corner named here runs its decks with its own options and step limit. None is: ff_cold, whose lock run
+# stopped at its first trip with a 0.5 ns limit, had 0.2 ns of its own before every corner took it.
+CORNER_SETTINGS = {}
 # the convergence check's tighter setting, and its length
 TIGHT_OPTIONS = "reltol=1e-5 trtol=1 klu method=gear"
 CHECK_CONVERSIONS = 3
 
 PORTS = ("vdd 0 vin vrefp vrefn clk rst_n "
          + " ".join(f"th{j}" for j in range(1, 65)) + " kreg0 kreg1 vmid vctrl")
-EDGE_NODES = ["clk", "xdut.trk", "xdut.din", "xdut.xline.t0", "xdut.t64", "xdut.ref", "xdut.plo",
+EDGE_NODES = ["clk", "xdut.trk", "xdut.din", "xdut.xline.t0", "xdut.xline.xe0.ck", "xdut.t64", "xdut.ref", "xdut.plo",
               "xdut.pmid", "xdut.pin", "xdut.xbank.pin_a1", "vctrl",
               "vrefp", "vrefn", "vdd", "vrp_src", "vrn_src"]
 EDGE_CURRENTS = ["vdd#branch", "vrp#branch", "vrn#branch"]
@@ -300,6 +300,7 @@ def conversions(edges, count, vdd):
     cross = {
         "din": timing.crossings(t, column(edges, "xdut.din"), half, "rise"),
         "t0": timing.crossings(t, column(edges, "xdut.xline.t0"), half, "rise"),
+        "ck0": timing.crossings(t, column(edges, "xdut.xline.xe0.ck"), half, "rise"),
         "t64": timing.crossings(t, column(edges, "xdut.t64"), half, "rise"),
         "ref": timing.crossings(t, column(edges, "xdut.ref"), half, "rise"),
         "lo": timing.crossings(t, column(edges, "xdut.plo"), half, "fall"),
@@ -314,7 +315,7 @@ def conversions(edges, count, vdd):
         stop = start + PERIOD_NS * 1e-9
         found = {key: timing.first_in(cross[key], start, stop) for key in cross}
         row = timing.conversion_edges(found) or {}
-        row.update(start=start, stop=stop, end=found["end"], pin=found["pin"], d=found["d"])
+        row.update(start=start, stop=stop, end=found["end"], pin=found["pin"], d=found["d"], ck0=found["ck0"])
         result.append(row)
     return result
 
@@ -332,10 +333,12 @@ def line_gains(rows):
 
 
 def d_path_skews(rows):
-    """The samplers' d path against the launch path (pin to a sampler's d, against plo to t0), in LSB, of
-    each conversion; nan for a failed one or one whose input pulse was not seen at both ends."""
-    return [timing.path_skew_lsb(row["pin"], row["d"], row["lo"], row["t0"], row["lo"], row["mid"])
-            if "t0" in row and row["pin"] is not None and row["d"] is not None and row["d"] > row["pin"]
+    """The samplers' d path against the launch path (pin to a sampler's d, against plo to the clock of t0's
+    sampler, behind its tap buffer), in LSB, of each conversion; nan for a failed one or one whose input
+    pulse or t0's sampler clock was not seen."""
+    return [timing.path_skew_lsb(row["pin"], row["d"], row["lo"], row["ck0"], row["lo"], row["mid"])
+            if "t0" in row and row["ck0"] is not None and row["pin"] is not None and row["d"] is not None
+            and row["d"] > row["pin"]
             else float("nan") for row in rows]
 
 

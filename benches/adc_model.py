@@ -590,7 +590,7 @@ Xc2 vdd 0 vn vp vdd c1 c2 tidora_dline_stage
 Xci1 vdd 0 vn vp vdd c2 cx noise_inv1
 Xci2 vdd 0 vn vp cx cy noise_inv2
 Xcn vdd 0 vn vp vdd cy cz tidora_dline_stage
-Xct vdd 0 vdd cy cq tidora_tspc
+Xct vdd 0 vdd cy cq tidora_tspc_tap
 Xcw cy 0 cparasitic c=2f
 * first inverter on an ideal input, loaded by the second
 Va1 a1 0 dc 0.6 ac 1
@@ -600,7 +600,7 @@ Xl1 vdd 0 vn vp x1 y1 noise_inv2
 Va2 a2 0 dc 0.6 ac 1
 Xm2 vdd 0 vn vp a2 y2 noise_inv2
 Xl2n vdd 0 vn vp vdd y2 z2 tidora_dline_stage
-Xl2t vdd 0 vdd y2 q2 tidora_tspc
+Xl2t vdd 0 vdd y2 q2 tidora_tspc_tap
 Xl2w y2 0 cparasitic c=2f
 * the same two on noiseless starver gates
 Vnl vnl 0 dc 0.7
@@ -611,7 +611,7 @@ Xl1l vdd 0 vnl vpl x1l y1l noise_inv2
 Va2l a2l 0 dc 0.6 ac 1
 Xm2l vdd 0 vnl vpl a2l y2l noise_inv2
 Xl2nl vdd 0 vnl vpl vdd y2l z2l tidora_dline_stage
-Xl2tl vdd 0 vdd y2l q2l tidora_tspc
+Xl2tl vdd 0 vdd y2l q2l tidora_tspc_tap
 Xl2wl y2l 0 cparasitic c=2f
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * bank_hold: the bank captures a pulse, holds it through a 10 us clock stop, then a fine tap sweep gives the aperture
 .include $ROOT/spice/tidora_tspc.spice
+.include $ROOT/spice/tidora_tspc_tap.spice
 .include $ROOT/spice/tidora_bank.spice
 
 Vdd vdd 0 {vdd}

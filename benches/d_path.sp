@@ -1,9 +1,10 @@
-* d_path: the samplers' d path (pin to a sampler's d) against the line's launch path (plo to t0)
+* d_path: the samplers' d path (pin to a sampler's d) against the line's launch path and the tap buffer
+* (plo to the clock of t0's sampler, ck0: t0 and the buffer's delay)
 * Both edges come from a converter-like output (the pulse latch's nand2_1 and inv_1, the sink switch's
 * 6 um gate on the output). The launch path is the sequencer's plo inverter and din gate, then the line's
 * launch stage loaded like t0; the d path is the bank's drive and the bank as the converter core wires
 * them. The line's bias is the bias block and the line's starving bias, vctrl at the corner's lock point.
-* d_path_lsb = ((t_d - t_pin) - (t_0 - t_plo)) / LSB, LSB = T_A / 64 of the corner (adc's d_path_lsb:
+* d_path_lsb = ((t_d - t_pin) - (t_ck0 - t_plo)) / LSB, LSB = T_A / 64 of the corner (adc's d_path_lsb:
 * the same edges, pin to xbank.pin_a1); d_skew_ps: the last leaf against the first; bank_idle_ua: the
 * bank and its drive between conversions.
 
@@ -20,8 +21,9 @@ Xbias vdd vss nbias ncas pbias istarve icp tidora_bias
 XMicp icp icp vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xlb vdd vss istarve vctrl vrst vn vp tidora_dline_bias
 
-* vctrl at the corner's lock point (the adc lock runs' final trim): tt 0.620 V, ss_hot 0.612, ss_cold
-* 0.671, ff_cold 0.623
+* vctrl near the corner's lock point: tt 0.620 V, ss_hot 0.612, ss_cold 0.671, ff_cold 0.623, the adc lock
+* runs' final trim before the samplers sat behind their tap buffers, 4-7 mV above the lock points since
+* (benches/adc_lock_points.csv)
 Bvc vctrl_src 0 v = v(vdd) > 1.26 ? 0.623 : (v(vdd) > 1.14 ? 0.620 : (temper > 50 ? 0.612 : 0.671))
 Rctrl vctrl_src vctrl 10k
 * LSB of the corner, the trio's T_A / 64 (the adc lock runs): tt 182 ps, ss_hot 225, ss_cold 262, ff_cold 139 (in ns)
@@ -43,10 +45,10 @@ Xw5 plo vss cparasitic c=3f
 Xdin din vdd plob vdd vss sg13g2_and2_1
 Xwdin din vss cparasitic c=2f
 Xs0 vdd vss vn vp vdd din t0 tidora_dline_stage
-Xe0 vdd vss vdd t0 e0 tidora_tspc
+Xe0 vdd vss vdd t0 e0 tidora_tspc_tap
 Xw0 t0 vss cparasitic c=2f
 Xs1 vdd vss vn vp vdd t0 t1x tidora_dline_stage
-Xe1 vdd vss vdd t1x e1 tidora_tspc
+Xe1 vdd vss vdd t1x e1 tidora_tspc_tap
 Xw1 t1x vss cparasitic c=2f
 
 * D PATH (tidora): the bank's drive and the bank, taps low as before a wave
@@ -122,12 +124,12 @@ Vt63 t63 0 0
 Vt64 t64 0 0
 
 .tran 10p 1006n 0 2n uic
-.save i(vddb) v(plo) v(pin) v(t0) v(xbank.pin_a1) v(xbank.pin_d4) v(lsb) v(vrst)
+.save i(vddb) v(plo) v(pin) v(t0) v(xe0.ck) v(xbank.pin_a1) v(xbank.pin_d4) v(lsb) v(vrst)
 .control
 run
 let vh = vdd/2
-* both delays at vdd/2, the input pulse's and plo's falls to a d input's fall and t0's rise
-meas tran tlaunch trig v(plo) val=vh fall=1 td=999n targ v(t0) val=vh rise=1 td=999n
+* both delays at vdd/2, the input pulse's and plo's falls to a d input's fall and ck0's rise
+meas tran tlaunch trig v(plo) val=vh fall=1 td=999n targ v(xe0.ck) val=vh rise=1 td=999n
 meas tran td trig v(pin) val=vh fall=1 td=999n targ v(xbank.pin_a1) val=vh fall=1 td=999n
 meas tran td64 trig v(pin) val=vh fall=1 td=999n targ v(xbank.pin_d4) val=vh fall=1 td=999n
 meas tran lsb_ns find v(lsb) at=1000n

@@ -93,70 +93,70 @@ XMrfp refn ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.6
 XMrfn refn ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * sampler loads, one a tap
-Xs1 vdd vss pinl t1 q1 tidora_tspc
-Xs2 vdd vss pinl t2 q2 tidora_tspc
-Xs3 vdd vss pinl t3 q3 tidora_tspc
-Xs4 vdd vss pinl t4 q4 tidora_tspc
-Xs5 vdd vss pinl t5 q5 tidora_tspc
-Xs6 vdd vss pinl t6 q6 tidora_tspc
-Xs7 vdd vss pinl t7 q7 tidora_tspc
-Xs8 vdd vss pinl t8 q8 tidora_tspc
-Xs9 vdd vss pinl t9 q9 tidora_tspc
-Xs10 vdd vss pinl t10 q10 tidora_tspc
-Xs11 vdd vss pinl t11 q11 tidora_tspc
-Xs12 vdd vss pinl t12 q12 tidora_tspc
-Xs13 vdd vss pinl t13 q13 tidora_tspc
-Xs14 vdd vss pinl t14 q14 tidora_tspc
-Xs15 vdd vss pinl t15 q15 tidora_tspc
-Xs16 vdd vss pinl t16 q16 tidora_tspc
-Xs17 vdd vss pinl t17 q17 tidora_tspc
-Xs18 vdd vss pinl t18 q18 tidora_tspc
-Xs19 vdd vss pinl t19 q19 tidora_tspc
-Xs20 vdd vss pinl t20 q20 tidora_tspc
-Xs21 vdd vss pinl t21 q21 tidora_tspc
-Xs22 vdd vss pinl t22 q22 tidora_tspc
-Xs23 vdd vss pinl t23 q23 tidora_tspc
-Xs24 vdd vss pinl t24 q24 tidora_tspc
-Xs25 vdd vss pinl t25 q25 tidora_tspc
-Xs26 vdd vss pinl t26 q26 tidora_tspc
-Xs27 vdd vss pinl t27 q27 tidora_tspc
-Xs28 vdd vss pinl t28 q28 tidora_tspc
-Xs29 vdd vss pinl t29 q29 tidora_tspc
-Xs30 vdd vss pinl t30 q30 tidora_tspc
-Xs31 vdd vss pinl t31 q31 tidora_tspc
-Xs32 vdd vss pinl t32 q32 tidora_tspc
-Xs33 vdd vss pinl t33 q33 tidora_tspc
-Xs34 vdd vss pinl t34 q34 tidora_tspc
-Xs35 vdd vss pinl t35 q35 tidora_tspc
-Xs36 vdd vss pinl t36 q36 tidora_tspc
-Xs37 vdd vss pinl t37 q37 tidora_tspc
-Xs38 vdd vss pinl t38 q38 tidora_tspc
-Xs39 vdd vss pinl t39 q39 tidora_tspc
-Xs40 vdd vss pinl t40 q40 tidora_tspc
-Xs41 vdd vss pinl t41 q41 tidora_tspc
-Xs42 vdd vss pinl t42 q42 tidora_tspc
-Xs43 vdd vss pinl t43 q43 tidora_tspc
-Xs44 vdd vss pinl t44 q44 tidora_tspc
-Xs45 vdd vss pinl t45 q45 tidora_tspc
-Xs46 vdd vss pinl t46 q46 tidora_tspc
-Xs47 vdd vss pinl t47 q47 tidora_tspc
-Xs48 vdd vss pinl t48 q48 tidora_tspc
-Xs49 vdd vss pinl t49 q49 tidora_tspc
-Xs50 vdd vss pinl t50 q50 tidora_tspc
-Xs51 vdd vss pinl t51 q51 tidora_tspc
-Xs52 vdd vss pinl t52 q52 tidora_tspc
-Xs53 vdd vss pinl t53 q53 tidora_tspc
-Xs54 vdd vss pinl t54 q54 tidora_tspc
-Xs55 vdd vss pinl t55 q55 tidora_tspc
-Xs56 vdd vss pinl t56 q56 tidora_tspc
-Xs57 vdd vss pinl t57 q57 tidora_tspc
-Xs58 vdd vss pinl t58 q58 tidora_tspc
-Xs59 vdd vss pinl t59 q59 tidora_tspc
-Xs60 vdd vss pinl t60 q60 tidora_tspc
-Xs61 vdd vss pinl t61 q61 tidora_tspc
-Xs62 vdd vss pinl t62 q62 tidora_tspc
-Xs63 vdd vss pinl t63 q63 tidora_tspc
-Xs64 vdd vss pinl t64 q64 tidora_tspc
+Xs1 vdd vss pinl t1 q1 tidora_tspc_tap
+Xs2 vdd vss pinl t2 q2 tidora_tspc_tap
+Xs3 vdd vss pinl t3 q3 tidora_tspc_tap
+Xs4 vdd vss pinl t4 q4 tidora_tspc_tap
+Xs5 vdd vss pinl t5 q5 tidora_tspc_tap
+Xs6 vdd vss pinl t6 q6 tidora_tspc_tap
+Xs7 vdd vss pinl t7 q7 tidora_tspc_tap
+Xs8 vdd vss pinl t8 q8 tidora_tspc_tap
+Xs9 vdd vss pinl t9 q9 tidora_tspc_tap
+Xs10 vdd vss pinl t10 q10 tidora_tspc_tap
+Xs11 vdd vss pinl t11 q11 tidora_tspc_tap
+Xs12 vdd vss pinl t12 q12 tidora_tspc_tap
+Xs13 vdd vss pinl t13 q13 tidora_tspc_tap
+Xs14 vdd vss pinl t14 q14 tidora_tspc_tap
+Xs15 vdd vss pinl t15 q15 tidora_tspc_tap
+Xs16 vdd vss pinl t16 q16 tidora_tspc_tap
+Xs17 vdd vss pinl t17 q17 tidora_tspc_tap
+Xs18 vdd vss pinl t18 q18 tidora_tspc_tap
+Xs19 vdd vss pinl t19 q19 tidora_tspc_tap
+Xs20 vdd vss pinl t20 q20 tidora_tspc_tap
+Xs21 vdd vss pinl t21 q21 tidora_tspc_tap
+Xs22 vdd vss pinl t22 q22 tidora_tspc_tap
+Xs23 vdd vss pinl t23 q23 tidora_tspc_tap
+Xs24 vdd vss pinl t24 q24 tidora_tspc_tap
+Xs25 vdd vss pinl t25 q25 tidora_tspc_tap
+Xs26 vdd vss pinl t26 q26 tidora_tspc_tap
+Xs27 vdd vss pinl t27 q27 tidora_tspc_tap
+Xs28 vdd vss pinl t28 q28 tidora_tspc_tap
+Xs29 vdd vss pinl t29 q29 tidora_tspc_tap
+Xs30 vdd vss pinl t30 q30 tidora_tspc_tap
+Xs31 vdd vss pinl t31 q31 tidora_tspc_tap
+Xs32 vdd vss pinl t32 q32 tidora_tspc_tap
+Xs33 vdd vss pinl t33 q33 tidora_tspc_tap
+Xs34 vdd vss pinl t34 q34 tidora_tspc_tap
+Xs35 vdd vss pinl t35 q35 tidora_tspc_tap
+Xs36 vdd vss pinl t36 q36 tidora_tspc_tap
+Xs37 vdd vss pinl t37 q37 tidora_tspc_tap
+Xs38 vdd vss pinl t38 q38 tidora_tspc_tap
+Xs39 vdd vss pinl t39 q39 tidora_tspc_tap
+Xs40 vdd vss pinl t40 q40 tidora_tspc_tap
+Xs41 vdd vss pinl t41 q41 tidora_tspc_tap
+Xs42 vdd vss pinl t42 q42 tidora_tspc_tap
+Xs43 vdd vss pinl t43 q43 tidora_tspc_tap
+Xs44 vdd vss pinl t44 q44 tidora_tspc_tap
+Xs45 vdd vss pinl t45 q45 tidora_tspc_tap
+Xs46 vdd vss pinl t46 q46 tidora_tspc_tap
+Xs47 vdd vss pinl t47 q47 tidora_tspc_tap
+Xs48 vdd vss pinl t48 q48 tidora_tspc_tap
+Xs49 vdd vss pinl t49 q49 tidora_tspc_tap
+Xs50 vdd vss pinl t50 q50 tidora_tspc_tap
+Xs51 vdd vss pinl t51 q51 tidora_tspc_tap
+Xs52 vdd vss pinl t52 q52 tidora_tspc_tap
+Xs53 vdd vss pinl t53 q53 tidora_tspc_tap
+Xs54 vdd vss pinl t54 q54 tidora_tspc_tap
+Xs55 vdd vss pinl t55 q55 tidora_tspc_tap
+Xs56 vdd vss pinl t56 q56 tidora_tspc_tap
+Xs57 vdd vss pinl t57 q57 tidora_tspc_tap
+Xs58 vdd vss pinl t58 q58 tidora_tspc_tap
+Xs59 vdd vss pinl t59 q59 tidora_tspc_tap
+Xs60 vdd vss pinl t60 q60 tidora_tspc_tap
+Xs61 vdd vss pinl t61 q61 tidora_tspc_tap
+Xs62 vdd vss pinl t62 q62 tidora_tspc_tap
+Xs63 vdd vss pinl t63 q63 tidora_tspc_tap
+Xs64 vdd vss pinl t64 q64 tidora_tspc_tap
 
 .tran 10p 1655n 0 0.5n uic
 .save v(xdl.t0) v(t64) v(vrst) v(vctrl) v(xdl.vp) v(plo) v(pmid) i(vist) i(vddl)

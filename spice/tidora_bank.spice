@@ -1,9 +1,11 @@
-* tidora_bank: 64 TSPC samplers on the taps of the delay line; sampler j takes the input pulse at t_j.
-* th_j = 1 if t_j < t_fall(pin) + t_d - t_aperture, else 0: the count of ones is the number of taps
+* tidora_bank: 64 TSPC samplers on the taps of the delay line, each behind a kit buffer on its tap
+* (tidora_tspc_tap), so the line's delay does not follow what the samplers read; sampler j takes the
+* input pulse at t_j + t_b (t_b: the buffer's delay).
+* th_j = 1 if t_j + t_b < t_fall(pin) + t_d - t_aperture, else 0: the count of ones is the number of taps
 * that rose before the pulse fell (t_d: the converter's pin to d; t_aperture: see tidora_tspc).
-* The d path matches the line's launch path (plo to t0), so that (t_d - t_pin) - (t0 - t_plo) stays near
-* zero at every corner (F4): tidora_bank_drive holds its kit inverter and starved inverter, and the bank
-* its tree, two inverter levels.
+* The d path matches the line's launch path and the tap buffer (plo to t0, then t_b), so that
+* (t_d - t_pin) - (t0 + t_b - t_plo) stays near zero at every corner (F4): tidora_bank_drive holds a kit
+* buf_1, its kit inverter and starved inverter, and the bank its tree, two inverter levels.
 
 .subckt tidora_bank vdd vss pin
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
@@ -37,70 +39,70 @@ Xleaf_d3 pin_d3 pin_d vdd vss sg13g2_inv_1
 Xleaf_d4 pin_d4 pin_d vdd vss sg13g2_inv_1
 
 * samplers
-Xs1 vdd vss pin_a1 t1 th1 tidora_tspc
-Xs2 vdd vss pin_a1 t2 th2 tidora_tspc
-Xs3 vdd vss pin_a1 t3 th3 tidora_tspc
-Xs4 vdd vss pin_a1 t4 th4 tidora_tspc
-Xs5 vdd vss pin_a2 t5 th5 tidora_tspc
-Xs6 vdd vss pin_a2 t6 th6 tidora_tspc
-Xs7 vdd vss pin_a2 t7 th7 tidora_tspc
-Xs8 vdd vss pin_a2 t8 th8 tidora_tspc
-Xs9 vdd vss pin_a3 t9 th9 tidora_tspc
-Xs10 vdd vss pin_a3 t10 th10 tidora_tspc
-Xs11 vdd vss pin_a3 t11 th11 tidora_tspc
-Xs12 vdd vss pin_a3 t12 th12 tidora_tspc
-Xs13 vdd vss pin_a4 t13 th13 tidora_tspc
-Xs14 vdd vss pin_a4 t14 th14 tidora_tspc
-Xs15 vdd vss pin_a4 t15 th15 tidora_tspc
-Xs16 vdd vss pin_a4 t16 th16 tidora_tspc
-Xs17 vdd vss pin_b1 t17 th17 tidora_tspc
-Xs18 vdd vss pin_b1 t18 th18 tidora_tspc
-Xs19 vdd vss pin_b1 t19 th19 tidora_tspc
-Xs20 vdd vss pin_b1 t20 th20 tidora_tspc
-Xs21 vdd vss pin_b2 t21 th21 tidora_tspc
-Xs22 vdd vss pin_b2 t22 th22 tidora_tspc
-Xs23 vdd vss pin_b2 t23 th23 tidora_tspc
-Xs24 vdd vss pin_b2 t24 th24 tidora_tspc
-Xs25 vdd vss pin_b3 t25 th25 tidora_tspc
-Xs26 vdd vss pin_b3 t26 th26 tidora_tspc
-Xs27 vdd vss pin_b3 t27 th27 tidora_tspc
-Xs28 vdd vss pin_b3 t28 th28 tidora_tspc
-Xs29 vdd vss pin_b4 t29 th29 tidora_tspc
-Xs30 vdd vss pin_b4 t30 th30 tidora_tspc
-Xs31 vdd vss pin_b4 t31 th31 tidora_tspc
-Xs32 vdd vss pin_b4 t32 th32 tidora_tspc
-Xs33 vdd vss pin_c1 t33 th33 tidora_tspc
-Xs34 vdd vss pin_c1 t34 th34 tidora_tspc
-Xs35 vdd vss pin_c1 t35 th35 tidora_tspc
-Xs36 vdd vss pin_c1 t36 th36 tidora_tspc
-Xs37 vdd vss pin_c2 t37 th37 tidora_tspc
-Xs38 vdd vss pin_c2 t38 th38 tidora_tspc
-Xs39 vdd vss pin_c2 t39 th39 tidora_tspc
-Xs40 vdd vss pin_c2 t40 th40 tidora_tspc
-Xs41 vdd vss pin_c3 t41 th41 tidora_tspc
-Xs42 vdd vss pin_c3 t42 th42 tidora_tspc
-Xs43 vdd vss pin_c3 t43 th43 tidora_tspc
-Xs44 vdd vss pin_c3 t44 th44 tidora_tspc
-Xs45 vdd vss pin_c4 t45 th45 tidora_tspc
-Xs46 vdd vss pin_c4 t46 th46 tidora_tspc
-Xs47 vdd vss pin_c4 t47 th47 tidora_tspc
-Xs48 vdd vss pin_c4 t48 th48 tidora_tspc
-Xs49 vdd vss pin_d1 t49 th49 tidora_tspc
-Xs50 vdd vss pin_d1 t50 th50 tidora_tspc
-Xs51 vdd vss pin_d1 t51 th51 tidora_tspc
-Xs52 vdd vss pin_d1 t52 th52 tidora_tspc
-Xs53 vdd vss pin_d2 t53 th53 tidora_tspc
-Xs54 vdd vss pin_d2 t54 th54 tidora_tspc
-Xs55 vdd vss pin_d2 t55 th55 tidora_tspc
-Xs56 vdd vss pin_d2 t56 th56 tidora_tspc
-Xs57 vdd vss pin_d3 t57 th57 tidora_tspc
-Xs58 vdd vss pin_d3 t58 th58 tidora_tspc
-Xs59 vdd vss pin_d3 t59 th59 tidora_tspc
-Xs60 vdd vss pin_d3 t60 th60 tidora_tspc
-Xs61 vdd vss pin_d4 t61 th61 tidora_tspc
-Xs62 vdd vss pin_d4 t62 th62 tidora_tspc
-Xs63 vdd vss pin_d4 t63 th63 tidora_tspc
-Xs64 vdd vss pin_d4 t64 th64 tidora_tspc
+Xs1 vdd vss pin_a1 t1 th1 tidora_tspc_tap
+Xs2 vdd vss pin_a1 t2 th2 tidora_tspc_tap
+Xs3 vdd vss pin_a1 t3 th3 tidora_tspc_tap
+Xs4 vdd vss pin_a1 t4 th4 tidora_tspc_tap
+Xs5 vdd vss pin_a2 t5 th5 tidora_tspc_tap
+Xs6 vdd vss pin_a2 t6 th6 tidora_tspc_tap
+Xs7 vdd vss pin_a2 t7 th7 tidora_tspc_tap
+Xs8 vdd vss pin_a2 t8 th8 tidora_tspc_tap
+Xs9 vdd vss pin_a3 t9 th9 tidora_tspc_tap
+Xs10 vdd vss pin_a3 t10 th10 tidora_tspc_tap
+Xs11 vdd vss pin_a3 t11 th11 tidora_tspc_tap
+Xs12 vdd vss pin_a3 t12 th12 tidora_tspc_tap
+Xs13 vdd vss pin_a4 t13 th13 tidora_tspc_tap
+Xs14 vdd vss pin_a4 t14 th14 tidora_tspc_tap
+Xs15 vdd vss pin_a4 t15 th15 tidora_tspc_tap
+Xs16 vdd vss pin_a4 t16 th16 tidora_tspc_tap
+Xs17 vdd vss pin_b1 t17 th17 tidora_tspc_tap
+Xs18 vdd vss pin_b1 t18 th18 tidora_tspc_tap
+Xs19 vdd vss pin_b1 t19 th19 tidora_tspc_tap
+Xs20 vdd vss pin_b1 t20 th20 tidora_tspc_tap
+Xs21 vdd vss pin_b2 t21 th21 tidora_tspc_tap
+Xs22 vdd vss pin_b2 t22 th22 tidora_tspc_tap
+Xs23 vdd vss pin_b2 t23 th23 tidora_tspc_tap
+Xs24 vdd vss pin_b2 t24 th24 tidora_tspc_tap
+Xs25 vdd vss pin_b3 t25 th25 tidora_tspc_tap
+Xs26 vdd vss pin_b3 t26 th26 tidora_tspc_tap
+Xs27 vdd vss pin_b3 t27 th27 tidora_tspc_tap
+Xs28 vdd vss pin_b3 t28 th28 tidora_tspc_tap
+Xs29 vdd vss pin_b4 t29 th29 tidora_tspc_tap
+Xs30 vdd vss pin_b4 t30 th30 tidora_tspc_tap
+Xs31 vdd vss pin_b4 t31 th31 tidora_tspc_tap
+Xs32 vdd vss pin_b4 t32 th32 tidora_tspc_tap
+Xs33 vdd vss pin_c1 t33 th33 tidora_tspc_tap
+Xs34 vdd vss pin_c1 t34 th34 tidora_tspc_tap
+Xs35 vdd vss pin_c1 t35 th35 tidora_tspc_tap
+Xs36 vdd vss pin_c1 t36 th36 tidora_tspc_tap
+Xs37 vdd vss pin_c2 t37 th37 tidora_tspc_tap
+Xs38 vdd vss pin_c2 t38 th38 tidora_tspc_tap
+Xs39 vdd vss pin_c2 t39 th39 tidora_tspc_tap
+Xs40 vdd vss pin_c2 t40 th40 tidora_tspc_tap
+Xs41 vdd vss pin_c3 t41 th41 tidora_tspc_tap
+Xs42 vdd vss pin_c3 t42 th42 tidora_tspc_tap
+Xs43 vdd vss pin_c3 t43 th43 tidora_tspc_tap
+Xs44 vdd vss pin_c3 t44 th44 tidora_tspc_tap
+Xs45 vdd vss pin_c4 t45 th45 tidora_tspc_tap
+Xs46 vdd vss pin_c4 t46 th46 tidora_tspc_tap
+Xs47 vdd vss pin_c4 t47 th47 tidora_tspc_tap
+Xs48 vdd vss pin_c4 t48 th48 tidora_tspc_tap
+Xs49 vdd vss pin_d1 t49 th49 tidora_tspc_tap
+Xs50 vdd vss pin_d1 t50 th50 tidora_tspc_tap
+Xs51 vdd vss pin_d1 t51 th51 tidora_tspc_tap
+Xs52 vdd vss pin_d1 t52 th52 tidora_tspc_tap
+Xs53 vdd vss pin_d2 t53 th53 tidora_tspc_tap
+Xs54 vdd vss pin_d2 t54 th54 tidora_tspc_tap
+Xs55 vdd vss pin_d2 t55 th55 tidora_tspc_tap
+Xs56 vdd vss pin_d2 t56 th56 tidora_tspc_tap
+Xs57 vdd vss pin_d3 t57 th57 tidora_tspc_tap
+Xs58 vdd vss pin_d3 t58 th58 tidora_tspc_tap
+Xs59 vdd vss pin_d3 t59 th59 tidora_tspc_tap
+Xs60 vdd vss pin_d3 t60 th60 tidora_tspc_tap
+Xs61 vdd vss pin_d4 t61 th61 tidora_tspc_tap
+Xs62 vdd vss pin_d4 t62 th62 tidora_tspc_tap
+Xs63 vdd vss pin_d4 t63 th63 tidora_tspc_tap
+Xs64 vdd vss pin_d4 t64 th64 tidora_tspc_tap
 
 * wire loads: equal at each level of the tree
 Xw_pin pin vss cparasitic c=10f

@@ -84,15 +84,15 @@ Xwclr clrb vss cparasitic c=20f  ; the clear net runs the line's length
 * reset by their own short wave when refd falls.
 Xsr vdd vss vn vp vdd refd ref tidora_dline_stage
 Xsr1 vdd vss vn vp vdd ref refx tidora_dline_stage
-Xer vdd vss vdd ref er tidora_tspc
+Xer vdd vss vdd ref er tidora_tspc_tap
 Xwr ref vss cparasitic c=2f
 Xwrx refx vss cparasitic c=1f
 
 * LAUNCH
 * a dummy first stage, so stage 1 sees the same input edge as every other stage
 Xs0 vdd vss vn vp clrb din t0 tidora_dline_stage
-* t0 carries a tap's load: a dummy sampler and wiring
-Xe0 vdd vss vdd t0 e0 tidora_tspc  ; d high, as the early taps see it
+* t0 carries a tap's load: a dummy sampler behind its tap buffer, and wiring
+Xe0 vdd vss vdd t0 e0 tidora_tspc_tap  ; d high, as the early taps see it
 Xw0 t0 vss cparasitic c=2f
 
 * 64 STAGES
@@ -164,7 +164,7 @@ Xs64 vdd vss vn vp clrb t63 t64 tidora_dline_stage
 * TAIL
 * a dummy 65th stage gives t64 the next-stage input that every other tap drives; its output a tap's load
 Xs65 vdd vss vn vp clrb t64 t65 tidora_dline_stage
-Xe65 vdd vss vss t65 e65 tidora_tspc
+Xe65 vdd vss vss t65 e65 tidora_tspc_tap
 Xw65 t65 vss cparasitic c=2f
 
 * TAP WIRING

@@ -41,12 +41,15 @@ EDGES = {
     "xdut.pmid": (3.0, 19.2),
     "xdut.din": (8.3, 40.0),
     "xdut.xline.t0": (8.9, 40.3),
+    # t0's sampler clock, behind its tap buffer: 0.05 ns after t0
+    "xdut.xline.xe0.ck": (8.95, 40.35),
     "xdut.ref": (19.5 + 0.3 + 0.3, 41.0),
     "xdut.t64": (19.5 + 0.3 + 0.3 + 2 * 0.175, 41.0),
     "xdut.trk": (30.0, 61.0),
-    # the input pulse falls at 13 ns and reaches the samplers' d 2 LSB later than lo reaches t0 (0.9 ns)
+    # the input pulse falls at 13 ns and reaches the samplers' d 2 LSB later than lo reaches t0's sampler
+    # clock (0.95 ns)
     "xdut.pin": (3.0, 13.0),
-    "xdut.xbank.pin_a1": (3.2, 13.0 + 0.9 + 2 * 0.175),
+    "xdut.xbank.pin_a1": (3.2, 13.0 + 0.95 + 2 * 0.175),
 }
 
 
@@ -66,6 +69,9 @@ def test_missing_or_swapped_edge_fails_the_conversion():
     assert all(np.isnan(errors))
     # no input pulse at the samplers: no d path figure
     record = pulse_record(dict(EDGES, **{"xdut.xbank.pin_a1": (None, None)}), 2)
+    assert all(np.isnan(adc.d_path_skews(adc.conversions(record, 2, VDD))))
+    # no clock at t0's sampler: no d path figure
+    record = pulse_record(dict(EDGES, **{"xdut.xline.xe0.ck": (None, None)}), 2)
     assert all(np.isnan(adc.d_path_skews(adc.conversions(record, 2, VDD))))
     swapped = dict(EDGES, **{"xdut.plo": (3.0, 19.2), "xdut.pmid": (3.0, 8.0)})
     errors = adc.phase_errors(adc.conversions(pulse_record(swapped, 1), 1, VDD))
