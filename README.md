@@ -15,9 +15,10 @@ stage that clears it is an eighth of the timed side, and the trim reaches T_A wi
 125 C and 1.08 V beside bcs passives. While no conversion runs, clr holds every stage of the line cleared
 at once. The charge pump's mirrors are cascoded so that its up and down currents match over the trim,
 its up and down steering drives are mirror images, and a two-stage follower holds its idle tails at the loop
-filter's voltage. A bank of 64 TSPC samplers, clocked by the taps, samples the input pulse and gives a
-thermometer word; the pulse reaches them through a starved inverter whose current follows the line's, so
-that its path keeps step with the launch path over the corners. A 1.5-bit flash shifts the input down by
+filter's voltage. A bank of 64 TSPC samplers samples the input pulse and gives a thermometer word; each is
+clocked by its tap through a kit buffer, so that what it reads does not load the line. The pulse reaches
+them through the same kit buffer and a starved inverter whose current follows the line's, so that its path
+keeps step with the launch path and the tap buffer over the corners. A 1.5-bit flash shifts the input down by
 0, 100 or 200 mV about 2 ns before the ramp, so the 200 mV fine window absorbs up to 50 mV of comparator
 offset; the three ZCD outputs are held low from the shift to the ramp, so every converter starts its ramp
 from the same state whatever its shift. The code is min(127, fine + 32 k).
@@ -122,7 +123,8 @@ These benches sit beside the rows, so `signoff run` leaves them out; `make cases
 `make crossings` runs each block's shortest bench at the crossed corners. The figures are from the
 schematic. vpc_track's come from `signoff sim` runs of the blocks of commit 93751da, adc_convergence's from
 scratch runs of its two decks on this circuit at trtol 3 (not through `signoff sim`), d_path's from the
-session's runs of this circuit. flash_check was last run at these
+session's runs of this circuit (in the whole circuit's pre-CI adc runs the same edges read down to -0.175 LSB
+at tt, -0.149 ss_hot and -0.27 ss_cold: signoff/pending, d_path_in_circuit). flash_check was last run at these
 corners on the first circuit, whose flash is unchanged; bank_hold too, but the bank's inverter tree and drive
 have changed since, so its figure is not this circuit's; the rest were not run on this circuit.
 
@@ -137,7 +139,7 @@ have changed since, so its figure is not this circuit's; the rest were not run o
 | bank outputs changed over a 10 us clock stop (R8) | bank_hold, held_errors (first circuit's bank) | not run | 0 | not run | not run |
 | loop filter preset at the slow end (R4) | adc_recovery | not run | not run | not run | not run |
 | step settings against reltol 1e-5, first 3 conversions (F7) | adc_convergence, step_error_lsb | 0.042 | not run | not run | not run |
-| samplers' d path against the launch path, LSB (F4) | d_path, d_path_lsb | +0.007 | +0.097 | +0.050 | -0.020 |
+| samplers' d path against the launch path and the tap buffer, LSB (F4) | d_path, d_path_lsb | +0.022 | +0.009 | -0.069 | +0.130 |
 
 The crossed corners (crossings/tidora_crossings.toml): ss transistors at 1.32 V and -40 C with bcs passives;
 ff transistors at 1.08 V and 125 C with wcs passives; tt with bcs and with wcs passives; ss, and slow NMOS
@@ -160,7 +162,10 @@ circuit lasts until done (signoff/pending, crossings). The bias draws 50.8 uA at
 1.08 V and 125 C with bcs passives (bias_start idd_bias_ua).
 
 The delay line's trim against the trio's own window (dll_trim, rows line_fast_end and line_slow_end of
-crossings/tidora_crossings.toml, the session's runs of this line at the four corners and the six crossings):
+crossings/tidora_crossings.toml). With the samplers behind their tap buffers it was rerun at ss, 1.08 V,
+125 C with bcs passives only (session run): the fast end 0.826 of T_A (7.59 ns against 9.18), the slow end
+1.57. The rest of this paragraph is from the session's runs of the line before the tap buffers, at the four
+corners and the six crossings:
 the fast end, vctrl = vdd - 0.2 V, is at most 0.845 of T_A (ss, 1.08 V, 125 C, bcs: 7.77 ns against 9.19;
 0.443 at tt) and the slow end at least 1.19 of T_A (tt with wcs passives; 1.20 at ff, 1.08 V, 125 C, wcs;
 1.289 at tt), so both keep the plan's 15 % to spare. T_A read 11.62 ns at tt, 14.38 at ss_hot, 16.82 at
@@ -168,10 +173,11 @@ ss_cold, 8.90 at ff_cold, 9.07 at ss, 1.32 V, -40 C, bcs, 9.10 at sf, 1.08 V, 12
 1.08 V, 125 C, wcs; every lock point lay between 0.068 V below the trim's reset point and 0.006 V above it
 (0.064 V below at tt), and the line drew 110 uA at tt (dline_ua).
 
-The whole circuit at ss, 1.08 V, 125 C with bcs passives (adc at ss_hot_bcs, pre-CI run): T_A 9.21 ns, the
-lock run from reset 0.81 LSB off at its first conversion and under 0.5 LSB from its second, residual 0.388
-LSB, code error 1 LSB, model agreement 2 LSB, 0.474 mW, the trim at 0.748 V. On the circuit of commit e2448da
-it never locked and read codes up to 8 LSB low (docs/design-notes.md).
+The whole circuit at ss, 1.08 V, 125 C with bcs passives (adc at ss_hot_bcs, pre-CI run of this circuit with
+a 0.5 ns step limit): T_A 9.21 ns, lock from reset in 10 conversions (loop gain 0.15-0.22 a conversion),
+residual 0.672 LSB, code error 1 LSB, model agreement 1 LSB, 0.486 mW, the trim at 0.737 V. Before the tap
+buffers it read residual 0.388 LSB and model agreement 2 LSB (pre-CI run of abc9dd7); on the circuit of
+commit e2448da it never locked and read codes up to 8 LSB low (docs/design-notes.md).
 
 ## Commands
 
@@ -206,12 +212,12 @@ Python packages, runs `make test` and prints `signoff/pending`.
 
 ## Simulation cost
 
-The whole circuit has 2,298 transistors (`make count`): the sampling bank 872 and its drive 12, the delay
-line 735, the converter trio 216, the sequencer 250, the charge pump 141, the flash 46 and the bias 16 instance
+The whole circuit has 2,570 transistors (`make count`): the sampling bank 1,128 (its tap buffers 256) and its
+drive 16, the delay line 747, the converter trio 216, the sequencer 250, the charge pump 141, the flash 46 and the bias 16 instance
 lines. That is over the plan's budget of 1,800, which stands in signoff/pending.
 
-The adc decks run the trapezoidal method with KLU at reltol = 1e-4, trtol 3 and a 0.5 ns step limit
-(0.2 ns at ff_cold, where 0.5 ns stopped a lock run at its first trip); the convergence case's decks put the
+The adc decks run the trapezoidal method with KLU at reltol = 1e-4, trtol 3 and a 0.2 ns step limit
+(0.5 ns stopped lock runs in their first conversion at ff_cold, and with the tap buffers at tt and ss_cold); the convergence case's decks put the
 first three conversions at tt within 0.042 LSB of gear at reltol 1e-5 (scratch runs of this circuit), and
 trtol 7 moved the first phase error by 0.2 LSB on an earlier circuit (docs/design-notes.md). Each run waits
 600 ns for the bias before its first edge.

@@ -17,8 +17,8 @@ tidora converts rail, current-sense and die-temperature voltages between vrefn (
 without trim. Three converters matched by area sample the input, vrefn and vrefp on about 2.2 pF each and
 ramp them down with equal 45 uA sinks to zero-crossing detectors. The lo and mid pulses bound a reference
 window T_A = (C + Cp) 0.2 V / I, about 11.6 ns at typical, which a delay-locked line of 64 current-starved
-stages divides into LSB steps; 64 TSPC samplers clocked by the taps sample the input's pulse into a
-thermometer word th1..th64. A 1.5-bit flash (thresholds at 3/8 and 5/8 of the span) shifts the input down by
+stages divides into LSB steps; 64 TSPC samplers, each clocked by its tap through a kit buffer, sample the
+input's pulse into a thermometer word th1..th64. A 1.5-bit flash (thresholds at 3/8 and 5/8 of the span) shifts the input down by
 0, 100 or 200 mV before the ramp and sets kreg0, kreg1. The back-end (rtl/tidora_backend.sv) corrects bubbles
 with a 3-input majority (virtual ends th0 = 1, th65 = 0), counts the fine code 0..64 and gives
 code = min(127, fine + 32 k), k = kreg0 + kreg1.

@@ -822,19 +822,70 @@ levels run was then the longest path, so the levels run in two groups of 8 again
 three simulations a corner, the longest about 30,000 timepoints. That arrangement had no run of its own
 before the CI run of its commit.
 
-## DLL: the residual grew with the window's move over the levels (open)
+## DLL: the line's delay followed the samplers' data
 
-The pre-CI adc run of this circuit locks at every corner but misses dll_residual at all four (0.883 LSB at
-tt, 0.904 ss_hot, 0.614 ss_cold, 0.820 ff_cold), where the CI run of 64f39f6 met it at tt, ss_hot and ss_cold.
-The lock runs end 0.07-0.15 LSB off. Over the levels, T_A moves with the input: 11.559 ns at code 116 to
-11.655 ns at code 28 at tt (0.8 %, 0.53 LSB) and 14.314 to 14.484 ns at ss_hot (1.2 %), short at the top
-codes, and the levels' phase errors follow it (-0.88 to +0.55 LSB at tt). The first counted level also starts
-0.8-0.9 LSB off at tt: the held warm-up conversion reads -6.1 LSB and the loop, released 20 ns before the
-next edge, is still answering it. Not yet found: which of this commit's changes (the shifts before the ramp,
-the ZCD hold, the line's steeper gain near lock) moved the window's dependence on the input; the adc runs at
-ss_hot_bcs, which this commit was for, read 0.388 LSB. Part of it was the bench's: see "Levels runs: the bench's preset
-dragged vrst through the reset switch" below.
+The whole CI run of 8261525 read dll_residual 0.990 LSB at ff_cold, 0.769 at tt and 0.654 at ss_cold, where
+the CI run of 64f39f6 had met it at tt (0.360) and ss_cold (0.387). The levels' phase errors were put down
+to the window's move with the input; the lock runs ended 0.07-0.15 LSB off. At ff_cold the levels' phase
+errors stayed within 0.34 LSB but at code 52, and with the preset at code 84 (+0.64 LSB): at both the
+coarse code steps up and the fine code drops from 44 to 20, so the input pulse falls 24 taps earlier than
+at the level before, while T_A and vctrl do not move.
 
+Cause: each TSPC sampler was clocked straight from its tap. On the tap's rising edge a sampler whose d is
+low evaluates (y falls through the clocked foot), and one whose output changes moves q_b through its clocked
+third stage; both add to the charge the tap must deliver while it rises. So each stage whose sampler reads 0
+ran about 3 % longer, and the line's 64 tau followed where the input pulse fell: about 0.03 LSB a tap that
+rises after the samplers' d has fallen. The eighth-size clearing side (the crossing's fix) had taken most of
+the fixed gate load off each tap, so the sampler's data-dependent part became a larger share: the line of
+e2448da moved 1.17 LSB with the pulse falling before tap 8, this one 1.88 (the line alone at ff_cold, vctrl
+held).
+
+The case, as a bench: line_data runs the line with the bank and its drive on the taps and the detector's
+inverter on t64 at the corner's lock point, three waves 62.5 ns apart, and reads 64 tau with the input pulse
+falling 0.5 ns before the launch (every sampler reads 0) against it falling after the wave (none changes);
+own row line_data, at most 0.1 LSB. On the circuit of 8bcf88a it read +2.47 LSB at ff_cold (the bench's
+final form, the trapezoidal method; +2.54 at ff_cold and +2.05 at tt in its first form, gear, a fourth wave).
+
+Fix: each sampler sits behind a kit buf_1 on its tap (spice/tidora_tspc_tap.spice): the tap sees the
+buffer's input gate (1.39 um, against the flip-flop clock's 1.6 um) whatever the flip-flop reads. The line's
+dummy samplers on t0, t65 and ref are the same cell, so the detector's reference stays loaded like t64. The
+sampling instant moves by the buffer's delay, about 0.1 ns at tt (launch plus buffer 0.362 ns against
+0.265 for the launch alone, d_path), most of it the slow tap edge into the buffer. So the d path holds a
+buf_1 too (tidora_bank_drive, after its input inverter, rising on the timed edge as the tap buffer's output
+does), and the drive's starver went from 14 to 8 um, which adds delay that scales with the line's current
+as the slope part of the tap buffer's delay does. d_path (session runs): -0.21, -0.20, -0.13 and -0.23 LSB
+at tt, ss_cold, ss_hot and ff_cold with the buf_1 copy alone, -0.10 and -0.05 at tt and ff_cold with a
+10 um starver, +0.02, -0.07, +0.01 and +0.13 with 8 um (+0.01 to +0.14 before the buffers). 128 transistors
+more in the bank, 4 in the drive and 12 in the line's dummies: 2,570 in all.
+
+line_data after the fix (session `signoff sim` runs of this circuit): +0.022 LSB at tt, +0.092 at ss_cold,
++0.016 at ss_hot and +0.009 at ff_cold (trapezoidal); at ff_cold with gear +0.039 in the four-wave form.
+At the same vctrl the line runs about 1 % faster than before (8.59 against 8.67 ns at ff_cold), so the lock
+points moved down: 3.6 mV at ff_cold and 11.0 mV at ss_hot_bcs (adc lock runs, below).
+What is left at ss_cold is about half the drive's: the same deck with the drive's input held and the bank's
+pind stepped from a source read +0.049 LSB against +0.092 (scratch runs of the ss_cold deck): the drive's
+starving reference shares istarve, vctrl and vrst with the line's, so its switching reaches the line.
+
+The first adc runs of this circuit stopped in their first conversion at tt (620.5 ns) and ss_cold (702.5 ns)
+with "timestep too small" (trouble at xdut.t64 and vrefp) at the 0.5 ns step limit, the same failure that
+ff_cold had met at its first trip. The tt lock deck's settle and first three conversions ran through with a
+0.2 ns limit (579 CPU-s) and with gear at 0.5 ns (691 CPU-s); every corner now takes 0.2 ns.
+The adc bench on this circuit (pre-CI `signoff sim` runs, the levels run after each lock run since the lock
+points had moved; ff_cold's bench stopped at its 90-minute limit with its first levels group unfinished, and
+that group's deck was run by hand): dll_residual 0.363 LSB at tt, 0.317 ss_cold and 0.436 ff_cold, met there
+(0.769, 0.654 and 0.990 in the CI run of 8261525); at ff_cold codes 52 and 84 read -0.22 and +0.01 LSB of
+phase error against -0.58 and +0.64 before. It lost ss_hot: 0.576 LSB against 0.381, and ss_hot_bcs read 0.672
+against 0.388. There the levels' phase errors follow the window: T_A 14.313-14.473 ns over the levels at ss_hot,
+short at the top codes, +0.576 LSB at code 124 (T_A 14.330) and +0.474 at 116, while the lock run ends 0.095
+LSB off. The old line's data dependence had partly followed that move (the input pulse falls late at the top
+codes, so fewer samplers read 0 and the line ran shorter), and now the window's move with the input (G4)
+stands alone. Code error 0 LSB at tt and 1 at ss_hot, ss_cold, ff_cold and ss_hot_bcs (2 at ss_cold before);
+model agreement 0 at tt and 1 at ss_hot, ss_cold and ss_hot_bcs (2 at ss_cold and ss_hot_bcs before); lock in
+9, 12, 6 conversions at tt, ss_hot, ss_cold and 10 at ss_hot_bcs; overshoot 0.248 LSB at ss_cold; power
+0.4696 mW at tt (0.4517 before). The in-circuit d path reads about 0.2 LSB more negative than the d_path bench
+(signoff/pending, d_path_in_circuit). Weighed by the row, the fix keeps: dll_residual now holds at three of the
+four corners against one, with the worst figure 0.576 against 0.990 LSB; the ss_hot miss stays listed with
+its cause.
 
 ## Levels runs: the bench's preset dragged vrst through the reset switch
 

@@ -4,7 +4,7 @@ Findings of the design reviews, each with the test or run that shows it handled,
 R1-R9 come from the review of the architecture plan, F1-F9 from the review of the first whole circuit, and
 S1-S5 from a second reading of the plan, N1 from the whole-circuit runs since, and G4-G7 from the review of the
 drawn trio's landing (G4 measured, not yet fixed; its G1-G3 and H1-H5 belong to the trio's next revision and are not yet handled here),
-and C1 from a run at a crossed corner. Figures name their bench and corner; all are from the schematic,
+C1 from a run at a crossed corner, and C2 from the whole CI run of 8261525. Figures name their bench and corner; all are from the schematic,
 and runs named "pre-CI" are `signoff sim` runs named with their commit in each row.
 
 | id | failing case | severity | fix | test or run |
@@ -38,3 +38,4 @@ and runs named "pre-CI" are `signoff sim` runs named with their commit in each r
 | G6 | ncas settles to 0.1 % only after 1,344 ns at ss_hot, so every adc run waits 1.15 us | medium | The ncas replica at three times the current; a stronger start-up pull-up; pbias from four load units and the trio's sink reference at twice the current | bias_start settle_ns 322-433 ns at the four corners (every output printed); the adc runs' first edge at 600 ns; lock_drift_pct 0.08-0.95 % against 0.1 % (signoff/pending bias_drift: the trio's switching moves ncas and nsink after reset's release) |
 | G7 | A conversion costs 3.45 CPU-minutes, the line's reset wave about 920 of its 2,600 timepoints, and CI about an hour | medium | Every line stage cleared at once by clr (a series switch and a pull-up a stage), the first edge at 600 ns, the levels in three groups side by side, the drawn trio's sign-off beside the converter's | scratch 3-conversion runs at tt: 1,830 timepoints a conversion against 2,650, 150 of them while the line clears; adc_convergence 0.040 LSB against gear at reltol 1e-5; a 4-conversion scratch run at tt with trtol 7 halved the CPU but moved the windows by 0.06-0.1 % and the first phase error by 0.2 LSB, so trtol stays 1; itl4 40 changed nothing (the rejected timepoints are the truncation error's); CI run of 64f39f6: cpu_min_per_conversion 2.35 at tt (1.91 for de56066, same timepoints), and the three levels groups doubled the levels' CPU time, CI 59 min 48 s against 50 min 47 s: the CI run of 71b981e failed after 5,453 s, the adc bench past its 90-minute limit; then the levels beside the lock run, preset from a lock-point table, and trtol 3 (convergence decks 0.042 LSB): session run at ss_hot, lock run 52 and one-group levels run 74 minutes; the CI run of 86b38ba failed after 5,937 s, the adc bench again unfinished at 90 minutes; then the back-end replayed on each levels run's record instead of bridged into it (scratch decks at tt: 29,471 iterations against 40,787; the replay of the ss_hot levels record gave the in-run back-end's 17 codes), lock runs of 14 and 12 conversions where the loop locks sooner, the levels runs at a lower priority, the drawn trio's sign-off after the converter's: session adc run at tt 48 min 54 s alone, cosim_mismatches 0; the whole .ci/run of 4051141 on a clean clone still stopped the adc bench at 90 minutes at ss_cold and ff_cold (tt and ss_hot finished: residual 0.769 and 0.381 LSB), so the levels runs got the bench's priority back when the lock run ended; the CI run of 991acc7 failed after 6,133 s; then KLU in every deck but the .noise decks (dll_dnl: the same DNL in 13 % less time), the trapezoidal method in trio_match and pw_inl, ff_cold's levels in three groups and no priority restore: session adc run at ff_cold 34 minutes alone; with amp_stability back on Sparse 1.3 the whole .ci/run of 8261525 passed in 3,673 s, the adc bench ending about 57 minutes in; open against the plan's 45 minutes (signoff/pending ci_time, conversion_cost, backend_in_run) |
 | C1 | ss, 125 C, 1.08 V, bcs: no lock, codes 8 LSB low | high | Eighth-size clearing side, degenerated starver diodes, C_lf 333 fF; shifts before ramp, ZCD held | adc there: locks, residual 0.39 LSB, code error 1; residual missed at four corners |
+| C2 | Line delay follows sampler data: +2.47 LSB at ff_cold | high | Samplers clocked through kit buffers on the taps; same buffer in the d path | line_data 0.007-0.092 LSB; dll_residual met at tt, ss_cold, ff_cold, 0.576 at ss_hot |
