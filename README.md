@@ -67,32 +67,34 @@ error. The switch lets go 20 ns before the edge of the first counted level, and 
 
 ## Results
 
-The table is signoff's own (build/signoff/tidora/spec/table.md) from the whole CI run of 8261525 (`.ci/run`
-on a clean clone with an empty HOME, 3,673 s on 8 cores, `SIGNOFF OPEN` on both configurations), all from
-the schematic with estimated wire loads, the SNDR and DNL rows from the model with the trio's parameters from
-its schematic run at each corner. With the drawn trio's extracted netlist in its place, the whole circuit of
-commit e2448da failed the power row at tt and the code-error and DLL-residual rows at ss_cold; that run was
-not repeated on the present circuit. Rows that are missed stand in signoff/pending with their cause.
-docs/datasheet.md and its plots still come from the runs of commit 8a63273 (signoff/pending, datasheet_plots).
+The table is signoff's own (build/signoff/tidora/spec/table.md) from the whole CI run of 9a49564 (`.ci/run`
+on a clean clone with an empty HOME, 8 cores), all from the schematic with estimated wire loads, the SNDR and
+DNL rows from the model with the trio's parameters from its schematic run at each corner. That run's verdict
+was `SIGNOFF FAIL` on one item: the pending list still held model_agreement, under which nothing failed; the
+row is gone from the list since, and no figure changed. With the drawn trio's extracted netlist in its
+place, the whole circuit of commit e2448da failed the power row at tt and the code-error and DLL-residual
+rows at ss_cold; that run was not repeated on the present circuit. Rows that are missed stand in
+signoff/pending with their cause. docs/datasheet.md and its plots still come from the runs of commit 8a63273
+(signoff/pending, datasheet_plots).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Converts 16 DC levels within +-2 LSB at typical (transistors, schematic) | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Code error on 16 DC levels, loop filter preset near lock (transistors, schematic) | at most 2 | 2 | LSB | ss_cold | 1 | 2 | met on the schematic |
-| Supply and reference power while converting (transistors, schematic) | at most 0.5 | 0.4517 | mW | tt | 0.4517 | 0.4517 | met on the schematic |
+| Converts 16 DC levels within +-2 LSB at typical (transistors, schematic) | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Code error on 16 DC levels, loop filter preset near lock (transistors, schematic) | at most 2 | 1 | LSB | ss_hot | 0 | 1 | met on the schematic |
+| Supply and reference power while converting (transistors, schematic) | at most 0.5 | 0.4696 | mW | tt | 0.4696 | 0.4696 | met on the schematic |
 | DLL lock from reset: conversions until the phase error stays under 0.5 LSB (transistors, schematic) | at most 120 | 12 | cycles | ss_hot | 6 | 12 | met on the schematic |
-| DLL residual phase error once locked (transistors, schematic) | at most 0.5 | 0.99 | LSB | ff_cold | 0.381 | 0.99 | missed on the schematic |
-| DLL loop stability: phase-error overshoot past zero during lock (transistors, schematic) | at most 0.5 | 0.174 | LSB | ss_cold | 0 | 0.174 | met on the schematic |
+| DLL residual phase error once locked (transistors, schematic) | at most 0.5 | 0.576 | LSB | ss_hot | 0.317 | 0.576 | missed on the schematic |
+| DLL loop stability: phase-error overshoot past zero during lock (transistors, schematic) | at most 0.5 | 0.248 | LSB | ss_cold | 0 | 0.248 | met on the schematic |
 | Worst phase margin of every feedback amplifier in the circuit (the charge pump's dump follower and any other), in its own feedback loop with its real load (transistors, schematic) | at least 45 | 52.502 | deg | ss_hot | 52.502 | 71.596 | met on the schematic |
-| Model against transistors on the same 16 DC levels (model and transistors) | at most 1 | 2 | LSB | ss_cold | 1 | 2 | missed on the schematic |
-| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample (transistors, schematic) | at most 0.4 | 0.097666 | LSB | tt sample 8 | 0.057194 | 0.097666 | met on the schematic |
+| Model against transistors on the same 16 DC levels (model and transistors) | at most 1 | 1 | LSB | ss_hot | 0 | 1 | met on the schematic |
+| Phase-spacing DNL of the 64 DLL phases under mismatch, every sample (transistors, schematic) | at most 0.4 | 0.16793 | LSB | tt sample 14 | 0.092174 | 0.16793 | met on the schematic |
 | Code-time error of the converter trio over the span under mismatch, every sample: offset, gain and coarse steps against the ideal line (transistors) | at most 2 | 2.21 | LSB | tt sample 4 | 0.39328 | 2.21 | missed on the schematic |
 | Pulse-width INL of the converter trio over the span (transistors, extracted layout once drawn) | at most 0.5 | 1.0428 | LSB | ff_cold | 0.31606 | 1.0428 | missed on the schematic |
 | Zero-crossing detector trip point, highest of the three converters (transistors, schematic) | at most 0.6 | 0.49023 | V | ss_cold | 0.45066 | 0.49023 | met on the schematic |
 | Beta-multiplier start-up: settling after the supply ramp (transistors, schematic) | at most 1000 | 267.51 | ns | ss_hot | 233.33 | 267.51 | met on the schematic |
-| SNDR for an input near Nyquist at the worst corner (model) | at least 40 | 38.737 | dB | ff_cold | 38.737 | 41.082 | missed on the schematic |
-| SNDR near Nyquist at typical, stretch (model) | at least 42 | 41.082 | dB | tt | 41.082 | 41.082 | missed on the schematic (stretch) |
-| Code DNL from a long ramp, stretch (model) | at most 0.5 | 0.9454 | LSB | ss_hot | 0.2141 | 0.9454 | missed on the schematic (stretch) |
+| SNDR for an input near Nyquist at the worst corner (model) | at least 40 | 38.79 | dB | ff_cold | 38.79 | 41.173 | missed on the schematic |
+| SNDR near Nyquist at typical, stretch (model) | at least 42 | 41.173 | dB | tt | 41.173 | 41.173 | missed on the schematic (stretch) |
+| Code DNL from a long ramp, stretch (model) | at most 0.5 | 0.9454 | LSB | ss_hot | 0.2296 | 0.9454 | missed on the schematic (stretch) |
 | Back-end self-checking bench around the model (RTL) | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Back-end outputs unknown after reset (RTL, Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Back-end routed by the stock OpenROAD flow: router violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -100,16 +102,17 @@ docs/datasheet.md and its plots still come from the runs of commit 8a63273 (sign
 | Back-end worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.128 | ns | tt | 0.128 | 0.128 | met |
 | Coarse flash threshold error against the sampled input, slewing 9.5 mV/ns, under mismatch (transistors, schematic) | at most 50 | 24.541 | mV | tt sample 16 | 6.5339 | 24.541 | met on the schematic |
 | Charge pump up/down DC current mismatch, worst \|Iup/Idn - 1\| over vctrl = vrst +-0.15 V, the pump alone fed from the bias (transistors, schematic) | at most 2 | 1.6339 | % | tt | 0.70487 | 1.6339 | met on the schematic |
+| The line's 64 tau at the corner's lock point, the input pulse falling before the wave or 4.5 ns into it, against it falling after the wave (transistors, schematic) | at most 0.1 | 0.092209 | LSB | ss_cold | 0.0074542 | 0.092209 | met on the schematic |
 
-The adc bench in that run: code error 1 LSB at tt, ss_hot and ff_cold and 2 at ss_cold; power 0.4517 mW at
-tt (0.361 ss_hot, 0.321 ss_cold, 0.588 ff_cold at 1.32 V); lock from reset in 9 conversions at tt, 12 at
-ss_hot, 6 at ss_cold and 9 at ff_cold (C_lf 333 fF), one overshoot, 0.17 LSB at ss_cold; the static error at
-the lock run's end 0.11, 0.15, 0.07 and 0.11 LSB; the trim settled at 0.620, 0.612, 0.670 and 0.623 V.
-dll_residual misses at tt (0.769 LSB), ss_cold (0.654) and ff_cold (0.990) and holds at ss_hot (0.381): the
-window moves with the input over the levels (signoff/pending). model_agreement reads 1 LSB at tt, ss_hot
-and ff_cold and 2 at ss_cold. T_A moved over the lock run by 0.43 % at tt, 1.00 % ss_hot, 0.05 % ss_cold and
-0.14 % ff_cold (lock_drift_pct, against the plan's 0.1 %). The back-end's replayed codes agreed with the
-bench's own decode at every corner (cosim_mismatches 0).
+The adc bench in that run: code error 0 LSB at tt and 1 at ss_hot, ss_cold and ff_cold; power 0.4696 mW at
+tt (0.374 ss_hot, 0.333 ss_cold, 0.615 ff_cold at 1.32 V); lock from reset in 9 conversions at tt, 12 at
+ss_hot, 6 at ss_cold and 9 at ff_cold, one overshoot, 0.25 LSB at ss_cold; the static error at the lock run's
+end 0.10, 0.14, 0.07 and 0.09 LSB; the trim settled at 0.615, 0.605, 0.667 and 0.619 V, the lock-point table's
+values to 0.0000 mV. dll_residual holds at tt (0.363 LSB), ss_cold (0.317) and ff_cold (0.436) and misses at
+ss_hot (0.576): with the samplers behind their tap buffers the line's delay no longer follows their data
+(row line_data, 0.007-0.092 LSB), and what stays at ss_hot is the window's move with the input
+(signoff/pending). model_agreement reads 0 LSB at tt and 1 elsewhere. The back-end's replayed codes agreed
+with the bench's own decode at every corner (cosim_mismatches 0).
 
 The drawn trio (signoff/tidora_vpc3.toml, the same CI run): DRC passes; LVS fails on the schematic's wire-load
 instances (in a pre-CI run of a working configuration without them it matched, 237 devices and 17 ports);
@@ -240,6 +243,7 @@ bench's 90, and the whole run took 3,673 s. What brought the bench inside its li
   so does amp_stability, whose operating points at ss_cold and ff_cold went wrong with KLU;
 - trio_match and pw_inl run the trapezoidal method, 22-24 % faster and as close to gear at reltol 1e-5;
 - the drawn trio's sign-off runs after the converter's.
+In the whole CI run of 9a49564, with the tap buffers and the 0.2 ns step limit at every corner, a lock run's conversion cost 3.28 CPU-minutes at tt, 3.01 ss_hot, 3.43 ss_cold and 3.62 ff_cold, the lock runs ended 58-69 minutes in and the levels runs about 85 minutes in, 5 minutes inside the bench's limit; the spec check took 5,132 s.
 The CI time against the plan's 45 minutes stays open (signoff/pending, ci_time and conversion_cost).
 
 ## Repository

@@ -887,6 +887,12 @@ model agreement 0 at tt and 1 at ss_hot, ss_cold and ss_hot_bcs (2 at ss_cold an
 four corners against one, with the worst figure 0.576 against 0.990 LSB; the ss_hot miss stays listed with
 its cause.
 
+The whole `.ci/run` of 9a49564 (clean clone, empty HOME, started 17:32) read the same figures as the pre-CI
+runs (model agreement 1 LSB at ff_cold too) and failed on one item: the pending list still held
+model_agreement, under which nothing failed. Its spec check took 5,132 s, the adc bench's levels ending about
+85 minutes into its 90 (cpu_min_per_conversion 3.28 tt, 3.01 ss_hot, 3.43 ss_cold, 3.62 ff_cold with about
+17 simulations on the 8 cores). The row is removed; the next whole run was started on that commit.
+
 ## Levels runs: the bench's preset dragged vrst through the reset switch
 
 The levels runs' held warm-up conversion read -6.07 LSB at tt and the first counted level -0.77 and -0.88
