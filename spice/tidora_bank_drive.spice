@@ -2,12 +2,13 @@
 * (tidora_bank's inverter tree is the rest). The d path copies the kind of delay in the launch path
 * (plo to t0: the sequencer's inverter and din gate, then the line's starved launch stage), so the two
 * keep step over the corners (F4):
-*   pin falls -> pinb falls through a kit buf_1, the cell that clocks each sampler from its tap
-*   -> a rises through a kit inverter
+*   pin falls -> a rises through a kit inverter
+*   -> ab rises through a kit buf_1, the cell that clocks each sampler from its tap
 *   -> pind falls through an NMOS-starved inverter whose current follows the line's I_q = istarve (1 + 8 s)
 *   -> the bank's two kit inverter levels.
 * Three kit gate stages and one starved transition against the launch path's three gate stages and one
-* starved stage, and the buf_1 against the tap's buf_1 (tidora_tspc_tap). At tt (d_path bench) pin to the d inputs takes 266 ps against 265 ps from plo to t0.
+* starved stage, and the buf_1 against the tap's buf_1 (tidora_tspc_tap). At tt (d_path bench) pin to the d
+* inputs takes 366 ps against 362 ps from plo to the clock of t0's sampler.
 * The starver's gate reference is an eighth-scale copy of the line's starving bias (tidora_dline_bias): a
 * fixed share and a tail from istarve, a pair on vctrl against vrst into a PMOS diode at the line's vq
 * density, mirrored at four times that into an NMOS diode of the least width. That diode carries I_q/2, the
@@ -34,7 +35,7 @@ Xb ab a vdd vss sg13g2_buf_1  ; the samplers clock through a buf_1 on their taps
 * STARVED INVERTER
 XMns sn vn vss vss sg13_lv_nmos w=8u l=0.19u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; starver: the line's length; its width sets the starved share of the path, which also stands for the slope part of the tap buffer's delay (d_path bench, four corners: -0.07 to +0.13 LSB)
 XMnw pind ab sn vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u  ; switch: a third of the starver
-XMpw pind ab vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; unstarved pull-up (the pulse's rise, not timed); small, since its gate is part of a's load, which sets the kit-gate share of the path
+XMpw pind ab vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; unstarved pull-up (the pulse's rise, not timed); small, since its gate is part of ab's load, which sets the kit-gate share of the path
 Xwa a vss cparasitic c=1f
 Xwab ab vss cparasitic c=1f
 .ends tidora_bank_drive

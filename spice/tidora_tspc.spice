@@ -31,4 +31,3 @@ XMkeep_p q_b q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0
 Xw_clk clk vss cparasitic c=0.5f
 Xw_q_b q_b vss cparasitic c=0.3f
 .ends tidora_tspc
-
